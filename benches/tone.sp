@@ -1,0 +1,86 @@
+Huitrim modulator, band-edge tone
+
+* include
+.include cells/huitrim.spice
+
+* parameters
+.param code=4
+.param bit0={code-2*floor(code/2)}
+.param bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)}
+.param tramp=1u
+.param period=200n
+
+* relaxed tolerance, the loop decisions match those at 1e-4 and the run takes half the time
+.option reltol=1e-3
+
+* supply and bias
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+ibb vdd ibias pwl(0 0 {tramp} 10u)
+
+* references through their source impedance
+vrp refp_src 0 pwl(0 0 {tramp} 0.4)
+vrn refn_src 0 0
+vcm vcm_src 0 pwl(0 0 {tramp} 0.2)
+rrp refp_src refp 50
+rrn refn_src refn 50
+rcm vcm_src vcm 50
+
+* 0.2 V differential tone at fs/320 around vcm
+vinp inp_dc 0 pwl(0 0 {tramp} 0.2)
+vinn inn_dc 0 pwl(0 0 {tramp} 0.2)
+vtp inp_src inp_dc sin(0 0.1 15.625k {tramp+0.5u})
+vtn inn_src inn_dc sin(0 -0.1 15.625k {tramp+0.5u})
+rip inp_src inp 500
+rin inn_src inn 500
+
+* clock from a pad driver, started after the supply ramp
+vclk clk_src 0 pulse(0 {vdd} {tramp+0.5u} 1n 1n {period/2-1n} {period})
+rclk clk_src clk 50
+
+* static pins
+vt0 trim0_src 0 pwl(0 0 {tramp} {vdd*bit0})
+vt1 trim1_src 0 pwl(0 0 {tramp} {vdd*bit1})
+vt2 trim2_src 0 pwl(0 0 {tramp} {vdd*bit2})
+rt0 trim0_src trim0 1k
+rt1 trim1_src trim1 1k
+rt2 trim2_src trim2 1k
+rtest test 0 1k
+
+* pad loads
+cibias ibias 0 1p
+cdout dout 0 0.5p
+catp atp 0 2p
+catn atn 0 2p
+
+* modulator
+xdut vdd 0 clk inp inn refp refn vcm ibias trim0 trim1 trim2 test atp atn dout huitrim
+
+.save v(dout) v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran 10n 72.2u
+wrdata dout.txt v(dout) v(clk)
+
+* peak state swing a side, after the settling cycles
+let x1side = (v(xdut.x1p)-v(xdut.x1n))/2
+let x2side = (v(xdut.x2p)-v(xdut.x2n))/2
+meas tran x1top max x1side from=8u to=72u
+meas tran x1bottom min x1side from=8u to=72u
+meas tran x2top max x2side from=8u to=72u
+meas tran x2bottom min x2side from=8u to=72u
+let x1_peak_v = x1top
+if -x1bottom > x1top
+  let x1_peak_v = -x1bottom
+end
+let x2_peak_v = x2top
+if -x2bottom > x2top
+  let x2_peak_v = -x2bottom
+end
+echo "x1_peak_v = $&x1_peak_v"
+echo "x2_peak_v = $&x2_peak_v"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Huitrim modulator tools"""

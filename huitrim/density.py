@@ -1,0 +1,116 @@
+"""Bitstream ones-density"""
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+WAVEFORM_FILE = "dout.txt"
+
+
+class WaveformError(Exception):
+    pass
+
+
+def run_folder():
+    return Path(os.environ.get("SIGNOFF_DIR") or ".")
+
+
+def _column(names, wanted):
+    for candidate in (f"v({wanted})", wanted):
+        if candidate in names:
+            return names.index(candidate)
+    raise WaveformError(f"no column named v({wanted}) or {wanted} in the header ({' '.join(names)})")
+
+
+def read_waveform(path):
+    """Read an ngspice wrdata file (wr_vecnames, wr_singlescale) into time, dout, clk."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"waveform file {path} is missing")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise WaveformError(f"waveform file {path} is empty")
+
+    # Match columns by name
+    names = [name.lower() for name in lines[0]]
+    if names[0] != "time":
+        raise WaveformError(f"{path}: the header must start with time, found {lines[0][0]}")
+    dout_column = _column(names, "dout")
+    clk_column = _column(names, "clk")
+
+    # Parse the numbers
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise WaveformError(f"{path} line {number}: {len(fields)} fields, the header has {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise WaveformError(f"{path} line {number}: not a number in {' '.join(fields)}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise WaveformError(f"{path} line {number}: a value is not finite")
+        rows.append(values)
+    if len(rows) < 2:
+        raise WaveformError(f"{path} holds {len(rows)} data rows")
+    table = np.array(rows)
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise WaveformError(f"{path}: time runs backwards")
+    return time, table[:, dout_column], table[:, clk_column]
+
+
+def falling_edges(time, clk):
+    """Times where clk falls through half its high level."""
+    high = float(np.max(clk))
+    if high <= 0.1 or high - float(np.min(clk)) <= 0.1:
+        raise WaveformError(f"clk never swings (highest {high:.3g} V)")
+    threshold = high / 2
+    above = clk > threshold
+    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    start, stop = clk[index], clk[index + 1]
+    fraction = (start - threshold) / (start - stop)
+    return time[index] + fraction * (time[index + 1] - time[index]), threshold
+
+
+def bitstream(time, dout, clk):
+    """Sample dout on every falling clk edge, thresholded at half the clk high level."""
+    edges, threshold = falling_edges(time, clk)
+    return (np.interp(edges, time, dout) > threshold).astype(int)
+
+
+def window(bits, skip, count):
+    if skip < 0 or count < 1:
+        raise WaveformError(f"skip {skip} and count {count} make no window")
+    if len(bits) < skip + count:
+        raise WaveformError(f"found {len(bits)} cycles, {skip} skipped and {count} counted need {skip + count}")
+    return np.asarray(bits[skip:skip + count])
+
+
+def ones_density(bits, skip, count):
+    return float(np.mean(window(bits, skip, count)))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Ones-density of the dout bitstream")
+    parser.add_argument("--skip", type=int, default=32)
+    parser.add_argument("--count", type=int, default=256)
+    parser.add_argument("--file", type=Path, default=None)
+    args = parser.parse_args(argv)
+
+    path = args.file or run_folder() / WAVEFORM_FILE
+    try:
+        bits = bitstream(*read_waveform(path))
+        density = ones_density(bits, args.skip, args.count)
+    except WaveformError as error:
+        print(f"density failed: {error}", file=sys.stderr)
+        return 1
+    print(f"cycles = {len(bits)}")
+    print(f"density = {density:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
