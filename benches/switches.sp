@@ -14,7 +14,11 @@ Huitrim switch settling
 
 * supply and bias
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
-ibb vdd ibias pwl(0 0 {tramp} 10u)
+ibb vdd ibias_pad pwl(0 0 {tramp} 10u)
+
+* bias pad with its ESD series resistor
+* The resistor keeps the current source off the diode node, where ngspice stalled at a P2 edge.
+rbias ibias_pad ibias 1k
 
 * references through their source impedance
 vrp refp_src 0 pwl(0 0 {tramp} 0.4)
@@ -44,7 +48,7 @@ rt2 trim2_src trim2 1k
 rtest test 0 1k
 
 * pad loads
-cibias ibias 0 1p
+cibias ibias_pad 0 1p
 cdout dout 0 0.5p
 catp atp 0 2p
 catn atn 0 2p

@@ -20,3 +20,18 @@ P1D and P2D fell up to 2.1 ns late at ss_cold
 
 Delayed phases overlapped the next phase at ff_hot
    With the loop closed directly on the delayed phases, the gap at ff_hot was -0.2 ns at the 10 % points, because the output drivers of P2D and the DAC select lag the internal nodes that close the loop. A hold delay in the loop return gives 2.3 ns at ff_hot.
+
+Integrators
+-----------
+
+Settling of the C2s sampling path at ss_cold
+   With 2u NMOS switches for the x1 sampling and top-plate switches, the C2s path read 164 ppm at the end of P1 at ss_cold (limit 100). The network itself settles in a few nanoseconds, but x1 still moves late in P1 while ota1 holds, and the capacitor lags it by the path's time constant. Switches of 4u halve that lag and give 58 ppm (``switches`` bench, schematic, ss_cold).
+
+Benches
+-------
+
+Settling read during the switch edge
+   The first switch bench read each capacitor at the 90 % point of the falling phase. Gate feedthrough had already pulled the top plate by 3 mV there, which read as 65,000 ppm, and the falling-edge count also picked the wrong cycle after power-up. The bench now finds the phase ends from one P1 edge after 5.5 us and reads 2 ns before each switch starts to open.
+
+ngspice stalled on the bias pin
+   With the 10 uA bias source tied straight to the bias diode, the modulator runs stopped with "timestep too small" at node ibias, each time about 6 ns after a falling clock edge (tt at +0.16 V, ss_cold at +0.16 V). Tighter gmin, a lower integration order and trapezoidal integration did not help, and a reltol of 3e-4 did at a 60 % longer run time. The benches now feed the pin as a pad does, through 1 pF of pad load and a 1 kOhm series resistor, which runs cleanly at reltol 1e-3.

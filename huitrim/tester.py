@@ -160,12 +160,14 @@ class Tester:
     def wait(self, seconds):
         # Refresh the CMFB whenever the clock would stay stopped too long, because its control node drifts
         remaining = seconds
-        for _ in range(int(seconds / self.settings.stopped_max) + 2):
-            if remaining <= 0:
+        for _ in range(2 * int(seconds / self.settings.stopped_max) + 4):
+            if remaining <= 1e-12:
                 return
-            if self.stopped is None or self.stopped >= self.settings.stopped_max:
+            room = self.settings.stopped_max - (self.stopped if self.stopped is not None else math.inf)
+            if room <= 1e-12:
                 self.refresh()
-            step = min(remaining, self.settings.stopped_max - self.stopped)
+                room = self.settings.stopped_max
+            step = min(remaining, room)
             self.instrument.wait(step)
             self.stopped += step
             remaining -= step
@@ -439,20 +441,19 @@ class Tester:
 
     def run(self):
         """Return the held code and its gain, or raise SampleFailure."""
-        first = self.evaluate(0)
-        if first.hysteretic:
-            raise SampleFailure("code 0 shows hysteresis, so no code is free of it")
-
         # Bisect for the highest code without hysteresis, since k rises with the code
-        good, bad = 0, self.settings.codes
+        # Code 0 is read only when every code above it latches, because k is monotonic.
+        good, bad = -1, self.settings.codes
         for _ in range(self.settings.codes):
             if bad - good <= 1:
                 break
-            middle = (good + bad) // 2
+            middle = (good + bad + 1) // 2
             if self.evaluate(middle).hysteretic:
                 bad = middle
             else:
                 good = middle
+        if good < 0:
+            raise SampleFailure("code 0 shows hysteresis, so no code is free of it")
         held = good - 1
         self.log(f"highest code without hysteresis {good}, held code {held}")
         if held < 0:

@@ -19,8 +19,9 @@ EDGE = 1e-9
 GAP = 1e-9
 RAMP = 1e-6
 STARTUP_CYCLES = 20
+CLOCK_CHUNK = 5
 TRAN_STOP = 1.0
-STEP_MAX = 20e-6
+STEP_MAX = 5e-6
 INPUT_COMMON_MODE = 0.2
 TESTER_SOURCE_OHM = 50.0
 TSWITCH_OHM = 300.0
@@ -49,7 +50,7 @@ class Ngspice:
     """ngspice as a shared library, so that a transient can halt, take new source values and resume."""
 
     def __init__(self, log_path):
-        self.log = open(log_path, "w")
+        self.log = open(log_path, "w", buffering=1)
         self.lines = []
         self.errors = []
         self.exited = False
@@ -136,7 +137,16 @@ class Pwl:
         self.points = past[-1:] + future
 
     def spice(self):
-        return " ".join(f"{t:.12g} {v:.9g}" for t, v in self.points)
+        return " ".join(f"{t:.12g} {v:.12g}" for t, v in self.points)
+
+
+def on_grid(when):
+    """A whole picosecond at least 2 ns ahead, for the first vertex of a new edge.
+
+    ngspice drops a breakpoint that lies too close to another one (1 ns with a 10 us step limit),
+    and a dropped edge start can stop it with a timestep too small.
+    """
+    return math.ceil((when + 2e-9) * 1e12) * 1e-12
 
 
 # Deck
@@ -250,6 +260,9 @@ class NgspiceInstrument(tester.Instrument):
         self.bench = bench
         self.now = 0.0
         self.started = False
+        self.pending = []
+        self.points_back = 4000
+        self.missed = 0
         vdd = bench.vdd
         self.high = vdd
         self.sources = {name: Pwl(name, 0.0) for name in ("vphi1", "vphi2", "vtrim0", "vtrim1", "vtrim2")}
@@ -288,14 +301,16 @@ class NgspiceInstrument(tester.Instrument):
         for when in sorted(set(times)):
             if when > self.now:
                 self.spice.breakpoint(when)
+                self.pending.append(when)
 
     def advance(self, until):
-        # Halt exactly at the target, since a PWL changed by alter no longer sets its own breakpoints
+        # Halt at the target. The stop condition sets a breakpoint of its own there, which ngspice
+        # may still step past by up to a step, so the clock is read from the halt itself.
         if until <= self.now:
             return
+        until = float(f"{until:.15g}")
         self.spice.command("delete all")
-        self.spice.command(f"stop when time > {until - 1e-13:.15g}")
-        self.spice.breakpoint(until)
+        self.spice.command(f"stop when time >= {until:.15g}")
         if not self.started:
             self.spice.command(f"tran 1n {TRAN_STOP} 0 {STEP_MAX}")
             self.started = True
@@ -305,28 +320,43 @@ class NgspiceInstrument(tester.Instrument):
         if self.spice.errors or reached < until - 1e-12:
             raise SimulationError(f"transient stopped at {reached:.6g} s short of {until:.6g} s: "
                                   f"{' | '.join(self.spice.errors[-3:])}")
+
+        # Count edge vertices that got no time point nearby, where ngspice stepped across an edge
+        due = [when for when in self.pending if when <= reached]
+        self.pending = [when for when in self.pending if when > reached]
+        if due:
+            data, length = self.spice.vector("time")
+            points = [data[i] for i in range(max(0, length - self.points_back), length)]
+            self.missed += sum(1 for when in due if not any(abs(point - when) < 0.3 * EDGE for point in points))
         self.now = reached
 
     def set_code(self, code):
         times = []
+        start = on_grid(self.now)
         for bit in range(3):
             level = self.high if (code >> bit) & 1 else 0.0
-            times += self.sources[f"vtrim{bit}"].move(self.now, level)
+            times += self.sources[f"vtrim{bit}"].move(start, level)
         self._alter([f"vtrim{bit}" for bit in range(3)], times)
         self.advance(self.now + 20 * EDGE)
 
     def set_input(self, volts):
-        times = self.sources["vinp"].move(self.now, INPUT_COMMON_MODE + volts / 2)
-        times += self.sources["vinn"].move(self.now, INPUT_COMMON_MODE - volts / 2)
+        start = on_grid(self.now)
+        times = self.sources["vinp"].move(start, INPUT_COMMON_MODE + volts / 2)
+        times += self.sources["vinn"].move(start, INPUT_COMMON_MODE - volts / 2)
         self._alter(["vinp", "vinn"], times)
 
     def clock(self, cycles):
+        # Alter a few cycles at a time, since ngspice garbles long alter lines now and then
+        for first in range(0, cycles, CLOCK_CHUNK):
+            self._clock(min(CLOCK_CHUNK, cycles - first))
+
+    def _clock(self, cycles):
         # Start each phase as the other reaches zero, which keeps them apart with the fewest breakpoints
         phi1 = self.sources["vphi1"]
         phi2 = self.sources["vphi2"]
         phi1.trim(self.now)
         phi2.trim(self.now)
-        start = self.now
+        start = on_grid(self.now)
         times = []
         for cycle in range(cycles):
             t = start + cycle * PERIOD
@@ -383,6 +413,7 @@ def stage(bench, task, start_balance, start_gain, code, log):
     result["simulated_s"] = instrument.now
     result["cpu_s"] = time.process_time()
     result["readings"] = procedure.readings
+    result["missed_edges"] = instrument.missed
     return result
 
 
@@ -502,9 +533,9 @@ def main():
         print("gain_ok = 0")
     if len(checks) == 2:
         monostable, largest = tester.monostability(checks)
-        print(f"ota1_hysteresis_mv = {1e3 * abs(checks[0].hysteresis):.3f}")
-        print(f"ota2_hysteresis_mv = {1e3 * abs(checks[1].hysteresis):.3f}")
-        print(f"hysteresis_mv = {1e3 * largest:.3f}")
+        print(f"ota1_hysteresis_mv = {1e3 * abs(checks[0].hysteresis):.6f}")
+        print(f"ota2_hysteresis_mv = {1e3 * abs(checks[1].hysteresis):.6f}")
+        print(f"hysteresis_mv = {1e3 * largest:.6f}")
         print(f"monostable = {1 if monostable else 0}")
     else:
         print("monostable = 0")
@@ -514,6 +545,7 @@ def main():
     if not same_corner:
         print(f"ota1 corner check {ota1['readings']} readings, {ota1['cpu_s']:.1f} s")
     print(f"ota2 corner check {ota2['readings']} readings, {ota2['cpu_s']:.1f} s")
+    print(f"missed_edges = {sum(result.get('missed_edges', 0) for result in (search, ota1, ota2))}")
     print(f"cpu_s = {cpu:.2f}")
     return 0
 

@@ -126,3 +126,94 @@ def test_failed_or_missing_measure_is_refused():
         loop_bench.read_values(log, ["settled_outn"])
     with pytest.raises(loop_bench.BenchError, match="settled_sump"):
         loop_bench.read_values(log, ["settled_sump"])
+
+
+def ac_columns(frequency, sums, pins):
+    """Rows as wrdata writes them: each vector as frequency, real, imaginary."""
+    columns = []
+    for value in (sums[0], sums[1], pins[0], pins[1]):
+        value = np.broadcast_to(np.asarray(value, dtype=complex), frequency.shape)
+        columns += [frequency, value.real, value.imag]
+    return np.column_stack(columns)
+
+
+def test_loop_gain_from_columns_keeps_sign_and_scale():
+    from huitrim import loop_bench
+    print("loop gain from synthetic AC columns")
+    frequency = grid(20, 1e5, 1e9)
+    expected = two_pole(frequency)
+    # injection of +0.5 and -0.5, the network side returns -T times the difference
+    data = ac_columns(frequency, (-expected / 2, expected / 2), (0.5 + 0 * frequency, -0.5 + 0 * frequency))
+    got_frequency, got = loop_bench.loop_gain(data)
+    assert np.allclose(got_frequency, frequency)
+    assert np.allclose(got, expected)
+    unity, margin = stability.margins(got_frequency, got)
+    assert margin > 40
+    # swapped summing nodes give an inverted ratio, which the margin refuses
+    swapped = ac_columns(frequency, (expected / 2, -expected / 2), (0.5 + 0 * frequency, -0.5 + 0 * frequency))
+    with pytest.raises(stability.MarginError, match="not a negative-feedback"):
+        stability.margins(*loop_bench.loop_gain(swapped))
+
+
+def test_loop_gain_refuses_garbled_data():
+    from huitrim import loop_bench
+    with pytest.raises(loop_bench.BenchError, match="shape"):
+        loop_bench.loop_gain(np.zeros((5, 9)))
+    with pytest.raises(loop_bench.BenchError, match="shape"):
+        loop_bench.loop_gain(np.zeros(12))
+    frequency = grid(5, 1e5, 1e6)
+    with pytest.raises(loop_bench.BenchError, match="no injected"):
+        loop_bench.loop_gain(ac_columns(frequency, (1, -1), (0, 0)))
+
+
+def test_phase_levels_of_both_configurations():
+    from huitrim import loop_bench
+    hold = loop_bench.phase_levels("p1_hold")
+    integrate = loop_bench.phase_levels("p2_integrate")
+    assert hold == {"i1": True, "i1d": True, "i2": False, "i2d": False, "dacp": False, "dacn": False}
+    assert integrate == {"i1": False, "i1d": False, "i2": True, "i2d": True, "dacp": True, "dacn": False}
+    with pytest.raises(loop_bench.BenchError, match="unknown configuration"):
+        loop_bench.phase_levels("p3")
+
+
+def test_deck_uses_the_real_integrators_and_ramped_pins():
+    from huitrim import loop_bench
+    first = loop_bench.deck("ota1", "p2_integrate", 4, "h.spice", "n.spice", 1.2, "tran")
+    assert "integrator1" in first and "integrator2" in first and "testgate" in first
+    assert "xdut otavdd vss pinp pinn outp outn ib1 trim0 trim1 trim2 phi1 phi2 refp vcm ota1" in first
+    # code 4 drives trim2 alone, and every static pin ramps with the supply
+    assert "vtrim2 trimsource2 0 pwl(0 0 1e-06 1.2)" in first
+    assert "vtrim0 trimsource0 0 dc 0" in first
+    assert "vi2 i2source 0 pwl(0 0 1e-06 1.2)" in first and "vi1 i1source 0 dc 0" in first
+    assert "vdacp dacpsource 0 pwl(0 0 1e-06 1.2)" in first
+    second = loop_bench.deck("ota2", "p1_hold", 3, "h.spice", "n.spice", 1.08, "ac",
+                             {"cmfb": 0.6, "sump": 0.21, "sumn": 0.19})
+    assert "integrator2" in second and "integrator1" not in second
+    assert "vi1 i1source 0 dc 1.08" in second and "vdacp dacpsource 0 dc 0" in second
+    assert "vholdp holdp 0 dc 0.21" in second and "vholdn holdn 0 dc 0.19" in second
+    assert "ac dec 20 100k 2g" in second
+    with pytest.raises(loop_bench.BenchError, match="unknown analysis"):
+        loop_bench.deck("ota2", "p1_hold", 3, "h", "n", 1.08, "noise")
+
+
+def test_missing_cell_is_refused():
+    from huitrim import loop_bench
+    cells = "".join(f".subckt {name} a b\n.ends\n" for name in ("ota1", "integrator1", "testgate", "bias"))
+    with pytest.raises(loop_bench.BenchError, match="no subcircuit integrator2"):
+        loop_bench.check_cells(cells, "ota1")
+    loop_bench.check_cells(cells + ".subckt integrator2 a b\n.ends\n", "ota1")
+
+
+def test_operating_point_checks_in_both_directions():
+    from huitrim import loop_bench
+    settled = {"settled_outp": 0.30, "settled_outn": 0.30, "settled_sump": 0.200, "settled_sumn": 0.200}
+    good = {"v(outp)": 0.305, "v(outn)": 0.301, "v(sump)": 0.203, "v(sumn)": 0.198}
+    loop_bench.check_operating_point("p1_hold", good, settled)
+    for side, shift in (("v(sump)", 0.02), ("v(sumn)", -0.02)):
+        with pytest.raises(loop_bench.BenchError, match="summing node"):
+            loop_bench.check_operating_point("p2_integrate", dict(good, **{side: 0.2 + shift}), settled)
+    with pytest.raises(loop_bench.BenchError, match="off the settled output"):
+        loop_bench.check_operating_point("p1_hold", dict(good, **{"v(outp)": 0.34, "v(outn)": 0.34}), settled)
+    for outp, outn in ((0.36, 0.28), (0.28, 0.36)):
+        with pytest.raises(loop_bench.BenchError, match="not balanced"):
+            loop_bench.check_operating_point("p1_hold", dict(good, **{"v(outp)": outp, "v(outn)": outn}), settled)

@@ -270,3 +270,15 @@ def test_source_schedule_cuts_its_past():
     source.trim(4e-6)
     assert source.points[0] == (1e-6 + trim_bench.EDGE, 1.2)
     assert source.value(5e-6 + trim_bench.EDGE) == 0.0
+
+
+def test_long_waits_refresh_on_time():
+    instrument = SyntheticOta(loop_gains())
+    procedure = tester.Tester(instrument, log=quiet)
+    procedure.refresh()
+    for _ in range(7):
+        procedure.wait(0.1e-3 + 1e-17)
+    procedure.wait(2.5e-3)
+    procedure.wait(1e-3)
+    print(f"{instrument.refreshes} refreshes over {1e3 * instrument.time:.3f} ms")
+    assert instrument.refreshes == 5
