@@ -4,7 +4,8 @@ Huitrim modulator, DC input
 .include cells/huitrim.spice
 
 * parameters
-.param code=4
+* held code of the nominal sample, as the trim bench chooses it at tt
+.param code=5
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)}

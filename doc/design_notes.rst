@@ -35,3 +35,36 @@ Settling read during the switch edge
 
 ngspice stalled on the bias pin
    With the 10 uA bias source tied straight to the bias diode, the modulator runs stopped with "timestep too small" at node ibias, each time about 6 ns after a falling clock edge (tt at +0.16 V, ss_cold at +0.16 V). Tighter gmin, a lower integration order and trapezoidal integration did not help, and a reltol of 3e-4 did at a 60 % longer run time. The benches now feed the pin as a pad does, through 1 pF of pad load and a 1 kOhm series resistor, which runs cleanly at reltol 1e-3.
+
+First OTA
+---------
+
+Wide PMOS fingers carried a fraction of their current
+   A 96 um single-finger PMOS tail carried 1.2 uA where 120 uA was expected, and 24 um fingers carried about half. Every PMOS is now built from 4 to 5 um fingers, as units of the bias diode.
+
+k drifted by about 0.1 across process
+   The diode used 0.7 um fingers and the cross-coupled and trim devices 0.22 um fingers. The narrow-width threshold shift differs by corner, so the cross-to-diode current ratio went from 1.05 at ss to 1.63 at ff, the gain at ss fell by about 4 dB and ff latched one code early. Diode, cross-coupled and trim devices are now built from identical 0.22u/0.3u fingers, which brings tt and ss_cold within 0.1 dB of each other at every code.
+
+Output common mode moved with the mirror ratio
+   With the output device on 0.8 um fingers the mirror ratio drifted with the corner and the output common mode sat 20 to 27 mV low at ss_cold. The same 0.22 um fingers bring the shift between tt and ss_cold to about 4 mV.
+
+Gain short of the budget at the planned current
+   The sg13_lv NMOS has a gm/gds of only about 20 at 0.3 V, and at a fixed unity-gain frequency the gain is set by CL over the output conductance. With B = 1 and the planned current the gain at k = 0.8 came out near 47 dB. NMOS bleed sinks at the mirror nodes, which take part of the input current past the diode, and a tail raised from 75 to 125 uA recovered about 3 dB, at about 70 uW more than the budget. The gain also follows (1 + k)/(1 - k) rather than A0/(1 - k), because the diode current falls as I1/(1 + k).
+
+AC operating point far from the settled one
+   With a 10 GOhm hold, junction leakage pulled the CMFB control node up by 0.12 V in the AC bench and moved the output common mode by 220 mV. The loop bench now holds the node through 1 GOhm and adjusts the hold source until the operating point's output common mode matches the value the preceding transient settled to.
+
+Production tester
+-----------------
+
+CMFB control node drifts while the clock is stopped
+   After a refresh at tt the ota1 control node rose about 14 mV/ms and the output common mode fell 50 mV in 0.5 ms, and railed outputs still move about 150 mV over a 1 ms stop. The tester refreshes the CMFB before every reading and compares only readings taken after equal waits.
+
+Lengthening the wait within a reading chased the drift
+   Each longer wait added more CMFB drift, the waits grew to 1 ms, and one sample took 186 readings. The wait is now constant within one settled value, and the measured decay only lengthens the wait for the next value.
+
+A latching code can hide at one edge of its window
+   A search on a latching code lands on one edge of the latch window, so a single approach test at that crossing can miss the latch (synthetic case of a 0.3 mV window). The tester adds a memory check, approaching the far end again from the near end, and tests 50 uV either side of a crossing where the code has no linear region.
+
+Breakpoints of a PWL changed during a transient
+   A PWL changed by ``alter`` in the middle of a transient sets no breakpoints, so its edges were stepped at 10 ns. Every new vertex is registered with ``ngSpice_SetBkpt``, the step limit is 5 us because ngspice drops breakpoints within about 1 ns of each other at a 10 us limit, and the clock is altered 5 cycles at a time because longer alter lines were occasionally garbled.

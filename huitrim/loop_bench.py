@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from huitrim import stability
+from huitrim import stability, tester, trim_bench
 
 PERIOD = 200e-9
 RAMP = 1e-6
@@ -315,8 +315,7 @@ def main(argv=None):
     parser.add_argument("ota", choices=sorted(NOMINAL_CODE))
     parser.add_argument("--code", type=int, default=None)
     arguments = parser.parse_args(argv)
-    code = NOMINAL_CODE[arguments.ota] if arguments.code is None else arguments.code
-    if not 0 <= code <= 7:
+    if arguments.code is not None and not 0 <= arguments.code <= 7:
         parser.error("code must be 0 to 7")
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -325,6 +324,15 @@ def main(argv=None):
         vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         sys.exit(f"loop bench needs the environment variable {missing}")
+
+    # Trim the nominal circuit at tt, since both OTAs share the code that the tester holds for ota1
+    code = arguments.code
+    if code is None:
+        try:
+            code = trim_bench.nominal_held_code(header, netlist, Path(workdir) / "trim")
+        except (trim_bench.SimulationError, tester.TesterError) as error:
+            sys.exit(f"loop bench failed in the nominal trim: {error}")
+        print(f"code = {code}")
     print(f"loop bench {arguments.ota} code {code} corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}", flush=True)
     started = time.monotonic()
     try:

@@ -158,15 +158,15 @@ def header_value(header_text, name):
     return float(match.group(1))
 
 
-def typical_header(header_text):
-    """The typical corner's header with the same seed, every device library at its mismatch section."""
-    seed = re.search(r"seed\s*=\s*(\d+)", header_text, re.I)
-    if not seed:
-        raise SimulationError("the header sets no seed, so the typical draw cannot be repeated")
-    sections = {"cornermoslv.lib": "mos_tt_mismatch", "cornermoshv.lib": "mos_tt_mismatch",
-                "cornercap.lib": "cap_typ_mismatch",
-                "cornerres.lib": "res_typ_mismatch", "cornerhbt.lib": "hbt_typ_mismatch",
-                "cornerdio.lib": "dio_tt"}
+TYPICAL_MISMATCH = {"cornermoslv.lib": "mos_tt_mismatch", "cornermoshv.lib": "mos_tt_mismatch",
+                    "cornercap.lib": "cap_typ_mismatch", "cornerres.lib": "res_typ_mismatch",
+                    "cornerhbt.lib": "hbt_typ_mismatch", "cornerdio.lib": "dio_tt"}
+TYPICAL_NOMINAL = {"cornermoslv.lib": "mos_tt", "cornermoshv.lib": "mos_tt", "cornercap.lib": "cap_typ",
+                   "cornerres.lib": "res_typ", "cornerhbt.lib": "hbt_typ", "cornerdio.lib": "dio_tt"}
+
+
+def retargeted_header(header_text, sections):
+    """The header moved to 1.2 V and 27 C, with each device library at the given section."""
     lines = []
     for line in header_text.splitlines():
         words = line.split()
@@ -175,12 +175,18 @@ def typical_header(header_text):
             if library in sections:
                 lines.append(f".lib {words[1]} {sections[library]}")
                 continue
-        if words and words[0].lower() in (".temp", ".param") and (
-                words[0].lower() == ".temp" or re.match(r"\.param\s+vdd\s*=", line.strip(), re.I)):
+        if words and (words[0].lower() == ".temp" or re.match(r"\.param\s+vdd\s*=", line.strip(), re.I)):
             continue
         lines.append(line)
     lines += [".temp 27", ".param vdd=1.2"]
     return "\n".join(lines) + "\n"
+
+
+def typical_header(header_text):
+    """The typical corner's header with the same seed, every device library at its mismatch section."""
+    if not re.search(r"seed\s*=\s*(\d+)", header_text, re.I):
+        raise SimulationError("the header sets no seed, so the typical draw cannot be repeated")
+    return retargeted_header(header_text, TYPICAL_MISMATCH)
 
 
 @dataclass
@@ -445,6 +451,24 @@ def run_stage(bench, task, start_balance=0.0, start_gain=None, code=None, log=No
     if process.exitcode != 0:
         raise SimulationError(f"{bench.kind} at {bench.name}: process exit code {process.exitcode}")
     return payload
+
+
+def nominal_header(header_text):
+    """The typical corner's header without mismatch, for benches of the nominal circuit."""
+    return retargeted_header(header_text, TYPICAL_NOMINAL)
+
+
+def nominal_held_code(header_path, netlist_path, folder):
+    """Run the tester on the nominal circuit at the typical corner and return its held code."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    typical_path = folder / "nominal_header.spice"
+    typical_path.write_text(nominal_header(Path(header_path).read_text()))
+    bench = Bench("ota1", "nominal", str(typical_path), str(netlist_path), str(folder), 1.2)
+    search = run_stage(bench, "search")
+    if "failure" in search:
+        raise SimulationError(f"the nominal circuit has no valid code: {search['failure']}")
+    return search["trim"]["code"]
 
 
 def _progress(text):
