@@ -12,8 +12,9 @@ Huitrim modulator, DC input
 .param tramp=1u
 .param period=200n
 
-* relaxed tolerance, the loop decisions match those at 1e-4 and the run takes half the time
-.option reltol=1e-3
+* relaxed tolerance, the loop decisions match those at 1e-4 in less time
+* At 1e-3 ngspice stalled near the bias pin a few nanoseconds after some falling clock edges.
+.option reltol=3e-4
 
 * supply and bias
 vdd vdd 0 pwl(0 0 {tramp} {vdd})

@@ -27,6 +27,9 @@ Integrators
 Settling of the C2s sampling path at ss_cold
    With 2u NMOS switches for the x1 sampling and top-plate switches, the C2s path read 164 ppm at the end of P1 at ss_cold (limit 100). The network itself settles in a few nanoseconds, but x1 still moves late in P1 while ota1 holds, and the capacitor lags it by the path's time constant. Switches of 4u halve that lag and give 58 ppm (``switches`` bench, schematic, ss_cold).
 
+Settling at the nominal held code
+   Once the loop and switch benches took the code from the trim search, the nominal sample was held at code 5 (k near 0.9) instead of code 4, and the switch settling at ss_cold rose from 58 to 492 ppm (limit 100). The error sits on the C2s path at the end of P1 and on the C1s path at the end of P2, where x1 still moves late in each phase. Centring the trim window of ota1, so that the nominal sample is held near k = 0.85, is the fix being designed. The row is listed as unmet until then.
+
 Benches
 -------
 
@@ -34,7 +37,7 @@ Settling read during the switch edge
    The first switch bench read each capacitor at the 90 % point of the falling phase. Gate feedthrough had already pulled the top plate by 3 mV there, which read as 65,000 ppm, and the falling-edge count also picked the wrong cycle after power-up. The bench now finds the phase ends from one P1 edge after 5.5 us and reads 2 ns before each switch starts to open.
 
 ngspice stalled on the bias pin
-   With the 10 uA bias source tied straight to the bias diode, the modulator runs stopped with "timestep too small" at node ibias, each time about 6 ns after a falling clock edge (tt at +0.16 V, ss_cold at +0.16 V). Tighter gmin, a lower integration order and trapezoidal integration did not help, and a reltol of 3e-4 did at a 60 % longer run time. The benches now feed the pin as a pad does, through 1 pF of pad load and a 1 kOhm series resistor, which runs cleanly at reltol 1e-3.
+   With the 10 uA bias source tied straight to the bias diode, the modulator runs stopped with "timestep too small" at node ibias, each time about 6 ns after a falling clock edge, when P2 closes. Tighter gmin, a lower integration order, trapezoidal integration, a higher iteration limit and shunt conductances did not help. The benches now feed the pin as a pad does, through 1 pF of pad load and a 1 kOhm series resistor, and run the modulator at reltol 3e-4, which the 1e-3 runs that had stalled (tt at -0.16 and +0.16 V, ss_cold at 0 V) pass. The ss_cold runs at -0.16 and +0.16 V still stop at 3e-4, 26 and 51 us in, so the cause is not found yet and those two densities are listed as unmeasured.
 
 First OTA
 ---------
@@ -53,6 +56,15 @@ Gain short of the budget at the planned current
 
 AC operating point far from the settled one
    With a 10 GOhm hold, junction leakage pulled the CMFB control node up by 0.12 V in the AC bench and moved the output common mode by 220 mV. The loop bench now holds the node through 1 GOhm and adjusts the hold source until the operating point's output common mode matches the value the preceding transient settled to.
+
+Summing nodes of the loop bench drifted
+   Held through 1 GOhm, the summing nodes were pulled to 0.35 V by leakage in P2 at ff_hot, so the first margin figure (43.8 deg) was taken at a wrong input common mode. The loop bench now holds them through 10 MOhm, starts its sweep at 100 kHz and fails if a summing node drifts more than 10 mV from its settled level.
+
+Binary trim step varies with mismatch
+   The smallest trim unit is two narrow fingers with about 15 % current sigma, so in a study of a resized ota1 the step from code 5 to code 6 ranged from 0.038 to 0.09 over 8 seeds and the held k reached 0.94. Seven equal units with a thermometer decoder, or larger units, would hold the step near 0.1. The committed array is binary.
+
+Common-mode drift counted as settling error
+   A large P2 step drags the x1 common mode down by about 20 mV, and the CMFB takes about 80 ns to restore it. The switch bench reads each side of every capacitor, so this drift shows as settling error at the end of P1 even where the differential output has settled. A faster common-mode path or a class-AB pull-up would reduce it.
 
 Production tester
 -----------------

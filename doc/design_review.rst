@@ -97,9 +97,9 @@ Second review
      - The phase margin was taken only at the nominal sample's held k, while a mismatch sample can be held at the top of the window (k = 0.9), where the margin is about 3 times worse in ratio.
      - serious
      - The margin is judged at the top of the held window.
-     - ``ota1_loop`` bench (see the README for what it runs).
+     - ``ota1_loop`` takes its code from a trim search of the nominal sample at tt, which holds it at code 5 (k near 0.9, the top of the window). Samples held above the window are still open and listed.
    * - 15
      - The CMFB was refreshed only after a code change, so with a real tester's 1 ms readings its control node drifts about 100 mV a code through leakage.
      - serious
      - The CMFB is refreshed with at least 10 clock cycles before every reading, and the stopped time is bounded.
-     - ``huitrim.tester`` and ``tests/test_tester.py``.
+     - ``huitrim.tester`` and ``tests/test_tester.py``. A trim run with tester-length readings of about 1 ms is still open and listed.
