@@ -37,7 +37,7 @@ Settling read during the switch edge
    The first switch bench read each capacitor at the 90 % point of the falling phase. Gate feedthrough had already pulled the top plate by 3 mV there, which read as 65,000 ppm, and the falling-edge count also picked the wrong cycle after power-up. The bench now finds the phase ends from one P1 edge after 5.5 us and reads 2 ns before each switch starts to open.
 
 ngspice stalled on the bias pin
-   With the 10 uA bias source tied straight to the bias diode, the modulator runs stopped with "timestep too small" at node ibias, each time about 6 ns after a falling clock edge, when P2 closes. Tighter gmin, a lower integration order, trapezoidal integration, a higher iteration limit and shunt conductances did not help. The benches now feed the pin as a pad does, through 1 pF of pad load and a 1 kOhm series resistor, and run the modulator at reltol 3e-4, which the 1e-3 runs that had stalled (tt at -0.16 and +0.16 V, ss_cold at 0 V) pass. The ss_cold runs at -0.16 and +0.16 V still stop at 3e-4, 26 and 51 us in, so the cause is not found yet and those two densities are listed as unmeasured.
+   With the 10 uA bias source tied straight to the bias diode, the modulator runs stopped with "timestep too small" at node ibias, each time about 6 ns after a falling clock edge, when P2 closes. Tighter gmin, a lower integration order, trapezoidal integration, a higher iteration limit and shunt conductances did not help. The benches now feed the pin as a pad does, through 1 pF of pad load and a 1 kOhm series resistor, and run the modulator at reltol 3e-4, which the 1e-3 runs that had stalled (tt at -0.16 and +0.16 V, ss_cold at 0 V) pass. The ss_cold runs at -0.16 and +0.16 V still stop at 3e-4, 26 and 51 us in, so the cause is not found yet and those two densities are listed as unmeasured. Feeding the pin from a 10 V source through 950 kOhm instead of a current source let both of those runs finish (0.297 and 0.703) but stalled the tt run at 0 V, 37.5 us in, so it was not kept.
 
 First OTA
 ---------
