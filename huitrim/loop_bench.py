@@ -28,7 +28,7 @@ CELLS = {"ota1": ("ota1", "integrator1", "integrator2", "testgate", "bias"),
          "ota2": ("ota2", "integrator2", "bias")}
 
 # held code of the nominal sample at tt, shared by both OTAs
-NOMINAL_CODE = {"ota1": 4, "ota2": 4}
+OTAS = ("ota1", "ota2")
 
 
 class BenchError(RuntimeError):
@@ -294,7 +294,7 @@ def measure_configuration(ota, configuration, code, workdir, header, netlist, vd
 
 def measure(ota, code, workdir, header, netlist, vdd):
     """Unity-gain frequency and phase margin of both configurations and the worse of them."""
-    if ota not in NOMINAL_CODE:
+    if ota not in OTAS:
         raise BenchError(f"unknown OTA {ota}")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -312,7 +312,7 @@ def measure(ota, code, workdir, header, netlist, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="loop gain of an integrator OTA")
-    parser.add_argument("ota", choices=sorted(NOMINAL_CODE))
+    parser.add_argument("ota", choices=OTAS)
     parser.add_argument("--code", type=int, default=None)
     arguments = parser.parse_args(argv)
     if arguments.code is not None and not 0 <= arguments.code <= 7:
