@@ -8,8 +8,8 @@ xmclkp clock_n clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=
 
 * sense amplifier
 xmtail tail clock_n vdd vdd sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ L 1u limits the tail to 26 uA at tt, so the pair integrates at gm/ID 12
-xminp drain_p inp tail vdd sg13_lv_pmos w=8u l=0.5u as=2.4p ad=2.4p ps=16.6u pd=16.6u $ gm/ID 12 at 13 uA a side, 4 um2 for 1.1 mV sigma
-xminn drain_n inn tail vdd sg13_lv_pmos w=8u l=0.5u as=2.4p ad=2.4p ps=16.6u pd=16.6u $ matched to xminp
+xminp drain_p inp tail vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ gm/ID 12 at 13 uA a side, 4 um2 for 1.1 mV sigma
+xminn drain_n inn tail vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ matched to xminp
 xmlatp out_p out_n drain_p vdd sg13_lv_pmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 1 um2, 2.2 mV sigma each
 xmlatn out_n out_p drain_n vdd sg13_lv_pmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ matched to xmlatp
 xmregp out_p out_n vss vss sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ L 1u, 2 um2 for 2.8 mV sigma each, divided by the pair gain

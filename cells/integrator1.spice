@@ -22,10 +22,10 @@ xms2p tp i1 vcm vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xms2n tn i1 vcm vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * reference switches, 0.4 V at ss_cold is 7.8 kOhm um, so 10u keeps the P2 path under 1.8 kOhm
-xms3p bp dacp refp vss sg13_lv_nmos w=10u l=0.13u as=3p ad=3p ps=20.6u pd=20.6u
+xms3p bp dacp refp vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xms4p bp dacn refn vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xms3n bn dacp refn vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xms4n bn dacn refp vss sg13_lv_nmos w=10u l=0.13u as=3p ad=3p ps=20.6u pd=20.6u
+xms4n bn dacn refp vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * summing-node switches on i2; the p-side charge enters the node fed back from outp
 xms5p tp i2 sumn vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
