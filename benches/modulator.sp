@@ -4,8 +4,7 @@ Huitrim modulator, DC input
 .include cells/huitrim.spice
 
 * parameters
-* held code of the nominal sample, as the trim bench chooses it at tt
-.param code=5
+* trim pins at the nominal held code, which huitrim.deck_bench passes in as code
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)}
@@ -67,12 +66,16 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 tran 10n 59.3u
-wrdata dout.txt v(dout) v(clk)
+rusage totcpu
+print length(time)
+
+* bitstream and state common modes for huitrim.deck_bench
+let x1cm = (v(xdut.x1p)+v(xdut.x1n))/2
+let x2cm = (v(xdut.x2p)+v(xdut.x2n))/2
+wrdata dout.txt v(dout) v(clk) x1cm x2cm
 
 * power and common modes over the counted window
 let supply = -v(vdd)*i(vdd)
-let x1cm = (v(xdut.x1p)+v(xdut.x1n))/2
-let x2cm = (v(xdut.x2p)+v(xdut.x2n))/2
 let s2cm = (v(xdut.s2p)+v(xdut.s2n))/2
 meas tran pavg avg supply from=7.9u to=59.1u
 meas tran cm1 avg x1cm from=53u to=59u

@@ -5,8 +5,7 @@ Huitrim switch settling
 
 * parameters
 .param vin=0.16
-* held code of the nominal sample, as the trim bench chooses it at tt
-.param code=5
+* trim pins at the nominal held code, which huitrim.deck_bench passes in as code
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)}
@@ -60,25 +59,24 @@ xdut vdd 0 clk inp inn refp refn vcm ibias trim0 trim1 trim2 test atp atn dout h
 * tighter tolerance, the residue sits near 100 ppm of a 0.1 V step
 .option reltol=1e-5 vntol=1e-8 abstol=1e-13
 
-.save v(clk) v(vdd) v(xdut.i1) v(xdut.i2) v(xdut.dacp) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
+.save v(clk) v(vdd) v(xdut.i1) v(xdut.i2) v(xdut.dacp) v(xdut.dacn) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
 + v(xdut.x1p) v(xdut.x1n) v(inp_src) v(inn_src) v(vcm_src) v(refp_src) v(refn_src)
 + v(xdut.xint1.tp) v(xdut.xint1.bp) v(xdut.xint1.tn) v(xdut.xint1.bn)
 + v(xdut.xint2.tp) v(xdut.xint2.bp) v(xdut.xint2.tn) v(xdut.xint2.bn) v(xdut.xint2.dp) v(xdut.xint2.dn)
 
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
 tran 0.2n 6.3u
+rusage totcpu
+print length(time)
 
-* phase ends around 5.5 us, read 2 ns before the first switch starts to open
-let level = 0.9*v(vdd)[length(v(vdd))-1]
-meas tran t_p1 when v(xdut.i1)=level fall=1 td=5.5u
-let t_p1_before = t_p1 - 150n
-meas tran t_p2_before when v(xdut.i2)=level fall=1 td=$&t_p1_before
-meas tran t_p2 when v(xdut.i2)=level fall=1 td=$&t_p1
-let t_a = t_p2_before - 2n
-let t_b = t_p1 - 2n
-let t_c = t_p2 - 2n
-meas tran d_c find v(xdut.dacp) at=t_c
+* phases and DAC select
+let i1 = v(xdut.i1)
+let i2 = v(xdut.i2)
+let dacp = v(xdut.dacp)
+let dacn = v(xdut.dacn)
 
 * capacitor voltages, plus plate minus minus plate
 let c1p = v(xdut.xint1.tp)-v(xdut.xint1.bp)
@@ -88,75 +86,21 @@ let c2n = v(xdut.xint2.tn)-v(xdut.xint2.bn)
 let cdp = v(xdut.xint2.tp)-v(xdut.xint2.dp)
 let cdn = v(xdut.xint2.tn)-v(xdut.xint2.dn)
 
-* targets while each path is closed
-let refp_sel = v(refp_src)
-let refn_sel = v(refn_src)
-if d_c < level/2
-  let refp_sel = v(refn_src)
-  let refn_sel = v(refp_src)
-end
-let c1p_p1 = v(vcm_src)-v(inp_src)
-let c1n_p1 = v(vcm_src)-v(inn_src)
-let c1p_p2 = v(xdut.s1n)-refp_sel
-let c1n_p2 = v(xdut.s1p)-refn_sel
-let c2p_p1 = v(vcm_src)-v(xdut.x1p)
-let c2n_p1 = v(vcm_src)-v(xdut.x1n)
-let c2p_p2 = v(xdut.s2n)-(v(xdut.xint2.bp)+v(xdut.xint2.bn))/2
-let c2n_p2 = v(xdut.s2p)-(v(xdut.xint2.bp)+v(xdut.xint2.bn))/2
-let cdp_p2 = v(xdut.s2n)-refp_sel
-let cdn_p2 = v(xdut.s2p)-refn_sel
+* sources and the nodes the plates connect to
+let inp = v(inp_src)
+let inn = v(inn_src)
+let vcm = v(vcm_src)
+let refp = v(refp_src)
+let refn = v(refn_src)
+let s1p = v(xdut.s1p)
+let s1n = v(xdut.s1n)
+let s2p = v(xdut.s2p)
+let s2n = v(xdut.s2n)
+let x1p = v(xdut.x1p)
+let x1n = v(xdut.x1n)
+let b2mid = (v(xdut.xint2.bp)+v(xdut.xint2.bn))/2
 
-* error over step, floored at 50 mV so a near-zero step cannot inflate it
-let worst = 0
-foreach cap c1p c1n c2p c2n
-  meas tran va find $cap at=t_a
-  meas tran vb find $cap at=t_b
-  meas tran vc find $cap at=t_c
-  meas tran tb find {$cap}_p1 at=t_b
-  meas tran tc find {$cap}_p2 at=t_c
-  let s1 = abs(tb-va)
-  let s2 = abs(tc-vb)
-  if s1 < 0.05
-    let s1 = 0.05
-  end
-  if s2 < 0.05
-    let s2 = 0.05
-  end
-  let e1 = abs(vb-tb)/s1*1e6
-  let e2 = abs(vc-tc)/s2*1e6
-  echo "settle_{$cap}_p1_ppm = $&e1"
-  echo "settle_{$cap}_p2_ppm = $&e2"
-  if e1 > worst
-    let worst = e1
-  end
-  if e2 > worst
-    let worst = e2
-  end
-end
-foreach cap cdp cdn
-  meas tran va find $cap at=t_a
-  meas tran vb find $cap at=t_b
-  meas tran vc find $cap at=t_c
-  meas tran tc find {$cap}_p2 at=t_c
-  let s1 = abs(va)
-  let s2 = abs(tc-vb)
-  if s1 < 0.05
-    let s1 = 0.05
-  end
-  if s2 < 0.05
-    let s2 = 0.05
-  end
-  let e1 = abs(vb)/s1*1e6
-  let e2 = abs(vc-tc)/s2*1e6
-  echo "settle_{$cap}_p1_ppm = $&e1"
-  echo "settle_{$cap}_p2_ppm = $&e2"
-  if e1 > worst
-    let worst = e1
-  end
-  if e2 > worst
-    let worst = e2
-  end
-end
-echo "settle_ppm = $&worst"
+* settling is judged from this file by huitrim.switch_bench
+wrdata switches.txt i1 i2 dacp dacn c1p c1n c2p c2n cdp cdn inp inn vcm refp refn s1p s1n s2p s2n x1p x1n b2mid
 .endc
 .end

@@ -4,8 +4,7 @@ Huitrim modulator, band-edge tone
 .include cells/huitrim.spice
 
 * parameters
-* held code of the nominal sample, as the trim bench chooses it at tt
-.param code=5
+* trim pins at the nominal held code, which huitrim.deck_bench passes in as code
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)}
@@ -69,6 +68,8 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 tran 10n 72.2u
+rusage totcpu
+print length(time)
 wrdata dout.txt v(dout) v(clk)
 
 * peak state swing a side, after the settling cycles

@@ -25,8 +25,8 @@ def _column(names, wanted):
     raise WaveformError(f"no column named v({wanted}) or {wanted} in the header ({' '.join(names)})")
 
 
-def read_waveform(path):
-    """Read an ngspice wrdata file (wr_vecnames, wr_singlescale) into time, dout, clk."""
+def read_table(path, wanted):
+    """Read the named columns of an ngspice wrdata file (wr_vecnames, wr_singlescale), time first."""
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"waveform file {path} is missing")
@@ -38,8 +38,7 @@ def read_waveform(path):
     names = [name.lower() for name in lines[0]]
     if names[0] != "time":
         raise WaveformError(f"{path}: the header must start with time, found {lines[0][0]}")
-    dout_column = _column(names, "dout")
-    clk_column = _column(names, "clk")
+    columns = [_column(names, name.lower()) for name in wanted]
 
     # Parse the numbers
     rows = []
@@ -59,7 +58,12 @@ def read_waveform(path):
     time = table[:, 0]
     if np.any(np.diff(time) < 0):
         raise WaveformError(f"{path}: time runs backwards")
-    return time, table[:, dout_column], table[:, clk_column]
+    return (time, *(table[:, column] for column in columns))
+
+
+def read_waveform(path):
+    """Read time, dout and clk from an ngspice wrdata file."""
+    return read_table(path, ["dout", "clk"])
 
 
 def falling_edges(time, clk):
@@ -91,6 +95,24 @@ def window(bits, skip, count):
 
 def ones_density(bits, skip, count):
     return float(np.mean(window(bits, skip, count)))
+
+
+def largest_dip(time, clk, signal, skip, count):
+    """Largest departure of signal from its value at the end of each counted cycle, within that cycle.
+
+    A cycle runs from one falling clk edge to the next, as in bitstream, so the window is the one
+    whose decisions the density counts.
+    """
+    edges, _ = falling_edges(time, clk)
+    if len(edges) < skip + count + 1:
+        raise WaveformError(f"found {len(edges)} clock edges, {skip} skipped and {count} counted need {skip + count + 1}")
+    largest = 0.0
+    for start, stop in zip(edges[skip:skip + count], edges[skip + 1:skip + count + 1]):
+        inside = (time >= start) & (time <= stop)
+        settled = float(np.interp(stop, time, signal))
+        values = np.concatenate([signal[inside], [float(np.interp(start, time, signal)), settled]])
+        largest = max(largest, float(np.max(np.abs(values - settled))))
+    return largest
 
 
 def main(argv=None):
