@@ -13,6 +13,8 @@ Huitrim modulator, DC input
 
 * relaxed tolerance, the loop decisions match those at 1e-4 in less time
 * At 1e-3 ngspice stalled near the bias pin a few nanoseconds after some falling clock edges.
+* A looser charge or truncation tolerance (chgtol=3e-13 or trtol=50) keeps the first 90 decisions
+* in less than half the time, but ngspice then stalls at the bias pad near 55 us at tt.
 .option reltol=3e-4
 
 * supply and bias
@@ -66,7 +68,6 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 tran 10n 59.3u
-rusage totcpu
 print length(time)
 
 * bitstream and state common modes for huitrim.deck_bench
