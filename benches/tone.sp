@@ -14,7 +14,7 @@ Huitrim modulator, band-edge tone
 * relaxed tolerance, the loop decisions match those at 1e-4 in less time
 * At 1e-3 ngspice stalled near the bias pin a few nanoseconds after some falling clock edges.
 * A looser charge or truncation tolerance (chgtol=3e-13 or trtol=50) keeps the first 90 decisions
-* in less than half the time, but ngspice then stalls at the bias pad near 55 us at tt.
+* in about half the time, but ngspice then stalls at the bias pad after 52 us at tt.
 .option reltol=3e-4
 
 * supply and bias
