@@ -4,8 +4,7 @@ Huitrim modulator, band-edge tone
 .include cells/huitrim.spice
 
 * parameters
-* held code of the nominal sample, as the trim bench chooses it at tt
-.param code=5
+* trim pins at the nominal held code, which huitrim.deck_bench passes in as code
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)}
@@ -14,6 +13,8 @@ Huitrim modulator, band-edge tone
 
 * relaxed tolerance, the loop decisions match those at 1e-4 in less time
 * At 1e-3 ngspice stalled near the bias pin a few nanoseconds after some falling clock edges.
+* A looser charge or truncation tolerance (chgtol=3e-13 or trtol=50) keeps the first 90 decisions
+* in about half the time, but ngspice then stalls at the bias pad after 52 us at tt.
 .option reltol=3e-4
 
 * supply and bias
@@ -69,6 +70,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 tran 10n 72.2u
+print length(time)
 wrdata dout.txt v(dout) v(clk)
 
 * peak state swing a side, after the settling cycles
