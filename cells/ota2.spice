@@ -9,14 +9,18 @@ xmbn biasn ibias vdd vdd sg13_lv_pmos w=1.6u l=1u as=0.544p ad=0.544p ps=3.88u p
 xmbnd biasn biasn vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NMOS bias diode, L 1u
 xmcasn casp biasn vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; PMOS cascode bias leg, one bias diode
 xmcasd casp casp vdd vdd sg13_lv_pmos w=0.5u l=3u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak diode in strong inversion, casp a cascode Vgs plus 0.3 V below vdd
-xmcnb casn ibias vdd vdd sg13_lv_pmos w=1.6u l=1u as=0.544p ad=0.544p ps=3.88u pd=3.88u ; NMOS cascode bias leg, 0.4 of the diode
+xmcnb casn ibias vdd vdd sg13_lv_pmos w=3.2u l=1u as=1.088p ad=1.088p ps=7.08u pd=7.08u ; NMOS cascode bias leg, 2 uA
 xmcnd casn casn vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak diode in strong inversion, casn a cascode Vgs plus about 0.12 V
 
 * CMFB reference leg
+* Two units on each mirror node copy the sink current into the diode of the output sources
+* through a cascode like the output ones, so cmref follows the sinks over code and corner.
 * The refresh capacitors charge from this leg rather than from ibias, so their kicks never
 * reach the tail mirror gate. The MIM capacitor holds cmref through each refresh.
-xmrefn cmref biasn vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sink from the NMOS bias diode
-xmrefd cmref cmref vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; diode of the output sources
+xmrefp refsink mirp vss vss sg13_lv_nmos w=1.2u l=0.3u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u ; 2 units on each mirror node, 4/9 of one sink
+xmrefn refsink mirn vss vss sg13_lv_nmos w=1.2u l=0.3u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u
+xmrefc cmref casn refsink vss sg13_lv_nmos w=1.76u l=0.3u ng=4 as=0.4664p ad=0.3344p ps=4.76u pd=3.28u ; cascode at the output cascode's density
+xmrefd cmref cmref vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; diode of the output sources, 4/9 of xm6
 xcref cmref vdd cap_cmim w=18u l=18u ; 0.5 pF decoupling
 
 * input pair
@@ -123,14 +127,14 @@ xmd7ip therm7 nand7 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u
 
 * cascoded output sinks
 xm5p sinkp mirp vss vss sg13_lv_nmos w=5.4u l=0.3u ng=9 as=1.116p ad=1.116p ps=9.72u pd=9.72u ; B = 1, 9 units as the diode
-xm4p outp casn sinkp vss sg13_lv_nmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; gm/ID 20, holds the sink drain near 0.12 V
+xm4p outp casn sinkp vss sg13_lv_nmos w=3.96u l=0.3u ng=9 as=0.8184p ad=0.8184p ps=8.12u pd=8.12u ; gm/ID 20, holds the sink drain near 0.12 V
 xm5n sinkn mirn vss vss sg13_lv_nmos w=5.4u l=0.3u ng=9 as=1.116p ad=1.116p ps=9.72u pd=9.72u ; matched to xm5p
-xm4n outn casn sinkn vss sg13_lv_nmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xm4n outn casn sinkn vss sg13_lv_nmos w=3.96u l=0.3u ng=9 as=0.8184p ad=0.8184p ps=8.12u pd=8.12u
 
 * cascoded output sources, gates driven by the CMFB
-xm6p srcp cmfb vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 4 fingers of the reference diode, about 7 uA at cmfb = cmref
+xm6p srcp cmfb vdd vdd sg13_lv_pmos w=18u l=1u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u ; 9/4 of the reference diode, so the sink current at cmfb = cmref
 xm7p outp casp srcp vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; cascode, L 0.5u, lifts the source gds out of the gain
-xm6n srcn cmfb vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xm6n srcn cmfb vdd vdd sg13_lv_pmos w=18u l=1u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
 xm7n outn casp srcn vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * output loads
