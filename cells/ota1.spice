@@ -21,6 +21,9 @@ xmrefp refsink mirp vss vss sg13_lv_nmos w=1.2u l=0.3u ng=2 as=0.408p ad=0.228p 
 xmrefn refsink mirn vss vss sg13_lv_nmos w=1.2u l=0.3u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u
 xmrefc cmref casn refsink vss sg13_lv_nmos w=5.32u l=0.3u ng=4 as=1.4098p ad=1.0108p ps=10.1u pd=6.84u ; cascode at the output cascode's density
 xmrefd cmref cmref vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; diode of the output sources, 4/9 of xm6
+* The class-AB pull-up carries part of the output current, so its copy is taken off the leg.
+xmrefap cmref abp vdd vdd sg13_lv_pmos w=0.89u l=0.3u as=0.3026p ad=0.3026p ps=2.46u pd=2.46u ; 2/3 of an AB finger, 2/9 of one AB mirror
+xmrefan cmref abn vdd vdd sg13_lv_pmos w=0.89u l=0.3u as=0.3026p ad=0.3026p ps=2.46u pd=2.46u
 xcref cmref vdd cap_cmim w=18u l=18u ; 0.5 pF decoupling
 
 * input pair
@@ -130,6 +133,16 @@ xm5p sinkp mirp vss vss sg13_lv_nmos w=5.4u l=0.3u ng=9 as=1.116p ad=1.116p ps=9
 xm4p outp casn sinkp vss sg13_lv_nmos w=11.97u l=0.3u ng=9 as=2.4738p ad=2.4738p ps=17.02u pd=17.02u ; gm/ID 20, holds the sink drain near 0.12 V
 xm5n sinkn mirn vss vss sg13_lv_nmos w=5.4u l=0.3u ng=9 as=1.116p ad=1.116p ps=9.72u pd=9.72u ; matched to xm5p
 xm4n outn casn sinkn vss sg13_lv_nmos w=11.97u l=0.3u ng=9 as=2.4738p ad=2.4738p ps=17.02u pd=17.02u
+
+* class-AB pull-up
+* Two units on the opposite mirror node drive a PMOS mirror into the source cascode, so
+* each output pulls up with the current that the other side's sink pulls down.
+xm8p abp mirn vss vss sg13_lv_nmos w=1.2u l=0.3u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u ; 2 units, 2/9 of the sink
+xm9dp abp abp vdd vdd sg13_lv_pmos w=2.66u l=0.3u ng=2 as=0.9044p ad=0.5054p ps=6.68u pd=3.42u ; PMOS diode, gm/ID 12 at 6 uA, L 0.3u for a mirror pole near 1 GHz
+xm9p srcp abp vdd vdd sg13_lv_pmos w=3.99u l=0.3u ng=3 as=0.9576p ad=0.9576p ps=6.76u pd=6.76u ; 1.5 times the diode
+xm8n abn mirp vss vss sg13_lv_nmos w=1.2u l=0.3u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u
+xm9dn abn abn vdd vdd sg13_lv_pmos w=2.66u l=0.3u ng=2 as=0.9044p ad=0.5054p ps=6.68u pd=3.42u
+xm9n srcn abn vdd vdd sg13_lv_pmos w=3.99u l=0.3u ng=3 as=0.9576p ad=0.9576p ps=6.76u pd=6.76u
 
 * cascoded output sources, gates driven by the CMFB
 xm6p srcp cmfb vdd vdd sg13_lv_pmos w=18u l=1u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u ; 9/4 of the reference diode, so the sink current at cmfb = cmref
