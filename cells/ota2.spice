@@ -4,7 +4,7 @@
 
 * bias from the ibias pin
 xmbias ibias ibias vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; diode at the pin, 2.5 uA, L 1u, the 4u finger is the unit of every PMOS source
-xmtail tail ibias vdd vdd sg13_lv_pmos w=48u l=1u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; 12 diode fingers, 30 uA
+xmtail tail ibias vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; 8 diode fingers, 20 uA
 xmbn biasn ibias vdd vdd sg13_lv_pmos w=1.6u l=1u as=0.544p ad=0.544p ps=3.88u pd=3.88u ; 0.4 of the diode into the NMOS bias diode
 xmbnd biasn biasn vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NMOS bias diode, L 1u
 xmcasn casp biasn vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; PMOS cascode bias leg, one bias diode
@@ -27,13 +27,13 @@ xmrefan cmref abn vdd vdd sg13_lv_pmos w=0.4u l=0.3u as=0.136p ad=0.136p ps=1.48
 xcref cmref vdd cap_cmim w=18u l=18u ; 0.5 pF decoupling
 
 * input pair
-xm1p mirp inp tail tail sg13_lv_pmos w=16u l=0.3u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; gm/ID 17 at 15 uA, L 0.3u for gm/gds 45
-xm1n mirn inn tail tail sg13_lv_pmos w=16u l=0.3u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; matched to xm1p
+xm1p mirp inp tail tail sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; gm/ID 12 at 10 uA, kept below the mirror gm/ID so that the mirror pole stays above the UGF
+xm1n mirn inn tail tail sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; matched to xm1p
 
 * mirror diodes
 * Diode, cross-coupled, trim and sink devices are all 0.6u/0.3u unit fingers, so the
 * trim step and the mirror ratio are finger counts.
-xm3p mirp mirp vss vss sg13_lv_nmos w=5.4u l=0.3u ng=9 as=1.116p ad=1.116p ps=9.72u pd=9.72u ; 9 units, gm/ID 20 at 8 uA
+xm3p mirp mirp vss vss sg13_lv_nmos w=5.4u l=0.3u ng=9 as=1.116p ad=1.116p ps=9.72u pd=9.72u ; 9 units, gm/ID 22 at 5.5 uA
 xm3n mirn mirn vss vss sg13_lv_nmos w=5.4u l=0.3u ng=9 as=1.116p ad=1.116p ps=9.72u pd=9.72u ; matched to xm3p
 
 * cross-coupled load, fixed part
