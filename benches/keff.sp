@@ -35,13 +35,16 @@ vtest2 xota2.mirp xota2.mirn dc 0
 .control
 set num_threads=1
 
+* The test signals move the nodes by about 1 mV, so the solution must be far tighter
+option reltol=1e-6 vntol=1e-10 abstol=1e-15
+
 * supply level for the trim pins
 op
 let supply = v(vdd)
 set supply = "$&supply"
-set delta = 2e-8
-set minus = -2e-8
-set step = 5e-4
+set delta = 2e-7
+set minus = -2e-7
+set step = 1e-3
 set codes = ( 0 1 2 3 4 5 6 7 )
 set last1 = 0
 set last2 = 0
@@ -109,6 +112,11 @@ foreach code $codes
   let gdm1 = -($dmplus1 - $dmminus1)/$step
   let gcm2 = 4*$delta/($cmplus2 - $cmminus2)
   let gdm2 = -($dmplus2 - $dmminus2)/$step
+  let broken = (gcm1 le 0) | (gcm2 le 0)
+  if broken
+    echo "error: common-mode conductance not positive at code $code"
+    quit 1
+  end
   let keff1 = (gcm1 - gdm1)/(gcm1 + gdm1)
   let keff2 = (gcm2 - gdm2)/(gcm2 + gdm2)
   echo "keff1_code$code = $&keff1"
