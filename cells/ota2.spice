@@ -10,7 +10,7 @@ xmbnd biasn biasn vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2
 xmcasn casp biasn vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; PMOS cascode bias leg, one bias diode
 xmcasd casp casp vdd vdd sg13_lv_pmos w=0.5u l=3u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak diode in strong inversion, casp a cascode Vgs plus 0.3 V below vdd
 xmcnb casn ibias vdd vdd sg13_lv_pmos w=3.2u l=1u as=1.088p ad=1.088p ps=7.08u pd=7.08u ; NMOS cascode bias leg, 2 uA
-xmcnd casn casn vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak diode in strong inversion, casn a cascode Vgs plus about 0.12 V
+xmcnd casn casn vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak diode in strong inversion, casn a cascode Vgs plus about 0.1 V
 
 * CMFB reference leg
 * Two units on each mirror node copy the sink current into the diode of the output sources
@@ -42,7 +42,7 @@ xmcn mirn mirp vss vss sg13_lv_nmos w=2.4u l=0.3u ng=4 as=0.636p ad=0.456p ps=5.
 
 * trim array, seven equal units a side
 * Each unit has its own source switch, so its junctions stay off the mirror node.
-xmt1p mirp mirn trim1p vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; one unit, about 0.1 of k
+xmt1p mirp mirn trim1p vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; one unit, 0.18 um2 of gate for about 9 % current sigma, 0.1 of k
 xms1p trim1p therm1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch, 2u so that its drop stays under 2 % of the unit Vgs
 xmt1n mirn mirp trim1n vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xms1n trim1n therm1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -130,7 +130,7 @@ xmd7ip therm7 nand7 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u
 
 * cascoded output sinks
 xm5p sinkp mirp vss vss sg13_lv_nmos w=5.4u l=0.3u ng=9 as=1.116p ad=1.116p ps=9.72u pd=9.72u ; B = 1, 9 units as the diode
-xm4p outp casn sinkp vss sg13_lv_nmos w=3.96u l=0.3u ng=9 as=0.8184p ad=0.8184p ps=8.12u pd=8.12u ; gm/ID 20, holds the sink drain near 0.12 V
+xm4p outp casn sinkp vss sg13_lv_nmos w=3.96u l=0.3u ng=9 as=0.8184p ad=0.8184p ps=8.12u pd=8.12u ; gm/ID 20, holds the sink drain at 0.08 to 0.14 V over the corners
 xm5n sinkn mirn vss vss sg13_lv_nmos w=5.4u l=0.3u ng=9 as=1.116p ad=1.116p ps=9.72u pd=9.72u ; matched to xm5p
 xm4n outn casn sinkn vss sg13_lv_nmos w=3.96u l=0.3u ng=9 as=0.8184p ad=0.8184p ps=8.12u pd=8.12u
 
