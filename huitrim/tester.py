@@ -41,18 +41,24 @@ class Instrument(ABC):
 class Settings:
     """Tester settings, in volts, seconds and ohms.
 
-    The 40 us floor on the wait covers the settling seen after an input step, about 3.5 us at the
-    held code, and costs little beside the CMFB refresh that precedes every reading.
+    The clock may stay stopped until the output common mode would droop by droop_budget, at the
+    rate measured at the start of each run. The 15 us floor on the wait covers the settling seen
+    after an input step, about 3.5 us at the held code.
     """
     c1i: float = 13.3e-12
     source_ohm: float = 350.0
     gain_start: float = 1000.0
     codes: int = 8
     settle_taus: float = 5.0
-    wait_min: float = 40e-6
+    wait_min: float = 15e-6
+    wait_max: float = 1e-3
     stopped_max: float = 1e-3
-    refresh_cycles: int = 10
-    refresh_each_sample: bool = True
+    droop_probe: float = 50e-6
+    droop_budget: float = 20e-3
+    refresh_cycles: int = 3
+    full_refresh_cycles: int = 6
+    decay_ratio: float = 0.98
+    search_share: float = 0.05
     reading_step: float = 1e-3
     readings_max: int = 16
     approach: float = 10e-3
@@ -64,7 +70,6 @@ class Settings:
     rail_level: float = 0.4
     rail_step: float = 20e-3
     clock_period: float = 200e-9
-    beside: float = 50e-6
     input_range: float = 50e-3
     gain_points_max: int = 4
 
@@ -78,6 +83,10 @@ class Reading:
     def differential(self):
         return self.outp - self.outn
 
+    @property
+    def common_mode(self):
+        return (self.outp + self.outn) / 2
+
 
 @dataclass
 class Approach:
@@ -86,6 +95,7 @@ class Approach:
     centred: bool
     below: Reading
     point: float = math.nan
+    undecided: bool = False
 
 
 @dataclass
@@ -94,6 +104,8 @@ class Balance:
     gain: float
     linear: bool
     latch: Approach = None
+    below: float = math.nan
+    above: float = math.nan
 
 
 @dataclass
@@ -104,6 +116,34 @@ class CodeResult:
     gain: float = math.nan
     balance: float = math.nan
     linear: bool = True
+    undecided: bool = False
+    unusable: bool = False
+    reason: str = ""
+
+    @property
+    def free(self):
+        """Shown free of hysteresis, which an undecided or unreadable code is not."""
+        return not (self.hysteretic or self.undecided or self.unusable)
+
+    @property
+    def verdict(self):
+        if self.unusable:
+            return "unusable"
+        if self.hysteretic:
+            return "hysteresis"
+        return "undecided" if self.undecided else "monostable"
+
+
+@dataclass
+class Droop:
+    """Output movement with the clock stopped, in volts over seconds."""
+    common_mode: float
+    differential: float
+    over: float
+
+    @property
+    def rate(self):
+        return abs(self.common_mode) / self.over
 
 
 @dataclass
@@ -113,10 +153,16 @@ class TrimResult:
     balance: float
     highest_monostable: int
     codes: dict = field(default_factory=dict)
+    highest_code: int = 7
 
     @property
     def gain_db(self):
         return 20 * math.log10(self.gain) if self.gain > 0 else -math.inf
+
+    @property
+    def border_seen(self):
+        """Whether a code above the highest monostable one was read, so the latching border is known."""
+        return self.highest_monostable < self.highest_code
 
 
 def _log(text):
@@ -131,9 +177,13 @@ class Tester:
         self.stopped = None
         self.code = None
         self.input = None
-        self.stale = True
         self.last = None
         self.readings = 0
+        self.refreshes = 0
+        self.time = 0.0
+        self.read_at = 0.0
+        self.bound = None
+        self.droop = None
         self.tau_seen = 0.0
         self.gain = self.settings.gain_start
         self.balance = None
@@ -147,31 +197,85 @@ class Tester:
 
     def settle_wait(self, gain=None):
         tau = max(self.tau(gain), self.tau_seen)
-        return min(max(self.settings.wait_min, self.settings.settle_taus * tau), self.settings.stopped_max)
+        return min(max(self.settings.wait_min, self.settings.settle_taus * tau), self.settings.wait_max)
 
     @property
-    def refresh_time(self):
-        return self.settings.refresh_cycles * self.settings.clock_period
+    def stopped_bound(self):
+        return self.settings.stopped_max if self.bound is None else self.bound
 
-    def refresh(self):
-        self.instrument.clock(self.settings.refresh_cycles)
+    def refresh(self, full=False):
+        cycles = self.settings.full_refresh_cycles if full else self.settings.refresh_cycles
+        self.instrument.clock(cycles)
+        self.time += cycles * self.settings.clock_period
         self.stopped = 0.0
+        self.refreshes += 1
 
     def wait(self, seconds):
         # Refresh the CMFB whenever the clock would stay stopped too long, because its control node drifts
         remaining = seconds
-        for _ in range(2 * int(seconds / self.settings.stopped_max) + 4):
+        bound = self.stopped_bound
+        for _ in range(2 * int(seconds / bound) + 4):
             if remaining <= 1e-12:
                 return
-            room = self.settings.stopped_max - (self.stopped if self.stopped is not None else math.inf)
+            room = bound - (self.stopped if self.stopped is not None else math.inf)
             if room <= 1e-12:
                 self.refresh()
-                room = self.settings.stopped_max
+                room = bound
             step = min(remaining, room)
             self.instrument.wait(step)
+            self.time += step
             self.stopped += step
             remaining -= step
         raise TesterError("wait bookkeeping ran past its bound")
+
+    def stopped_wait(self, seconds):
+        """Wait with the clock stopped and no refresh, for droop measurements alone."""
+        self.instrument.wait(seconds)
+        self.time += seconds
+        self.stopped += seconds
+
+    # Droop
+
+    def measure_droop(self):
+        """Set the refresh bound from the common-mode droop seen over one stopped probe.
+
+        The probe runs at the present temperature, because leakage grows tens of times from 27 to
+        85 C and a bound taken elsewhere would let the output common mode run away. It starts half
+        a probe after the refresh, so that the settling of the output does not count as droop.
+        """
+        probe = self.settings.droop_probe
+        self.refresh(full=True)
+        self.stopped_wait(probe / 2)
+        first = self.read()
+        self.stopped_wait(probe)
+        second = self.read()
+        droop = Droop(second.common_mode - first.common_mode, second.differential - first.differential, probe)
+        bound = self.settings.stopped_max
+        if droop.rate > 0:
+            bound = min(bound, self.settings.droop_budget / droop.rate)
+        shortest = self.settings.refresh_cycles * self.settings.clock_period
+        if bound < shortest:
+            raise TesterError(f"the output common mode droops {1e-3 * droop.rate:.2f} mV/us, "
+                              f"so the clock cannot stop for even {1e6 * shortest:.1f} us")
+        self.bound = bound
+        self.log(f"droop {1e3 * droop.common_mode:.3f} mV common mode, {1e3 * droop.differential:.3f} mV "
+                 f"differential over {1e6 * probe:.0f} us, refresh bound {1e6 * bound:.1f} us")
+        return droop
+
+    def droop_at(self, volts):
+        """Differential and common-mode movement over one refresh bound at a given input."""
+        if self.bound is None:
+            self.measure_droop()
+        self.settled(volts, self.settle_wait())
+        self.refresh(full=True)
+        first = self.read()
+        self.stopped_wait(self.bound)
+        second = self.read()
+        self.droop = Droop(second.common_mode - first.common_mode, second.differential - first.differential,
+                           self.bound)
+        self.log(f"code {self.code}: droop over the bound {1e3 * self.droop.differential:.4f} mV differential, "
+                 f"{1e3 * self.droop.common_mode:.3f} mV common mode")
+        return self.droop
 
     # Pins
 
@@ -182,12 +286,18 @@ class Tester:
         self.code = code
         self.tau_seen = 0.0
 
+        # Refresh in full, because a new code moves the output common mode by tens of mV
+        # The first code also sets the refresh bound, which the droop probe's refresh serves.
+        if self.bound is None:
+            self.measure_droop()
+        else:
+            self.refresh(full=True)
+
     def apply(self, volts):
         if abs(volts) > self.settings.input_range:
             raise SampleFailure(f"input {1e3 * volts:.2f} mV needed at code {self.code} is outside the tester range")
         self.instrument.set_input(volts)
         self.input = volts
-        self.stale = True
 
     # Readings
 
@@ -205,47 +315,62 @@ class Tester:
             raise TesterError(f"output at code {self.code} is out of any supply range ({outp}, {outn})")
         self.last = Reading(outp, outn)
         self.readings += 1
+        self.read_at = self.time
         return self.last
 
     def reading(self, wait):
-        """One sample after a wait, the CMFB refreshed first as the settings ask."""
-        wait = min(wait, self.settings.stopped_max)
-        if (self.settings.refresh_each_sample or self.stale or self.stopped is None
-                or self.stopped + wait > self.settings.stopped_max):
+        """One sample after a wait, the CMFB refreshed first if the clock would stop past the bound."""
+        wait = min(wait, self.settings.wait_max)
+        if self.stopped is None or self.stopped + wait > self.stopped_bound:
             self.refresh()
-            self.stale = False
+        self.wait(wait)
+        return self.read()
+
+    def fresh_reading(self, volts, wait):
+        """A settled sample taken a fixed wait after a refresh, so that two of them compare alike."""
+        self.settled(volts, wait)
+        self.refresh()
         self.wait(wait)
         return self.read()
 
     def settled(self, volts, wait, sign_only=None):
         """Apply an input and sample until the output moves by less than one step.
 
-        The wait stays the same within one settled value, because the CMFB drift after a refresh
-        grows with it. Given sign_only, the differential output before the input changed, a railed
-        output that has clearly left that value or stays put is returned early, since a search uses
-        only its sign.
+        The wait stays the same within one settled value, so that the step compares like with
+        like. A railed output that stays on its side within rail_step is settled, because the
+        droop of a stopped clock moves it by more than the step while only its side matters.
+        Given sign_only, the differential output before the input changed (nan if none), a railed
+        output that has clearly left that value is returned at once, and one outside the linear
+        window need only settle within search_share of its value, since a search uses it to
+        interpolate and the droop moves it by several mV a wait.
         """
         self.apply(volts)
         step = self.settings.reading_step
         readings = []
+        times = []
         for _ in range(self.settings.readings_max):
             readings.append(self.reading(wait).differential)
+            times.append(self.read_at)
             moves = [abs(b - a) for a, b in zip(readings, readings[1:])]
-            if sign_only is not None and all(abs(r) > self.settings.rail_level for r in readings):
-                if len(readings) == 1 and abs(readings[0] - sign_only) > self.settings.responded:
+            if all(abs(r) > self.settings.rail_level for r in readings):
+                if (sign_only is not None and len(readings) == 1
+                        and abs(readings[0] - sign_only) > self.settings.responded):
                     break
                 if moves and moves[-1] < self.settings.rail_step and (readings[-1] > 0) == (readings[0] > 0):
                     break
-            if moves and moves[-1] < step:
+            loose = sign_only is not None and not self.in_window(self.last)
+            if moves and moves[-1] < (max(step, self.settings.search_share * abs(readings[-1])) if loose else step):
                 break
 
-            # Learn a longer time constant from the decay, and start over with a wait to suit it
-            if len(moves) >= 2 and 0 < moves[-1] < moves[-2]:
-                tau = -(min(wait, self.settings.stopped_max) + self.refresh_time) / math.log(moves[-1] / moves[-2])
-                self.tau_seen = max(self.tau_seen, min(tau, self.settings.stopped_max / self.settings.settle_taus))
+            # Learn a longer time constant from a clear decay, and start over with a wait to suit it
+            # A steady drift of the stopped clock gives equal moves, which must not read as a decay.
+            if len(moves) >= 2 and 0 < moves[-1] < self.settings.decay_ratio * moves[-2]:
+                tau = -(times[-1] - times[-2]) / math.log(moves[-1] / moves[-2])
+                self.tau_seen = max(self.tau_seen, min(tau, self.settings.wait_max / self.settings.settle_taus))
                 if self.settle_wait() > 2 * wait:
                     wait = self.settle_wait()
                     readings = []
+                    times = []
         else:
             raise SampleFailure(f"output at code {self.code} and input {1e3 * volts:.3f} mV "
                                 f"still moves after {self.settings.readings_max} readings")
@@ -274,12 +399,12 @@ class Tester:
         centred = (self.in_window(below) or self.in_window(above)
                    or (below.differential > 0) != (above.differential > 0))
         if abs(difference) <= self.settings.hysteresis_limit or not centred:
-            return Approach(difference, False, centred, below)
+            return Approach(difference, False, centred, below, balance)
 
         # Repeat with a doubled wait before calling it hysteresis, since slow settling looks the same
         difference, below, above = self.approach_difference(balance, 2 * wait)
         self.log(f"code {self.code}: after a doubled wait {1e3 * difference:.2f} mV")
-        return Approach(difference, abs(difference) > self.settings.hysteresis_limit, True, below)
+        return Approach(difference, abs(difference) > self.settings.hysteresis_limit, True, below, balance)
 
     def probe_latch(self, below, above, last):
         """Approach the far end of a rail-to-rail bracket from the near end, then test where memory shows."""
@@ -292,15 +417,26 @@ class Tester:
         test.point = point
         return test
 
-    def hysteresis_beside(self, crossing):
-        """Test both sides of a crossing that a search found, since it ends at one edge of a latch window."""
+    def hysteresis_bracket(self, search):
+        """Approach test at both ends of a crossing bracketed without a linear region.
+
+        A latch window wider than the bracket holds at least one of its ends, so the test looks
+        there and not at fixed steps beside the crossing, which can both fall outside a narrow
+        window. A window narrower than the bracket cannot be ruled out, so a code that shows no
+        memory at either end is undecided, never monostable.
+        """
+        ends = [search.below, search.above]
+        if not all(math.isfinite(end) for end in ends):
+            ends = [search.point]
         largest = None
-        for side in (-1, 1):
-            test = self.hysteresis(crossing + side * self.settings.beside)
+        for point in ends:
+            test = self.hysteresis(point)
             if test.hysteretic:
                 return test
             if largest is None or abs(test.difference) > abs(largest.difference):
                 largest = test
+        largest.undecided = True
+        self.log(f"code {self.code}: no memory at the bracket ends, but no linear region either, so undecided")
         return largest
 
     # Balance point and gain
@@ -322,7 +458,7 @@ class Tester:
         probed = False
         for _ in range(self.settings.balance_steps_max):
             if not points or points[-1][0] != u:
-                before = points[-1][1].differential if points else None
+                before = points[-1][1].differential if points else math.nan
                 points.append((u, self.settled(u, wait, sign_only=before)))
                 self.log(f"code {self.code}: input {1e3 * u:.4f} mV gives {1e3 * points[-1][1].differential:.2f} mV")
             inside = [(x, r.differential) for x, r in points if self.in_window(r)]
@@ -347,7 +483,7 @@ class Tester:
             if bracketed and above - below < resolution:
                 bound = 2 * self.settings.output_window / (above - below)
                 self.log(f"code {self.code}: no linear region down to {1e6 * (above - below):.2f} uV")
-                return Balance((below + above) / 2, bound, False)
+                return Balance((below + above) / 2, bound, False, None, below, above)
 
             # Look for memory once the output first jumps between rails, since a latch shows there
             railed = [p for p in points if abs(p[1].differential) > self.settings.rail_level]
@@ -394,8 +530,8 @@ class Tester:
         for _ in range(self.settings.gain_points_max):
             delta = 0.6 * self.settings.output_window / gain
             wait = self.settle_wait(gain)
-            low = self.settled(balance - delta, wait)
-            high = self.settled(balance + delta, wait)
+            low = self.fresh_reading(balance - delta, wait)
+            high = self.fresh_reading(balance + delta, wait)
             measured = (high.differential - low.differential) / (2 * delta)
             inside = self.in_window(low) and self.in_window(high)
             self.log(f"code {self.code}: gain {measured:.1f} from +-{1e6 * delta:.2f} uV, "
@@ -415,47 +551,50 @@ class Tester:
         self.set_code(code)
         self.log(f"code {code}: testing, tau estimate {1e6 * self.tau():.1f} us")
         start = 0.0 if self.balance is None else self.balance
+
+        # Count a code that cannot be brought to balance or read to the end as unusable
         try:
             search = self.find_balance(start)
+            balance, slope, linear = search.point, search.gain, search.linear
+            if search.latch:
+                test = search.latch
+            elif linear:
+                test = self.hysteresis(balance)
+            else:
+                test = self.hysteresis_bracket(search)
         except SampleFailure as failure:
-            # Count a code whose output cannot be brought to balance as unusable, like a latching one
-            if code == 0:
-                raise
-            self.log(f"code {code}: {failure}, so it counts as hysteresis")
-            return self.record(CodeResult(code, math.nan, True))
-        balance, slope, linear = search.point, search.gain, search.linear
-        if search.latch:
-            test = search.latch
-        else:
-            test = self.hysteresis(balance) if linear else self.hysteresis_beside(balance)
-        result = CodeResult(code, test.difference, test.hysteretic)
-        if not test.hysteretic:
+            self.log(f"code {code}: {failure}, so it counts as unusable")
+            return self.record(CodeResult(code, math.nan, False, unusable=True, reason=str(failure)))
+        result = CodeResult(code, test.difference, test.hysteretic, undecided=test.undecided)
+        if result.free:
             result.balance, result.gain, result.linear = balance, slope, linear
             self.balance, self.gain = balance, max(slope, 1.0)
         return self.record(result)
 
     def record(self, result):
         self.results[result.code] = result
-        self.log(f"code {result.code}: {'hysteresis' if result.hysteretic else 'monostable'}")
+        self.log(f"code {result.code}: {result.verdict}")
         return result
 
-    def run(self):
+    def run(self, gain=True):
         """Return the held code and its gain, or raise SampleFailure."""
-        # Bisect for the highest code without hysteresis, since k rises with the code
-        # Code 0 is read only when every code above it latches, because k is monotonic.
+        # Bisect for the highest code shown free of hysteresis, since k rises with the code
+        # Code 0 is read only when every code above it fails, because k is monotonic.
         good, bad = -1, self.settings.codes
         for _ in range(self.settings.codes):
             if bad - good <= 1:
                 break
             middle = (good + bad + 1) // 2
-            if self.evaluate(middle).hysteretic:
-                bad = middle
-            else:
+            if self.evaluate(middle).free:
                 good = middle
+            else:
+                bad = middle
         if good < 0:
-            raise SampleFailure("code 0 shows hysteresis, so no code is free of it")
+            raise SampleFailure(f"code 0 reads {self.results[0].verdict}, so no code is free of hysteresis")
         held = good - 1
         self.log(f"highest code without hysteresis {good}, held code {held}")
+        if good == self.settings.codes - 1:
+            self.log(f"code {good} is free of hysteresis, so the latching border was not seen")
         if held < 0:
             raise SampleFailure("only code 0 is free of hysteresis, so no code can be held below it")
 
@@ -465,13 +604,14 @@ class Tester:
         else:
             self.set_code(held)
         known = self.results[held]
-        if known.hysteretic:
-            return TrimResult(held, math.nan, math.nan, good, dict(self.results))
-        if not known.linear:
-            return TrimResult(held, known.gain, known.balance, good, dict(self.results))
-        self.gain = known.gain
-        gain, balance = self.measure_gain(known.balance, known.gain)
-        return TrimResult(held, gain, balance, good, dict(self.results))
+        trim = TrimResult(held, math.nan, math.nan, good, dict(self.results), self.settings.codes - 1)
+        if not known.free:
+            return trim
+        trim.balance, trim.gain = known.balance, known.gain
+        if known.linear and gain:
+            self.gain = known.gain
+            trim.gain, trim.balance = self.measure_gain(known.balance, known.gain)
+        return trim
 
     def check_code(self, code, start=0.0, gain=True):
         """Hysteresis and, if monostable, gain of one fixed code, as at a corner with the held code."""
@@ -490,9 +630,9 @@ class Tester:
         elif linear:
             test = self.hysteresis(balance)
         else:
-            test = self.hysteresis_beside(balance)
-        result = CodeResult(code, test.difference, test.hysteretic, math.nan, balance, linear)
-        if test.hysteretic or not gain:
+            test = self.hysteresis_bracket(search)
+        result = CodeResult(code, test.difference, test.hysteretic, math.nan, balance, linear, test.undecided)
+        if not result.free or not gain:
             return result
         if linear:
             result.gain, result.balance = self.measure_gain(balance, self.gain)
@@ -502,8 +642,9 @@ class Tester:
 
 
 def monostability(results):
-    """Monostable only if every OTA is, with the largest approach difference (volts) beside it."""
+    """Monostable only if every OTA is shown free of hysteresis, with the largest approach difference (volts)."""
     if not results:
         raise ValueError("no OTA results to judge")
-    largest = max(abs(result.hysteresis) for result in results)
-    return all(not result.hysteretic for result in results), largest
+    differences = [abs(result.hysteresis) for result in results if math.isfinite(result.hysteresis)]
+    largest = max(differences) if len(differences) == len(results) else math.nan
+    return all(result.free for result in results), largest

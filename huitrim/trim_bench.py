@@ -1,5 +1,5 @@
 """Trim bench"""
-import ctypes
+import argparse
 import math
 import multiprocessing
 import os
@@ -10,15 +10,12 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from huitrim import tester
-
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-OSDI = [PDK / "libs.tech/ngspice/osdi" / name
-        for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+from huitrim.ngspice import Ngspice, SimulationError
 PERIOD = 200e-9
-EDGE = 1e-9
-GAP = 1e-9
+EDGE = 3e-9
+GAP = 3e-9
 RAMP = 1e-6
-STARTUP_CYCLES = 20
+STARTUP_CYCLES = 6
 CLOCK_CHUNK = 5
 TRAN_STOP = 1.0
 STEP_MAX = 5e-6
@@ -27,80 +24,6 @@ TESTER_SOURCE_OHM = 50.0
 TSWITCH_OHM = 300.0
 OTA2_SOURCE_OHM = 5e3
 GAIN_LIMIT_DB = 50.0
-
-
-class SimulationError(Exception):
-    pass
-
-
-# Shared ngspice
-
-class _VectorInfo(ctypes.Structure):
-    _fields_ = [("v_name", ctypes.c_char_p), ("v_type", ctypes.c_int), ("v_flags", ctypes.c_short),
-                ("v_realdata", ctypes.POINTER(ctypes.c_double)), ("v_compdata", ctypes.c_void_p),
-                ("v_length", ctypes.c_int)]
-
-
-_SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
-_SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
-_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
-
-
-class Ngspice:
-    """ngspice as a shared library, so that a transient can halt, take new source values and resume."""
-
-    def __init__(self, log_path):
-        self.log = open(log_path, "w", buffering=1)
-        self.lines = []
-        self.errors = []
-        self.exited = False
-        self.lib = ctypes.CDLL("libngspice.so")
-        self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
-        self.lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
-        self.lib.ngSpice_SetBkpt.argtypes = [ctypes.c_double]
-        self.lib.ngSpice_SetBkpt.restype = ctypes.c_bool
-        self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
-        self._callbacks = (_SEND_CHAR(self._output), _SEND_STAT(lambda *_: 0), _EXIT(self._exit))
-        self.lib.ngSpice_Init(*self._callbacks, None, None, None, None)
-
-    def _output(self, text, _ident, _user):
-        line = text.decode(errors="replace")
-        self.log.write(line + "\n")
-        self.lines.append(line)
-        body = line.split(" ", 1)[-1].lower()
-        if "error" in body or "too small" in body or "singular" in body or "aborted" in body:
-            self.errors.append(line)
-        return 0
-
-    def _exit(self, status, _unload, _quit, _ident, _user):
-        self.exited = True
-        self.errors.append(f"ngspice exited with status {status}")
-        return 0
-
-    def command(self, text):
-        self.log.write(f"> {text}\n")
-        self._command = ctypes.create_string_buffer(text.encode())
-        if self.lib.ngSpice_Command(self._command) != 0 or self.exited:
-            raise SimulationError(f"ngspice refused '{text[:80]}': {' | '.join(self.errors[-3:])}")
-
-    def query(self, text):
-        start = len(self.lines)
-        self.command(text)
-        return [line.split(" ", 1)[-1] for line in self.lines[start:]]
-
-    def breakpoint(self, when):
-        if not self.lib.ngSpice_SetBkpt(ctypes.c_double(when)):
-            raise SimulationError(f"ngspice refused a breakpoint at {when:.4g} s")
-
-    def vector(self, name):
-        info = self.lib.ngGet_Vec_Info(name.encode())
-        if not info or not info.contents.v_realdata or info.contents.v_length < 1:
-            raise SimulationError(f"no vector {name}")
-        return info.contents.v_realdata, info.contents.v_length
-
-    def last(self, name):
-        data, length = self.vector(name)
-        return data[length - 1]
 
 
 # Sources
@@ -288,9 +211,7 @@ class NgspiceInstrument(tester.Instrument):
         self.deck.write_text(deck_text(bench, self.sources))
         self.spice = Ngspice(folder / f"trim_{bench.kind}_{bench.name}.log")
         self.spice.command("set num_threads=1")
-        for module in OSDI:
-            if module.exists():
-                self.spice.command(f"osdi {module}")
+        self.spice.load_models()
         self.spice.command(f"source {self.deck}")
         if self.spice.errors:
             raise SimulationError(f"deck {self.deck.name} did not load: {' | '.join(self.spice.errors[:3])}")
@@ -347,8 +268,9 @@ class NgspiceInstrument(tester.Instrument):
 
     def set_input(self, volts):
         start = on_grid(self.now)
-        times = self.sources["vinp"].move(start, INPUT_COMMON_MODE + volts / 2)
-        times += self.sources["vinn"].move(start, INPUT_COMMON_MODE - volts / 2)
+        positive, negative = input_levels(volts)
+        times = self.sources["vinp"].move(start, positive)
+        times += self.sources["vinn"].move(start, negative)
         self._alter(["vinp", "vinn"], times)
 
     def clock(self, cycles):
@@ -379,13 +301,26 @@ class NgspiceInstrument(tester.Instrument):
     def read(self):
         return tuple(self.spice.last(name) for name in self.outputs)
 
+    @property
+    def points(self):
+        return self.spice.points() if self.started else 0
+
+
+def input_levels(volts):
+    """Pad levels (inp, inn) for a differential input, split evenly about the input common mode."""
+    return INPUT_COMMON_MODE + volts / 2, INPUT_COMMON_MODE - volts / 2
+
 
 # Stages, one ngspice process each
 
-def tester_settings(kind):
+def tester_settings(kind, reading_wait=None):
     if kind == "ota1":
-        return tester.Settings(c1i=13.3e-12, source_ohm=TESTER_SOURCE_OHM + TSWITCH_OHM, gain_start=100.0)
-    return tester.Settings(c1i=1.0e-12, source_ohm=OTA2_SOURCE_OHM, gain_start=100.0)
+        settings = tester.Settings(c1i=13.3e-12, source_ohm=TESTER_SOURCE_OHM + TSWITCH_OHM, gain_start=100.0)
+    else:
+        settings = tester.Settings(c1i=1.0e-12, source_ohm=OTA2_SOURCE_OHM, gain_start=100.0)
+    if reading_wait:
+        settings.wait_min = settings.wait_max = reading_wait
+    return settings
 
 
 def draw_probe(instrument):
@@ -399,26 +334,33 @@ def draw_probe(instrument):
     raise SimulationError("the mismatch draw of xtest.xmtp1 could not be read")
 
 
-def stage(bench, task, start_balance, start_gain, code, log):
+def stage(bench, task, start_balance, start_gain, code, log, reading_wait=None, droop=False):
     instrument = NgspiceInstrument(bench)
-    procedure = tester.Tester(instrument, tester_settings(bench.kind), log=log)
-    result = {"draw": draw_probe(instrument)}
+    procedure = tester.Tester(instrument, tester_settings(bench.kind, reading_wait), log=log)
+    result = {"draw": draw_probe(instrument), "startup_points": instrument.points}
     try:
-        if task == "search":
-            trim = procedure.run()
+        if task in ("search", "code"):
+            trim = procedure.run(gain=(task == "search"))
             result["trim"] = {"code": trim.code, "gain": trim.gain, "balance": trim.balance,
-                              "highest": trim.highest_monostable,
+                              "highest": trim.highest_monostable, "border_seen": trim.border_seen,
                               "codes": {c: asdict(r) for c, r in trim.codes.items()}}
+            if droop and procedure.results[trim.code].free:
+                result["droop"] = asdict(procedure.droop_at(trim.balance))
         else:
             if start_gain:
                 procedure.gain = start_gain
             check = procedure.check_code(code, start=start_balance, gain=(task == "gain"))
             result["check"] = asdict(check)
+            if droop and check.free:
+                result["droop"] = asdict(procedure.droop_at(check.balance))
     except tester.SampleFailure as failure:
         result["failure"] = str(failure)
+    result["bound_s"] = procedure.bound
     result["simulated_s"] = instrument.now
     result["cpu_s"] = time.process_time()
     result["readings"] = procedure.readings
+    result["refreshes"] = procedure.refreshes
+    result["points"] = instrument.points
     result["missed_edges"] = instrument.missed
     return result
 
@@ -433,12 +375,13 @@ def _child(connection, arguments):
     connection.close()
 
 
-def run_stage(bench, task, start_balance=0.0, start_gain=None, code=None, log=None):
+def run_stage(bench, task, start_balance=0.0, start_gain=None, code=None, log=None, reading_wait=None,
+              droop=False):
     """Run one stage in its own process, so that every deck draws its mismatch from a fresh start."""
     context = multiprocessing.get_context("fork")
     receiver, sender = context.Pipe(duplex=False)
-    process = context.Process(target=_child,
-                              args=(sender, (bench, task, start_balance, start_gain, code, log or _progress)))
+    arguments = (bench, task, start_balance, start_gain, code, log or _progress, reading_wait, droop)
+    process = context.Process(target=_child, args=(sender, arguments))
     process.start()
     sender.close()
     try:
@@ -465,9 +408,12 @@ def nominal_held_code(header_path, netlist_path, folder):
     typical_path = folder / "nominal_header.spice"
     typical_path.write_text(nominal_header(Path(header_path).read_text()))
     bench = Bench("ota1", "nominal", str(typical_path), str(netlist_path), str(folder), 1.2)
-    search = run_stage(bench, "search")
+
+    # Skip the gain of the held code, since only the code is wanted
+    search = run_stage(bench, "code")
     if "failure" in search:
         raise SimulationError(f"the nominal circuit has no valid code: {search['failure']}")
+    print(f"nominal search done, {search['readings']} readings, {search['cpu_s']:.1f} s", flush=True)
     return search["trim"]["code"]
 
 
@@ -489,7 +435,82 @@ def normalized(header_text):
     return sorted(lines)
 
 
-def main():
+# Verdicts
+
+def gain_verdict(gain):
+    """Gain in dB and whether it meets the limit, judged in dB."""
+    if gain is None or not math.isfinite(gain) or gain <= 0:
+        return math.nan, False
+    gain_db = 20 * math.log10(gain)
+    return gain_db, gain_db >= GAIN_LIMIT_DB
+
+
+def monostable_verdict(ota1, ota2):
+    """Monostable only if both OTA stages ran to a check and both are shown free of hysteresis."""
+    checks = []
+    for result in (ota1, ota2):
+        if "failure" in result or "check" not in result:
+            return False, math.nan
+        checks.append(tester.CodeResult(**result["check"]))
+    return tester.monostability(checks)
+
+
+def figures(search, ota1, ota2):
+    """The bench's printed lines for one sample, from the results of its three stages."""
+    lines = []
+    if "failure" in search:
+        return [f"sample has no valid code: {search['failure']}".replace("=", " "), "gain_ok = 0", "monostable = 0"]
+    trim = search["trim"]
+    lines.append(f"code = {trim['code']}")
+    lines.append(f"highest_monostable_code = {trim['highest']}")
+    lines.append(f"latch_border_seen = {1 if trim['border_seen'] else 0}")
+    if not trim["border_seen"]:
+        lines.append(f"code {trim['highest']} reads free of hysteresis at tt, so the latching border was never seen")
+    typical_db, _ = gain_verdict(trim["gain"])
+    if math.isfinite(typical_db):
+        lines.append(f"typical_gain_db = {typical_db:.2f}")
+    lines.append(f"mismatch_typical_mv = {1e3 * search['draw']:.4f}")
+    if "draw" in ota1:
+        lines.append(f"mismatch_corner_mv = {1e3 * ota1['draw']:.4f}")
+
+    # Gain of ota1 at the held code
+    gain_db, gain_ok = gain_verdict(ota1.get("check", {}).get("gain", math.nan))
+    if math.isfinite(gain_db):
+        lines.append(f"gain_db = {gain_db:.2f}")
+    else:
+        lines.append("ota1 gain at the held code could not be measured")
+    lines.append(f"gain_ok = {1 if gain_ok else 0}")
+
+    # Monostability of both OTAs
+    monostable, largest = monostable_verdict(ota1, ota2)
+    for name, result in (("ota1", ota1), ("ota2", ota2)):
+        check = result.get("check")
+        if check:
+            lines.append(f"{name}_verdict {tester.CodeResult(**check).verdict}")
+            if math.isfinite(check["hysteresis"]):
+                lines.append(f"{name}_hysteresis_mv = {1e3 * abs(check['hysteresis']):.6f}")
+        if "failure" in result:
+            lines.append(f"sample failed, {name}: {result['failure']}".replace("=", " "))
+    if math.isfinite(largest):
+        lines.append(f"hysteresis_mv = {1e3 * largest:.6f}")
+    lines.append(f"monostable = {1 if monostable else 0}")
+
+    # Droop over the refresh bound at the held code, at this corner
+    droop = ota1.get("droop")
+    if droop:
+        lines.append(f"bound_us = {1e6 * ota1['bound_s']:.2f}")
+        lines.append(f"droop_mv = {1e3 * abs(droop['differential']):.6f}")
+        lines.append(f"droop_cm_mv = {1e3 * abs(droop['common_mode']):.4f}")
+    else:
+        lines.append("no droop figure, because ota1 was not measured at its held code")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="trim bench: tester search at tt, checks at the own corner")
+    parser.add_argument("--reading-wait", type=float, default=None,
+                        help="fixed wait before every reading in seconds, as on a production tester (1e-3)")
+    arguments = parser.parse_args(argv)
     try:
         header_path = Path(os.environ["SIGNOFF_HEADER"])
         netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
@@ -499,6 +520,7 @@ def main():
         return 2
     corner = os.environ.get("SIGNOFF_CORNER", "corner")
     folder.mkdir(parents=True, exist_ok=True)
+    wait = arguments.reading_wait
 
     try:
         header_text = header_path.read_text()
@@ -513,64 +535,38 @@ def main():
 
         # Choose the code at the typical corner
         typical = Bench("ota1", "typical", str(typical_path), str(netlist_path), str(folder), 1.2)
-        search = run_stage(typical, "search")
-        print(f"typical search done, {1e3 * search['simulated_s']:.2f} ms simulated, "
-              f"{search['readings']} readings, {search['cpu_s']:.1f} s", flush=True)
-        if "failure" in search:
-            print(f"sample has no valid code: {search['failure']}")
-            print("gain_ok = 0")
-            print("monostable = 0")
-            return 0
-        trim = search["trim"]
-        code = trim["code"]
-        held = trim["codes"][code]
+        search = run_stage(typical, "search", reading_wait=wait, droop=same_corner)
+        print(f"typical search done, {1e3 * search['simulated_s']:.2f} ms simulated, {search['readings']} readings, "
+              f"{search['refreshes']} refreshes, {search['points']} points, {search['cpu_s']:.1f} s", flush=True)
+        ota1, ota2 = {}, {}
+        if "failure" not in search:
+            trim = search["trim"]
+            code = trim["code"]
 
-        # Check ota1 at its own corner, or take the typical results when this is that corner
-        if same_corner:
-            ota1 = {"check": {"code": code, "hysteresis": held["hysteresis"], "hysteretic": held["hysteretic"],
-                              "gain": trim["gain"], "balance": trim["balance"]}, "draw": search["draw"]}
-        else:
-            own = Bench("ota1", corner, str(header_path), str(netlist_path), str(folder), own_vdd)
-            ota1 = run_stage(own, "gain", trim["balance"], trim["gain"], code)
-        second = Bench("ota2", corner, str(header_path), str(netlist_path), str(folder), own_vdd)
-        ota2 = run_stage(second, "hysteresis", 0.0, None, code)
+            # Check ota1 at its own corner, or take the typical results when this is that corner
+            if same_corner:
+                ota1 = {"check": dict(trim["codes"][code], gain=trim["gain"], balance=trim["balance"]),
+                        "draw": search["draw"], "bound_s": search["bound_s"]}
+                if "droop" in search:
+                    ota1["droop"] = search["droop"]
+            else:
+                own = Bench("ota1", corner, str(header_path), str(netlist_path), str(folder), own_vdd)
+                ota1 = run_stage(own, "gain", trim["balance"], trim["gain"], code, reading_wait=wait, droop=True)
+            second = Bench("ota2", corner, str(header_path), str(netlist_path), str(folder), own_vdd)
+            ota2 = run_stage(second, "hysteresis", 0.0, None, code, reading_wait=wait)
     except SimulationError as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         return 1
 
-    # Figures
-    print(f"code = {code}")
-    print(f"highest_monostable_code = {trim['highest']}")
-    print(f"typical_gain_db = {20 * math.log10(trim['gain']):.2f}" if trim["gain"] > 0 else "typical gain not measured")
-    print(f"mismatch_typical_mv = {1e3 * search['draw']:.4f}")
-    print(f"mismatch_corner_mv = {1e3 * ota1['draw']:.4f}")
-    reasons = [f"{name}: {result['failure']}" for name, result in (("ota1", ota1), ("ota2", ota2))
-               if "failure" in result]
-    checks = [tester.CodeResult(**result["check"]) for result in (ota1, ota2) if "check" in result]
-    gain = ota1.get("check", {}).get("gain", math.nan)
-    if gain and gain > 0 and math.isfinite(gain):
-        gain_db = 20 * math.log10(gain)
-        print(f"gain_db = {gain_db:.2f}")
-        print(f"gain_ok = {1 if gain_db >= GAIN_LIMIT_DB else 0}")
-    else:
-        print("ota1 gain at the held code could not be measured")
-        print("gain_ok = 0")
-    if len(checks) == 2:
-        monostable, largest = tester.monostability(checks)
-        print(f"ota1_hysteresis_mv = {1e3 * abs(checks[0].hysteresis):.6f}")
-        print(f"ota2_hysteresis_mv = {1e3 * abs(checks[1].hysteresis):.6f}")
-        print(f"hysteresis_mv = {1e3 * largest:.6f}")
-        print(f"monostable = {1 if monostable else 0}")
-    else:
-        print("monostable = 0")
-    for reason in reasons:
-        print(f"sample failed, {reason}".replace("=", " "))
-    cpu = sum(result.get("cpu_s", 0.0) for result in (search, ota1, ota2)) + time.process_time()
-    if not same_corner:
-        print(f"ota1 corner check {ota1['readings']} readings, {ota1['cpu_s']:.1f} s")
-    print(f"ota2 corner check {ota2['readings']} readings, {ota2['cpu_s']:.1f} s")
-    print(f"missed_edges = {sum(result.get('missed_edges', 0) for result in (search, ota1, ota2))}")
-    print(f"cpu_s = {cpu:.2f}")
+    for line in figures(search, ota1, ota2):
+        print(line)
+    stages = [search] + [result for result in (ota1, ota2) if "readings" in result]
+    for name, result in (("ota1", ota1), ("ota2", ota2)):
+        if "readings" in result:
+            print(f"{name} corner check {result['readings']} readings, {result['refreshes']} refreshes, "
+                  f"{result['points']} points, {result['cpu_s']:.1f} s")
+    print(f"missed_edges = {sum(result.get('missed_edges', 0) for result in stages)}")
+    print(f"cpu_s = {sum(result.get('cpu_s', 0.0) for result in stages) + time.process_time():.2f}")
     return 0
 
 

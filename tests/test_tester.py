@@ -22,7 +22,7 @@ class SyntheticOta(tester.Instrument):
     """First-order OTA in test mode: settles with (1 + A) Rs C1i, latches where its gain is None."""
 
     def __init__(self, gains, offset=3.2e-3, offset_step=0.05e-3, source_ohm=350.0, c1i=13.3e-12,
-                 window=2e-3, stopped_max=1e-3):
+                 window=2e-3, stopped_max=1e-3, cm_droop=0.0, differential_droop=0.0):
         self.gains = gains
         self.offset = offset
         self.offset_step = offset_step
@@ -39,6 +39,8 @@ class SyntheticOta(tester.Instrument):
         self.refreshed = False
         self.readings = 0
         self.refreshes = 0
+        self.cm_droop = cm_droop
+        self.differential_droop = differential_droop
 
     def balance(self, code):
         return self.offset + self.offset_step * code
@@ -69,10 +71,9 @@ class SyntheticOta(tester.Instrument):
 
     def set_input(self, volts):
         self.input = volts
-        self.refreshed = False
 
     def clock(self, cycles):
-        assert cycles >= 10
+        assert cycles >= 1
         self.advance(cycles * 200e-9)
         self.stopped = 0.0
         self.refreshed = True
@@ -85,9 +86,11 @@ class SyntheticOta(tester.Instrument):
         assert self.stopped <= self.stopped_max * (1 + 1e-9), "clock stopped too long"
 
     def read(self):
-        assert self.refreshed, "reading without a CMFB refresh since the input changed"
+        assert self.refreshed, "reading before the first CMFB refresh"
         self.readings += 1
-        return COMMON_MODE + self.output / 2, COMMON_MODE - self.output / 2
+        common_mode = COMMON_MODE - self.cm_droop * self.stopped
+        output = self.output + self.differential_droop * self.stopped
+        return common_mode + output / 2, common_mode - output / 2
 
 
 def quiet(text):
@@ -164,17 +167,117 @@ def test_latch_away_from_previous_balance():
     assert result.gain == pytest.approx(gains[4], rel=0.01)
 
 
-def test_huge_gain_is_not_hysteresis():
+def test_huge_gain_is_undecided():
+    # Without a linear region a latch narrower than the bracket cannot be ruled out
     gains = loop_gains()
     gains[5] = 1e5
     procedure = tester.Tester(SyntheticOta(gains), log=quiet)
     procedure.evaluate(0)
     procedure.evaluate(4)
     result = procedure.evaluate(5)
-    print(f"code 5: gain at least {result.gain:.3g}, linear {result.linear}")
+    print(f"code 5: {result.verdict}")
     assert not result.hysteretic
-    assert not result.linear
-    assert result.gain >= tester.Settings().gain_cap
+    assert result.undecided
+    assert not result.free
+
+
+@pytest.mark.parametrize("window", [12e-6, 20e-6])
+def test_narrow_latch_is_never_monostable(window):
+    # A latch 24 to 40 uV wide fits between the two test points 50 uV either side of a crossing
+    gains = loop_gains()
+    procedure = tester.Tester(SyntheticOta(gains, window=window), log=quiet)
+    procedure.evaluate(4)
+    result = procedure.evaluate(6)
+    print(f"code 6 with a {2e6 * window:.0f} uV latch: {result.verdict}")
+    assert not result.free
+    check = tester.Tester(SyntheticOta(gains, window=window), log=quiet).check_code(6, start=3.5e-3)
+    print(f"checked alone: {check.verdict}")
+    assert not check.free
+    monostable, _ = tester.monostability([check, tester.CodeResult(6, 0.0, False)])
+    assert not monostable
+
+
+class CreepingOta(SyntheticOta):
+    """Output at one code keeps creeping once the input has been 8 mV above its balance point."""
+
+    def __init__(self, gains, creeping_code, **options):
+        super().__init__(gains, **options)
+        self.creeping_code = creeping_code
+        self.creeping = False
+        self.creep = 0.0
+
+    def set_input(self, volts):
+        super().set_input(volts)
+        if self.code == self.creeping_code and volts > self.balance(self.code) + 8e-3:
+            self.creeping = True
+
+    def read(self):
+        outp, outn = super().read()
+        if self.creeping and self.code == self.creeping_code:
+            self.creep += 5e-3
+            return outp + self.creep / 2, outn - self.creep / 2
+        return outp, outn
+
+
+def test_moving_reading_in_hysteresis_test_makes_code_unusable():
+    instrument = CreepingOta(loop_gains(), creeping_code=5)
+    result = tester.Tester(instrument, log=quiet).run()
+    print(f"held {result.code}, codes {[(c, r.verdict) for c, r in sorted(result.codes.items())]}")
+    assert instrument.creeping
+    assert result.codes[5].unusable
+    assert "moves" in result.codes[5].reason
+    assert result.highest_monostable == 4
+    assert result.code == 3
+    assert result.gain == pytest.approx(loop_gains()[3], rel=0.01)
+
+
+def test_free_top_code_leaves_the_border_unseen():
+    gains = loop_gains(start=0.0)
+    result = tester.Tester(SyntheticOta(gains), log=quiet).run()
+    print(f"held {result.code}, highest {result.highest_monostable}, border seen {result.border_seen}")
+    assert result.highest_monostable == 7
+    assert result.code == 6
+    assert not result.border_seen
+    latching = tester.Tester(SyntheticOta(loop_gains()), log=quiet).run()
+    assert latching.border_seen
+
+
+@pytest.mark.parametrize("cm_droop", [130.0, 4000.0])
+def test_refresh_bound_follows_the_measured_droop(cm_droop):
+    # Droop in V/s: 130 V/s is the stopped-clock droop at 27 C, 4000 V/s stands for 85 C
+    settings = tester.Settings()
+    expected = min(settings.stopped_max, settings.droop_budget / cm_droop)
+    instrument = SyntheticOta(loop_gains(), cm_droop=cm_droop, differential_droop=1e-3 * cm_droop)
+    procedure = tester.Tester(instrument, settings, log=quiet)
+    result = procedure.run()
+    print(f"droop {cm_droop} V/s: bound {1e6 * procedure.bound:.2f} us, {instrument.refreshes} refreshes")
+    assert procedure.bound == pytest.approx(expected, rel=1e-6)
+    assert result.code == 4
+    assert result.gain == pytest.approx(loop_gains()[4], rel=0.01)
+
+    # Keep every stop within the bound from here on
+    instrument.stopped_max = procedure.bound
+    droop = procedure.droop_at(result.balance)
+    assert droop.over == procedure.bound
+    assert droop.differential == pytest.approx(1e-3 * cm_droop * procedure.bound, rel=1e-3)
+    assert droop.common_mode == pytest.approx(-cm_droop * procedure.bound, rel=1e-6)
+
+
+def test_bound_is_measured_by_each_run():
+    # A bound taken at a low droop must not carry over to a run that droops thirty times faster
+    slow = tester.Tester(SyntheticOta(loop_gains(), cm_droop=130.0), log=quiet)
+    slow.check_code(4, start=3.5e-3)
+    fast_instrument = SyntheticOta(loop_gains(), cm_droop=30 * 130.0)
+    fast = tester.Tester(fast_instrument, log=quiet)
+    fast.check_code(4, start=3.5e-3)
+    print(f"bounds {1e6 * slow.bound:.1f} and {1e6 * fast.bound:.1f} us")
+    assert slow.bound == pytest.approx(30 * fast.bound, rel=1e-6)
+
+
+def test_runaway_droop_fails():
+    settings = tester.Settings(droop_probe=10e-6)
+    with pytest.raises(tester.TesterError, match="droops"):
+        tester.Tester(SyntheticOta(loop_gains(), cm_droop=5e4), settings, log=quiet).run()
 
 
 def test_check_code_of_latching_and_monostable_code():
@@ -265,7 +368,7 @@ def test_source_schedule_cuts_its_past():
     source = trim_bench.Pwl("vtrim0", 0.0)
     source.move(1e-6, 1.2)
     source.move(5e-6, 0.0)
-    assert source.value(1.0005e-6) == pytest.approx(0.6)
+    assert source.value(1e-6 + trim_bench.EDGE / 2) == pytest.approx(0.6)
     assert source.value(3e-6) == pytest.approx(1.2)
     source.trim(4e-6)
     assert source.points[0] == (1e-6 + trim_bench.EDGE, 1.2)
