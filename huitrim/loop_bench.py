@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from huitrim import stability, tester, trim_bench
+from huitrim import ngspice, stability, tester, trim_bench
 
 PERIOD = 200e-9
 RAMP = 1e-6
@@ -22,12 +22,11 @@ HOLD_STEPS = 10
 CM_DRIFT_LIMIT = 0.025
 SUM_DRIFT_LIMIT = 0.01
 CONFIGURATIONS = ("p1_hold", "p2_integrate")
-OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"
+OSDI = ngspice.OSDI[0]
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|no such vector")
 CELLS = {"ota1": ("ota1", "integrator1", "integrator2", "testgate", "bias"),
          "ota2": ("ota2", "integrator2", "bias")}
 
-# held code of the nominal sample at tt, shared by both OTAs
 OTAS = ("ota1", "ota2")
 
 
@@ -306,8 +305,15 @@ def measure(ota, code, workdir, header, netlist, vdd):
     for configuration in CONFIGURATIONS:
         results[configuration] = measure_configuration(ota, configuration, code, workdir,
                                                        Path(header).resolve(), held.resolve(), vdd)
-    pick = stability.worst({name: (value["ugf_hz"], value["pm_deg"]) for name, value in results.items()})
-    return {"worst": pick, "configurations": results}
+    return {"worst": worst_configuration(results), "configurations": results}
+
+
+def worst_configuration(results):
+    """Lowest unity-gain frequency and phase margin over every configuration, none left out."""
+    missing = [name for name in CONFIGURATIONS if name not in results]
+    if missing:
+        raise BenchError(f"no loop gain of {', '.join(missing)}")
+    return stability.worst({name: (results[name]["ugf_hz"], results[name]["pm_deg"]) for name in CONFIGURATIONS})
 
 
 def main(argv=None):
@@ -330,7 +336,7 @@ def main(argv=None):
     if code is None:
         try:
             code = trim_bench.nominal_held_code(header, netlist, Path(workdir) / "trim")
-        except (trim_bench.SimulationError, tester.TesterError) as error:
+        except (ngspice.SimulationError, tester.TesterError) as error:
             sys.exit(f"loop bench failed in the nominal trim: {error}")
         print(f"code = {code}")
     print(f"loop bench {arguments.ota} code {code} corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}", flush=True)

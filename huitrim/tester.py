@@ -59,6 +59,7 @@ class Settings:
     full_refresh_cycles: int = 6
     decay_ratio: float = 0.98
     search_share: float = 0.05
+    rail_share: float = 0.1
     reading_step: float = 1e-3
     readings_max: int = 16
     approach: float = 10e-3
@@ -68,7 +69,6 @@ class Settings:
     gain_cap: float = 5000.0
     responded: float = 0.1
     rail_level: float = 0.4
-    rail_step: float = 20e-3
     clock_period: float = 200e-9
     input_range: float = 50e-3
     gain_points_max: int = 4
@@ -336,45 +336,52 @@ class Tester:
     def settled(self, volts, wait, sign_only=None):
         """Apply an input and sample until the output moves by less than one step.
 
-        The wait stays the same within one settled value, so that the step compares like with
-        like. A railed output that stays on its side within rail_step is settled, because the
-        droop of a stopped clock moves it by more than the step while only its side matters.
-        Given sign_only, the differential output before the input changed (nan if none), a railed
-        output that has clearly left that value is returned at once, and one outside the linear
-        window need only settle within search_share of its value, since a search uses it to
-        interpolate and the droop moves it by several mV a wait.
+        Two readings are compared only when no refresh lies between them or when both follow a
+        refresh by the same time, because a refresh restores the drooped common mode and moves
+        the output by more than a step. The step grows to a share of the output away from
+        balance, where the droop moves it by several mV a wait. A railed output that stays on its
+        side is settled, since only its side matters there. Given sign_only, the differential
+        output before the input changed (nan if none), a railed output that has clearly left that
+        value is returned at once, since a search uses only its sign.
         """
         self.apply(volts)
-        step = self.settings.reading_step
         readings = []
-        times = []
         for _ in range(self.settings.readings_max):
-            readings.append(self.reading(wait).differential)
-            times.append(self.read_at)
-            moves = [abs(b - a) for a, b in zip(readings, readings[1:])]
-            if all(abs(r) > self.settings.rail_level for r in readings):
-                if (sign_only is not None and len(readings) == 1
-                        and abs(readings[0] - sign_only) > self.settings.responded):
+            value = self.reading(wait).differential
+            readings.append((value, self.refreshes, self.stopped, self.read_at))
+            if abs(value) > self.settings.rail_level and sign_only is not None and len(readings) == 1:
+                if abs(value - sign_only) > self.settings.responded:
                     break
-                if moves and moves[-1] < self.settings.rail_step and (readings[-1] > 0) == (readings[0] > 0):
-                    break
-            loose = sign_only is not None and not self.in_window(self.last)
-            if moves and moves[-1] < (max(step, self.settings.search_share * abs(readings[-1])) if loose else step):
+            if len(readings) < 2 or not self.comparable(readings[-2], readings[-1]):
+                continue
+            previous = readings[-2][0]
+            move = abs(value - previous)
+            railed = min(abs(value), abs(previous)) > self.settings.rail_level
+            if railed and (value > 0) == (previous > 0) and move < self.settings.rail_share * abs(value):
+                break
+            if move < max(self.settings.reading_step, self.settings.search_share * abs(value)):
                 break
 
             # Learn a longer time constant from a clear decay, and start over with a wait to suit it
             # A steady drift of the stopped clock gives equal moves, which must not read as a decay.
-            if len(moves) >= 2 and 0 < moves[-1] < self.settings.decay_ratio * moves[-2]:
-                tau = -(times[-1] - times[-2]) / math.log(moves[-1] / moves[-2])
-                self.tau_seen = max(self.tau_seen, min(tau, self.settings.wait_max / self.settings.settle_taus))
-                if self.settle_wait() > 2 * wait:
-                    wait = self.settle_wait()
-                    readings = []
-                    times = []
+            if len(readings) >= 3 and self.comparable(readings[-3], readings[-2]):
+                earlier = abs(previous - readings[-3][0])
+                if 0 < move < self.settings.decay_ratio * earlier:
+                    tau = -(readings[-1][3] - readings[-2][3]) / math.log(move / earlier)
+                    self.tau_seen = max(self.tau_seen, min(tau, self.settings.wait_max / self.settings.settle_taus))
+                    if self.settle_wait() > 2 * wait:
+                        wait = self.settle_wait()
+                        readings = []
         else:
             raise SampleFailure(f"output at code {self.code} and input {1e3 * volts:.3f} mV "
                                 f"still moves after {self.settings.readings_max} readings")
         return self.last
+
+    @staticmethod
+    def comparable(first, second):
+        same_stop = first[1] == second[1]
+        same_delay = abs(first[2] - second[2]) <= 1e-3 * max(first[2], second[2])
+        return same_stop or same_delay
 
     # Hysteresis
 

@@ -327,54 +327,6 @@ def test_worst_hysteresis_either_order(first, second, worst):
     assert monostable == (worst <= 50e-3)
 
 
-CORNER_HEADER = """* ss_cold sample 7
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss_mismatch
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ss_mismatch
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs_mismatch
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs_mismatch
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_wcs_mismatch
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_ss
-.option seed=7 method=gear reltol=1e-4
-.temp -20
-.param vdd=1.08
-"""
-
-
-def test_typical_header_keeps_seed_and_mismatch():
-    from huitrim import trim_bench
-    typical = trim_bench.typical_header(CORNER_HEADER)
-    print(typical)
-    lines = typical.splitlines()
-    assert ".option seed=7 method=gear reltol=1e-4" in lines
-    for section in ("cornerMOSlv.lib mos_tt_mismatch", "cornerMOShv.lib mos_tt_mismatch",
-                    "cornerRES.lib res_typ_mismatch", "cornerCAP.lib cap_typ_mismatch",
-                    "cornerHBT.lib hbt_typ_mismatch", "cornerDIO.lib dio_tt"):
-        assert sum(line.endswith(section) for line in lines) == 1, section
-    assert "_ss" not in typical and "wcs" not in typical
-    assert [line for line in lines if line.startswith(".temp")] == [".temp 27"]
-    assert [line for line in lines if line.startswith(".param vdd")] == [".param vdd=1.2"]
-    assert trim_bench.header_value(typical, "vdd") == 1.2
-    assert trim_bench.normalized(trim_bench.typical_header(typical)) == trim_bench.normalized(typical)
-
-
-def test_typical_header_without_seed_fails():
-    from huitrim import trim_bench
-    with pytest.raises(trim_bench.SimulationError, match="seed"):
-        trim_bench.typical_header(CORNER_HEADER.replace("seed=7 ", ""))
-
-
-def test_source_schedule_cuts_its_past():
-    from huitrim import trim_bench
-    source = trim_bench.Pwl("vtrim0", 0.0)
-    source.move(1e-6, 1.2)
-    source.move(5e-6, 0.0)
-    assert source.value(1e-6 + trim_bench.EDGE / 2) == pytest.approx(0.6)
-    assert source.value(3e-6) == pytest.approx(1.2)
-    source.trim(4e-6)
-    assert source.points[0] == (1e-6 + trim_bench.EDGE, 1.2)
-    assert source.value(5e-6 + trim_bench.EDGE) == 0.0
-
-
 def test_long_waits_refresh_on_time():
     instrument = SyntheticOta(loop_gains())
     procedure = tester.Tester(instrument, log=quiet)

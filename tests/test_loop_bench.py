@@ -1,0 +1,42 @@
+"""Loop bench tests"""
+import pytest
+
+from huitrim import loop_bench
+
+
+def configuration(ugf_mhz, pm_deg):
+    return {"ugf_hz": ugf_mhz * 1e6, "pm_deg": pm_deg, "dc_loop_gain_db": 60.0, "output_cm": 0.3}
+
+
+@pytest.mark.parametrize("order", [("p1_hold", "p2_integrate"), ("p2_integrate", "p1_hold")])
+@pytest.mark.parametrize("hold, integrate, ugf_from, pm_from", [
+    ((30.0, 62.0), (55.0, 51.0), "p1_hold", "p2_integrate"),
+    ((55.0, 51.0), (30.0, 62.0), "p2_integrate", "p1_hold"),
+])
+def test_worst_over_both_configurations(order, hold, integrate, ugf_from, pm_from):
+    values = {"p1_hold": configuration(*hold), "p2_integrate": configuration(*integrate)}
+    results = {name: values[name] for name in order}
+    worst = loop_bench.worst_configuration(results)
+    print(worst)
+    assert worst["ugf_hz"] == pytest.approx(30e6)
+    assert worst["pm_deg"] == pytest.approx(51.0)
+    assert worst["ugf_from"] == ugf_from
+    assert worst["pm_from"] == pm_from
+
+
+@pytest.mark.parametrize("present", ["p1_hold", "p2_integrate"])
+def test_missing_configuration_fails(present):
+    with pytest.raises(loop_bench.BenchError, match="no loop gain"):
+        loop_bench.worst_configuration({present: configuration(40.0, 60.0)})
+
+
+def test_unknown_configuration_fails():
+    with pytest.raises(loop_bench.BenchError, match="unknown configuration"):
+        loop_bench.phase_levels("p3_reset")
+
+
+def test_phase_levels_of_each_configuration():
+    hold = loop_bench.phase_levels("p1_hold")
+    integrate = loop_bench.phase_levels("p2_integrate")
+    assert hold["i1"] and not hold["i2"] and not hold["dacp"]
+    assert integrate["i2"] and integrate["dacp"] and not integrate["i1"]

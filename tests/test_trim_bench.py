@@ -1,0 +1,228 @@
+"""Trim bench tests"""
+import math
+from pathlib import Path
+
+import pytest
+
+from huitrim import tester, trim_bench
+
+CASES = Path(__file__).parent / "cases"
+CORNER_HEADER = (CASES / "ss_cold_header.spice").read_text()
+MISMATCH_SECTIONS = ("cornerMOSlv.lib mos_tt_mismatch", "cornerMOShv.lib mos_tt_mismatch",
+                     "cornerRES.lib res_typ_mismatch", "cornerCAP.lib cap_typ_mismatch",
+                     "cornerHBT.lib hbt_typ_mismatch", "cornerDIO.lib dio_tt")
+NOMINAL_SECTIONS = ("cornerMOSlv.lib mos_tt", "cornerMOShv.lib mos_tt", "cornerRES.lib res_typ",
+                    "cornerCAP.lib cap_typ", "cornerHBT.lib hbt_typ", "cornerDIO.lib dio_tt")
+
+
+def check_typical(text, sections):
+    lines = text.splitlines()
+    for section in sections:
+        assert sum(line.endswith(section) for line in lines) == 1, section
+    assert "_ss" not in text and "wcs" not in text
+    assert [line for line in lines if line.startswith(".temp")] == [".temp 27"]
+    assert [line for line in lines if line.startswith(".param vdd")] == [".param vdd=1.2"]
+    assert trim_bench.header_value(text, "vdd") == 1.2
+
+
+# Headers
+
+def test_typical_header_keeps_seed_and_mismatch():
+    typical = trim_bench.typical_header(CORNER_HEADER)
+    print(typical)
+    check_typical(typical, MISMATCH_SECTIONS)
+    assert ".option seed=7 method=gear reltol=1e-4" in typical.splitlines()
+    assert ".include /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_bondpad.lib" in typical.splitlines()
+    assert trim_bench.normalized(trim_bench.typical_header(typical)) == trim_bench.normalized(typical)
+    assert trim_bench.normalized(typical) != trim_bench.normalized(CORNER_HEADER)
+
+
+def test_nominal_header_has_no_mismatch():
+    nominal = trim_bench.nominal_header(CORNER_HEADER)
+    print(nominal)
+    check_typical(nominal, NOMINAL_SECTIONS)
+    assert "mismatch" not in nominal
+
+
+def test_typical_header_without_seed_fails():
+    with pytest.raises(trim_bench.SimulationError, match="seed"):
+        trim_bench.typical_header(CORNER_HEADER.replace("seed=7 ", ""))
+
+
+def test_header_without_supply_fails():
+    with pytest.raises(trim_bench.SimulationError, match="vdd"):
+        trim_bench.header_value(CORNER_HEADER.replace(".param vdd=1.08", ""), "vdd")
+
+
+def fake_stages(monkeypatch, calls, code=4):
+    """Replace the simulation stages by canned results, keeping the benches they were given."""
+    def run_stage(bench, task, start_balance=0.0, start_gain=None, check_code=None, log=None,
+                  reading_wait=None, droop=False):
+        calls.append((bench, task, Path(bench.header).read_text()))
+        result = {"draw": -1e-3, "readings": 10, "refreshes": 2, "points": 100, "cpu_s": 0.5,
+                  "simulated_s": 1e-3, "missed_edges": 0, "bound_s": 150e-6}
+        if task in ("search", "code"):
+            result["trim"] = {"code": code, "gain": 500.0, "balance": 3e-3, "highest": code + 1,
+                              "border_seen": True,
+                              "codes": {code: {"code": code, "hysteresis": 1e-5, "hysteretic": False}}}
+            if droop:
+                result["droop"] = {"common_mode": -20e-3, "differential": 5e-5, "over": 150e-6}
+        else:
+            result["check"] = {"code": check_code, "hysteresis": 2e-5, "hysteretic": False,
+                               "gain": 400.0, "balance": 3e-3}
+            if droop:
+                result["droop"] = {"common_mode": -20e-3, "differential": 8e-5, "over": 150e-6}
+        return result
+    monkeypatch.setattr(trim_bench, "run_stage", run_stage)
+
+
+def test_nominal_search_uses_the_nominal_header(monkeypatch, tmp_path):
+    calls = []
+    fake_stages(monkeypatch, calls)
+    header = tmp_path / "header.spice"
+    header.write_text(CORNER_HEADER)
+    code = trim_bench.nominal_held_code(header, tmp_path / "cells.spice", tmp_path / "trim")
+    assert code == 4
+    (bench, task, text), = calls
+    assert task == "code"
+    assert bench.vdd == 1.2
+    check_typical(text, NOMINAL_SECTIONS)
+    assert "mismatch" not in text
+
+
+def test_bench_searches_at_typical_and_checks_at_its_own_corner(monkeypatch, tmp_path, capsys):
+    calls = []
+    fake_stages(monkeypatch, calls)
+    header = tmp_path / "header.spice"
+    header.write_text(CORNER_HEADER)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    assert trim_bench.main([]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    tasks = [(bench.kind, task, bench.vdd) for bench, task, _ in calls]
+    assert tasks == [("ota1", "search", 1.2), ("ota1", "gain", 1.08), ("ota2", "hysteresis", 1.08)]
+    check_typical(calls[0][2], MISMATCH_SECTIONS)
+    assert ".option seed=7 method=gear reltol=1e-4" in calls[0][2].splitlines()
+    assert calls[1][2] == CORNER_HEADER and calls[2][2] == CORNER_HEADER
+    assert "gain_db = 52.04" in printed
+    assert "droop_mv = 0.080000" in printed
+
+
+def test_bench_without_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert trim_bench.main([]) == 2
+
+
+# Verdicts
+
+@pytest.mark.parametrize("gain_db, passes", [(49.9, False), (50.1, True)])
+def test_gain_is_judged_in_db(gain_db, passes):
+    measured, ok = trim_bench.gain_verdict(10 ** (gain_db / 20))
+    assert measured == pytest.approx(gain_db)
+    assert ok == passes
+
+
+@pytest.mark.parametrize("gain", [math.nan, 0.0, -300.0, None])
+def test_unmeasured_gain_fails(gain):
+    measured, ok = trim_bench.gain_verdict(gain)
+    assert math.isnan(measured)
+    assert not ok
+
+
+def stage_with(hysteresis, hysteretic=None, **flags):
+    hysteretic = abs(hysteresis) > 50e-3 if hysteretic is None else hysteretic
+    return {"check": dict(code=4, hysteresis=hysteresis, hysteretic=hysteretic, **flags)}
+
+
+@pytest.mark.parametrize("first, second, monostable, largest", [
+    (stage_with(0.2e-3), stage_with(0.9), False, 0.9),
+    (stage_with(0.9), stage_with(0.2e-3), False, 0.9),
+    (stage_with(3e-3), stage_with(-0.7e-3), True, 3e-3),
+    (stage_with(-0.7e-3), stage_with(3e-3), True, 3e-3),
+    (stage_with(1e-3, undecided=True), stage_with(1e-3), False, 1e-3),
+    (stage_with(1e-3), stage_with(1e-3, undecided=True), False, 1e-3),
+])
+def test_monostable_needs_both_otas(first, second, monostable, largest):
+    verdict, worst = trim_bench.monostable_verdict(first, second)
+    assert verdict == monostable
+    assert worst == pytest.approx(largest)
+
+
+@pytest.mark.parametrize("failed", [0, 1])
+def test_failed_stage_is_not_monostable(failed):
+    stages = [stage_with(1e-3), stage_with(1e-3)]
+    stages[failed] = {"failure": "output still moves after 16 readings"}
+    verdict, worst = trim_bench.monostable_verdict(*stages)
+    assert not verdict
+    assert math.isnan(worst)
+
+
+def search_result(border_seen=True, failure=None):
+    if failure:
+        return {"failure": failure, "draw": 1e-3}
+    return {"draw": -2.8644e-3, "trim": {"code": 5, "gain": 460.0, "balance": 3.6e-3, "highest": 6 if border_seen else 7,
+                                         "border_seen": border_seen, "codes": {}}}
+
+
+def corner_result(gain=400.0, hysteretic=False):
+    return {"draw": -2.8644e-3, "bound_s": 175e-6,
+            "check": {"code": 5, "hysteresis": 0.9 if hysteretic else 1e-5, "hysteretic": hysteretic,
+                      "gain": gain, "balance": 3.6e-3},
+            "droop": {"common_mode": -21e-3, "differential": -5.3e-5, "over": 175e-6}}
+
+
+def test_figures_of_a_good_sample():
+    lines = trim_bench.figures(search_result(), corner_result(), corner_result())
+    print("\n".join(lines))
+    for line in ("code = 5", "latch_border_seen = 1", "gain_db = 52.04", "gain_ok = 1", "monostable = 1",
+                 "mismatch_typical_mv = -2.8644", "mismatch_corner_mv = -2.8644", "droop_mv = 0.053000",
+                 "bound_us = 175.00"):
+        assert line in lines
+
+
+def test_figures_of_a_failed_sample():
+    lines = trim_bench.figures(search_result(failure="code 0 reads hysteresis"), {}, {})
+    assert "gain_ok = 0" in lines and "monostable = 0" in lines
+    assert not any(line.startswith("code =") for line in lines)
+
+
+def test_figures_of_a_latching_ota2():
+    lines = trim_bench.figures(search_result(), corner_result(), corner_result(hysteretic=True))
+    assert "monostable = 0" in lines and "gain_ok = 1" in lines
+
+
+def test_figures_say_when_the_border_was_not_seen():
+    lines = trim_bench.figures(search_result(border_seen=False), corner_result(), corner_result())
+    print("\n".join(lines))
+    assert "latch_border_seen = 0" in lines
+    assert any("never seen" in line for line in lines)
+
+
+# Bench sources
+
+def test_input_is_split_evenly_about_the_common_mode():
+    positive, negative = trim_bench.input_levels(1e-3)
+    assert positive - negative == pytest.approx(1e-3, abs=1e-15)
+    assert (positive + negative) / 2 == pytest.approx(trim_bench.INPUT_COMMON_MODE, abs=1e-15)
+    positive, negative = trim_bench.input_levels(-4e-3)
+    assert positive == pytest.approx(trim_bench.INPUT_COMMON_MODE - 2e-3, abs=1e-15)
+    assert negative == pytest.approx(trim_bench.INPUT_COMMON_MODE + 2e-3, abs=1e-15)
+
+
+def test_source_schedule_cuts_its_past():
+    source = trim_bench.Pwl("vtrim0", 0.0)
+    source.move(1e-6, 1.2)
+    source.move(5e-6, 0.0)
+    assert source.value(1e-6 + trim_bench.EDGE / 2) == pytest.approx(0.6)
+    assert source.value(3e-6) == pytest.approx(1.2)
+    source.trim(4e-6)
+    assert source.points[0] == (1e-6 + trim_bench.EDGE, 1.2)
+    assert source.value(5e-6 + trim_bench.EDGE) == 0.0
+
+
+def test_reading_wait_sets_both_wait_limits():
+    settings = trim_bench.tester_settings("ota1", reading_wait=1e-3)
+    assert settings.wait_min == settings.wait_max == 1e-3
+    assert isinstance(trim_bench.tester_settings("ota2"), tester.Settings)
