@@ -56,7 +56,7 @@ class Settings:
     droop_probe: float = 50e-6
     droop_budget: float = 20e-3
     refresh_cycles: int = 3
-    full_refresh_cycles: int = 6
+    full_refresh_cycles: int = 5
     decay_ratio: float = 0.98
     search_share: float = 0.05
     rail_share: float = 0.1

@@ -343,6 +343,7 @@ def stage(bench, task, start_balance, start_gain, code, log, reading_wait=None, 
             trim = procedure.run(gain=(task == "search"))
             result["trim"] = {"code": trim.code, "gain": trim.gain, "balance": trim.balance,
                               "highest": trim.highest_monostable, "border_seen": trim.border_seen,
+                              "two_point": task == "search",
                               "codes": {c: asdict(r) for c, r in trim.codes.items()}}
             if droop and procedure.results[trim.code].free:
                 result["droop"] = asdict(procedure.droop_at(trim.balance))
@@ -467,7 +468,7 @@ def figures(search, ota1, ota2):
     if not trim["border_seen"]:
         lines.append(f"code {trim['highest']} reads free of hysteresis at tt, so the latching border was never seen")
     typical_db, _ = gain_verdict(trim["gain"])
-    if math.isfinite(typical_db):
+    if trim.get("two_point") and math.isfinite(typical_db):
         lines.append(f"typical_gain_db = {typical_db:.2f}")
     lines.append(f"mismatch_typical_mv = {1e3 * search['draw']:.4f}")
     if "draw" in ota1:
@@ -535,7 +536,9 @@ def main(argv=None):
 
         # Choose the code at the typical corner
         typical = Bench("ota1", "typical", str(typical_path), str(netlist_path), str(folder), 1.2)
-        search = run_stage(typical, "search", reading_wait=wait, droop=same_corner)
+        # Measure the held code's gain only at the typical corner itself, where no corner check follows
+        task = "search" if same_corner else "code"
+        search = run_stage(typical, task, reading_wait=wait, droop=same_corner)
         print(f"typical search done, {1e3 * search['simulated_s']:.2f} ms simulated, {search['readings']} readings, "
               f"{search['refreshes']} refreshes, {search['points']} points, {search['cpu_s']:.1f} s", flush=True)
         ota1, ota2 = {}, {}

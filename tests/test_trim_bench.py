@@ -63,7 +63,7 @@ def fake_stages(monkeypatch, calls, code=4):
                   "simulated_s": 1e-3, "missed_edges": 0, "bound_s": 150e-6}
         if task in ("search", "code"):
             result["trim"] = {"code": code, "gain": 500.0, "balance": 3e-3, "highest": code + 1,
-                              "border_seen": True,
+                              "border_seen": True, "two_point": task == "search",
                               "codes": {code: {"code": code, "hysteresis": 1e-5, "hysteretic": False}}}
             if droop:
                 result["droop"] = {"common_mode": -20e-3, "differential": 5e-5, "over": 150e-6}
@@ -102,12 +102,30 @@ def test_bench_searches_at_typical_and_checks_at_its_own_corner(monkeypatch, tmp
     printed = capsys.readouterr().out
     print(printed)
     tasks = [(bench.kind, task, bench.vdd) for bench, task, _ in calls]
-    assert tasks == [("ota1", "search", 1.2), ("ota1", "gain", 1.08), ("ota2", "hysteresis", 1.08)]
+    assert tasks == [("ota1", "code", 1.2), ("ota1", "gain", 1.08), ("ota2", "hysteresis", 1.08)]
     check_typical(calls[0][2], MISMATCH_SECTIONS)
     assert ".option seed=7 method=gear reltol=1e-4" in calls[0][2].splitlines()
     assert calls[1][2] == CORNER_HEADER and calls[2][2] == CORNER_HEADER
     assert "gain_db = 52.04" in printed
     assert "droop_mv = 0.080000" in printed
+    assert "typical_gain_db" not in printed
+
+
+def test_bench_at_the_typical_corner_measures_gain_in_the_search(monkeypatch, tmp_path, capsys):
+    calls = []
+    fake_stages(monkeypatch, calls)
+    header = tmp_path / "header.spice"
+    header.write_text(trim_bench.typical_header(CORNER_HEADER))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    assert trim_bench.main([]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert [(bench.kind, task) for bench, task, _ in calls] == [("ota1", "search"), ("ota2", "hysteresis")]
+    assert "the typical corner itself" in printed
+    assert "gain_db = 53.98" in printed and "typical_gain_db = 53.98" in printed
+    assert "droop_mv = 0.050000" in printed
 
 
 def test_bench_without_environment_fails(monkeypatch):
@@ -163,7 +181,7 @@ def search_result(border_seen=True, failure=None):
     if failure:
         return {"failure": failure, "draw": 1e-3}
     return {"draw": -2.8644e-3, "trim": {"code": 5, "gain": 460.0, "balance": 3.6e-3, "highest": 6 if border_seen else 7,
-                                         "border_seen": border_seen, "codes": {}}}
+                                         "border_seen": border_seen, "two_point": True, "codes": {}}}
 
 
 def corner_result(gain=400.0, hysteretic=False):
@@ -176,7 +194,7 @@ def corner_result(gain=400.0, hysteretic=False):
 def test_figures_of_a_good_sample():
     lines = trim_bench.figures(search_result(), corner_result(), corner_result())
     print("\n".join(lines))
-    for line in ("code = 5", "latch_border_seen = 1", "gain_db = 52.04", "gain_ok = 1", "monostable = 1",
+    for line in ("code = 5", "latch_border_seen = 1", "typical_gain_db = 53.26", "gain_db = 52.04", "gain_ok = 1", "monostable = 1",
                  "mismatch_typical_mv = -2.8644", "mismatch_corner_mv = -2.8644", "droop_mv = 0.053000",
                  "bound_us = 175.00"):
         assert line in lines
