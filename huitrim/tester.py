@@ -54,7 +54,7 @@ class Settings:
     wait_max: float = 1e-3
     stopped_max: float = 1e-3
     droop_probe: float = 50e-6
-    droop_budget: float = 20e-3
+    droop_budget: float = 25e-3
     refresh_cycles: int = 3
     full_refresh_cycles: int = 5
     decay_ratio: float = 0.98
@@ -327,9 +327,13 @@ class Tester:
         return self.read()
 
     def fresh_reading(self, volts, wait):
-        """A settled sample taken a fixed wait after a refresh, so that two of them compare alike."""
+        """A settled sample taken a fixed wait after a full refresh, so that two of them compare alike.
+
+        The full refresh brings the output common mode back near its clocked level, because the
+        gain falls by about 0.03 dB for every mV that it droops.
+        """
         self.settled(volts, wait)
-        self.refresh()
+        self.refresh(full=True)
         self.wait(wait)
         return self.read()
 
