@@ -184,6 +184,7 @@ class Tester:
         self.read_at = 0.0
         self.bound = None
         self.droop = None
+        self.drift_rate = 0.0
         self.tau_seen = 0.0
         self.gain = self.settings.gain_start
         self.balance = None
@@ -258,6 +259,7 @@ class Tester:
             raise TesterError(f"the output common mode droops {1e-3 * droop.rate:.2f} mV/us, "
                               f"so the clock cannot stop for even {1e6 * shortest:.1f} us")
         self.bound = bound
+        self.drift_rate = abs(droop.differential) / probe
         self.log(f"droop {1e3 * droop.common_mode:.3f} mV common mode, {1e3 * droop.differential:.3f} mV "
                  f"differential over {1e6 * probe:.0f} us, refresh bound {1e6 * bound:.1f} us")
         return droop
@@ -340,9 +342,9 @@ class Tester:
     def settled(self, volts, wait, sign_only=None):
         """Apply an input and sample until the output moves by less than one step.
 
-        Two readings are compared only when no refresh lies between them or when both follow a
-        refresh by the same time, because a refresh restores the drooped common mode and moves
-        the output by more than a step. The step grows to a share of the output away from
+        Two readings are compared only when both follow a refresh by the same time or, failing
+        that, when no refresh lies between them, because a refresh restores the drooped common
+        mode and moves the output by more than a step. The step grows to a share of the output away from
         balance, where the droop moves it by several mV a wait. A railed output that stays on its
         side is settled, since only its side matters there. Given sign_only, the differential
         output before the input changed (nan if none), a railed output that has clearly left that
@@ -356,22 +358,29 @@ class Tester:
             if abs(value) > self.settings.rail_level and sign_only is not None and len(readings) == 1:
                 if abs(value - sign_only) > self.settings.responded:
                     break
-            if len(readings) < 2 or not self.comparable(readings[-2], readings[-1]):
+            earlier = self.earlier_match(readings)
+            if earlier is None:
                 continue
-            previous = readings[-2][0]
+            previous = earlier[0]
             move = abs(value - previous)
             railed = min(abs(value), abs(previous)) > self.settings.rail_level
             if railed and (value > 0) == (previous > 0) and move < self.settings.rail_share * abs(value):
                 break
-            if move < max(self.settings.reading_step, self.settings.search_share * abs(value)):
+            # Allow off balance for twice the differential droop seen by the probe, since long waits there
+            # drift by more than a share of the output
+            allowed = max(self.settings.reading_step, self.settings.search_share * abs(value))
+            if not self.in_window(self.last):
+                allowed = max(allowed, 2 * self.drift_rate * (readings[-1][3] - earlier[3]))
+            if move < allowed:
                 break
 
             # Learn a longer time constant from a clear decay, and start over with a wait to suit it
             # A steady drift of the stopped clock gives equal moves, which must not read as a decay.
-            if len(readings) >= 3 and self.comparable(readings[-3], readings[-2]):
-                earlier = abs(previous - readings[-3][0])
-                if 0 < move < self.settings.decay_ratio * earlier:
-                    tau = -(readings[-1][3] - readings[-2][3]) / math.log(move / earlier)
+            chain = len(readings) >= 3 and earlier is readings[-2] and self.comparable(readings[-3], readings[-2])
+            if chain:
+                before = abs(previous - readings[-3][0])
+                if 0 < move < self.settings.decay_ratio * before:
+                    tau = -(readings[-1][3] - readings[-2][3]) / math.log(move / before)
                     self.tau_seen = max(self.tau_seen, min(tau, self.settings.wait_max / self.settings.settle_taus))
                     if self.settle_wait() > 2 * wait:
                         wait = self.settle_wait()
@@ -380,6 +389,17 @@ class Tester:
             raise SampleFailure(f"output at code {self.code} and input {1e3 * volts:.3f} mV "
                                 f"still moves after {self.settings.readings_max} readings")
         return self.last
+
+    def earlier_match(self, readings):
+        """The reading to compare the last one with: the latest at the same delay after a refresh, else the
+        one before it within the same stop, else none."""
+        last = readings[-1]
+        for reading in reversed(readings[:-1]):
+            if reading[1] != last[1] and self.comparable(reading, last):
+                return reading
+        if len(readings) >= 2 and readings[-2][1] == last[1]:
+            return readings[-2]
+        return None
 
     @staticmethod
     def comparable(first, second):
@@ -615,9 +635,9 @@ class Tester:
         else:
             self.set_code(held)
         known = self.results[held]
-        trim = TrimResult(held, math.nan, math.nan, good, dict(self.results), self.settings.codes - 1)
         if not known.free:
-            return trim
+            raise SampleFailure(f"held code {held} reads {known.verdict}, so it cannot be held")
+        trim = TrimResult(held, math.nan, math.nan, good, dict(self.results), self.settings.codes - 1)
         trim.balance, trim.gain = known.balance, known.gain
         if known.linear and gain:
             self.gain = known.gain

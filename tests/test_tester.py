@@ -231,6 +231,13 @@ def test_moving_reading_in_hysteresis_test_makes_code_unusable():
     assert result.gain == pytest.approx(loop_gains()[3], rel=0.01)
 
 
+def test_unusable_held_code_fails_the_sample():
+    # Codes 4 and 6 read free and 7 latches, so code 5 is read last as the held code
+    instrument = CreepingOta(loop_gains(start=0.3), creeping_code=5)
+    with pytest.raises(tester.SampleFailure, match="held code 5 reads unusable"):
+        tester.Tester(instrument, log=quiet).run()
+
+
 def test_free_top_code_leaves_the_border_unseen():
     gains = loop_gains(start=0.0)
     result = tester.Tester(SyntheticOta(gains), log=quiet).run()
