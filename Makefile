@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all modulator tables loop-model test check pending clean
+.PHONY: all modulator tables loop-model test check pending crossings trim-long clean
 
 all: modulator
 
@@ -30,6 +30,14 @@ check: test
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
+
+# each block's shortest bench at the crossings of the corner ranges, outside CI
+crossings:
+	tools/crossings.sh
+
+# one trim sample with 1 ms tester readings, outside CI
+trim-long:
+	signoff sim tools/crossings.toml trim_long --corner tt --samples 0
 
 pending:
 	@echo "== signoff/pending"

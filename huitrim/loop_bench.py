@@ -18,7 +18,10 @@ EDGE = 1e-9
 SETTLE_CYCLES = 30
 CMFB_HOLD_OHM = "1g"
 SUM_HOLD_OHM = "10meg"
-HOLD_STEPS = 10
+HOLD_BRACKET = 0.02
+HOLD_WIDENINGS = 6
+HOLD_STEPS = 24
+HOLD_TOLERANCE = 1e-3
 CM_DRIFT_LIMIT = 0.025
 SUM_DRIFT_LIMIT = 0.01
 CONFIGURATIONS = ("p1_hold", "p2_integrate")
@@ -101,7 +104,7 @@ def network(ota, source):
     return lines
 
 
-def deck(ota, configuration, code, header, netlist, vdd, analysis, holds=None):
+def deck(ota, configuration, code, header, netlist, vdd, analysis, holds=None, internal=(), nodeset=None):
     """One deck: settling transient with clocked CMFB, or an operating point or AC with the holds in place."""
     if analysis not in ("tran", "op", "ac"):
         raise BenchError(f"unknown analysis {analysis}")
@@ -173,11 +176,24 @@ def deck(ota, configuration, code, header, netlist, vdd, analysis, holds=None):
     add("")
     add(f"xdut otavdd vss pinp pinn outp outn {bias_pin} trim0 trim1 trim2 phi1 phi2 refp vcm {ota}")
     add("")
+    if not transient:
+        # Give every node 1 TOhm to ground and start from the settled transient. At ss_cold the
+        # open switches leave plates with no DC path but femtoamp leakage, and neither gmin nor
+        # source stepping found the operating point.
+        add(".option rshunt=1e12")
+    if nodeset:
+        add("* settled levels")
+        for node, value in sorted(nodeset.items()):
+            add(f".nodeset v({node})={value:.9g}")
+        add("")
     add(".control")
     add("set num_threads=1")
     if transient:
-        add("save v(sump) v(sumn) v(outp) v(outn) v(xdut.cmfb) i(vmeasureota) i(vmeasurebias) i(vsupply)")
+        probes = " ".join(f"v(xdut.{node})" for node in internal)
+        add(f"save v(sump) v(sumn) v(outp) v(outn) v(xdut.cmfb) i(vmeasureota) i(vmeasurebias) i(vsupply) {probes}")
         add(f"tran 1n {stop}")
+        for index, node in enumerate(internal):
+            add(f"meas tran node_{index} find v(xdut.{node}) at={stop:.9g}")
         for name, node in (("sump", "v(sump)"), ("sumn", "v(sumn)"), ("cmfb", "v(xdut.cmfb)"),
                            ("outp", "v(outp)"), ("outn", "v(outn)")):
             add(f"meas tran settled_{name} find {node} at={stop:.9g}")
@@ -246,16 +262,44 @@ def loop_gain(data):
     return data[:, 0], -(column(0) - column(1)) / injected
 
 
+def internal_nodes(netlist_text, ota):
+    """Nodes inside the OTA subcircuit that are not its ports."""
+    found = re.search(rf"(?ims)^\.subckt\s+{ota}\b(.*?)^\.ends\b", netlist_text)
+    if not found:
+        raise BenchError(f"the netlist has no subcircuit {ota}")
+    lines = found.group(1).splitlines()
+    ports = set(lines[0].split())
+    nodes = set()
+    for line in lines[1:]:
+        words = line.split(";")[0].split("$")[0].split()
+        if not words or words[0][0] in "*+.":
+            continue
+        positional = [word for word in words[1:] if "=" not in word]
+        kind = words[0][0].lower()
+        if kind == "x":
+            positional = positional[:-1]
+        elif kind in "crvl":
+            positional = positional[:2]
+        else:
+            raise BenchError(f"unexpected element {words[0]} in {ota}")
+        nodes.update(node.lower() for node in positional)
+    return sorted(nodes - {port.lower() for port in ports} - {"0"})
+
+
 def measure_configuration(ota, configuration, code, workdir, header, netlist, vdd):
     workdir = Path(workdir)
     base = f"{ota}_{configuration}_code{code}"
 
     # settle the CMFB with clocked phases
     path = workdir / f"{base}_tran.sp"
-    path.write_text(deck(ota, configuration, code, header, netlist, vdd, "tran"))
+    internal = internal_nodes(Path(netlist).read_text(), ota)
+    path.write_text(deck(ota, configuration, code, header, netlist, vdd, "tran", internal=internal))
     log = run_ngspice(path)
     names = [f"settled_{node}" for node in ("sump", "sumn", "cmfb", "outp", "outn")]
-    settled = read_values(log, names + ["ota_current", "bias_current"])
+    probes = [f"node_{index}" for index in range(len(internal))]
+    settled = read_values(log, names + probes + ["ota_current", "bias_current"])
+    nodeset = {f"xdut.{node}": settled[f"node_{index}"] for index, node in enumerate(internal)}
+    nodeset.update({node: settled[f"settled_{node}"] for node in ("outp", "outn", "sump", "sumn")})
     holds = {node: settled[f"settled_{node}"] for node in ("cmfb", "sump", "sumn")}
     settled_cm = (settled["settled_outp"] + settled["settled_outn"]) / 2
 
@@ -263,18 +307,36 @@ def measure_configuration(ota, configuration, code, workdir, header, netlist, vd
     def common_mode(hold, analysis):
         holds["cmfb"] = hold
         path = workdir / f"{base}_{analysis}.sp"
-        path.write_text(deck(ota, configuration, code, header, netlist, vdd, analysis, holds))
+        path.write_text(deck(ota, configuration, code, header, netlist, vdd, analysis, holds, nodeset=nodeset))
         values = read_values(run_ngspice(path), ["v(outp)", "v(outn)", "v(sump)", "v(sumn)", "v(xdut.cmfb)"])
         return (values["v(outp)"] + values["v(outn)"]) / 2 - settled_cm, values
 
-    previous_hold = holds["cmfb"]
-    previous_error, operating = common_mode(previous_hold, "op")
-    hold = previous_hold + 1e-3
-    for _ in range(HOLD_STEPS):
-        error, operating = common_mode(hold, "op")
-        if abs(error) < 1e-3 or error == previous_error:
+    # The cascoded outputs give the control node a common-mode gain near 2000, so a secant step
+    # rails both outputs. Bracket the hold level first, then bisect.
+    centre = holds["cmfb"]
+    width = HOLD_BRACKET
+    for _ in range(HOLD_WIDENINGS):
+        low, high = centre - width, centre + width
+        error_low, _ = common_mode(low, "op")
+        error_high, _ = common_mode(high, "op")
+        if error_low * error_high <= 0:
             break
-        hold, previous_hold, previous_error = hold - error * (hold - previous_hold) / (error - previous_error), hold, error
+        width *= 2
+    if error_low * error_high > 0:
+        raise BenchError(f"{configuration}: no hold level within {1e3 * width / 2:.0f} mV of the settled control node "
+                         f"gives the settled output common mode ({1e3 * error_low:.1f}, {1e3 * error_high:.1f} mV)")
+    for _ in range(HOLD_STEPS):
+        hold = (low + high) / 2
+        error, operating = common_mode(hold, "op")
+        if abs(error) < HOLD_TOLERANCE:
+            break
+        if (error < 0) == (error_low < 0):
+            low, error_low = hold, error
+        else:
+            high = hold
+    else:
+        raise BenchError(f"{configuration}: hold search left a common-mode error of {1e3 * error:.2f} mV")
+    print(f"{configuration} hold {hold:.6f} V, common-mode error {1e3 * error:.2f} mV", flush=True)
     error, operating = common_mode(hold, "ac")
     check_operating_point(configuration, operating, settled)
 
