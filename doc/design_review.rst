@@ -103,3 +103,111 @@ Second review
      - serious
      - The CMFB is refreshed with at least 10 clock cycles before every reading, and the stopped time is bounded.
      - ``huitrim.tester`` and ``tests/test_tester.py``. A trim run with tester-length readings of about 1 ms is still open and listed.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and benches, run at ss_cold, and its trim run was profiled. Figures in the failing cases are schematic runs of that cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The cross-coupled width ratio at code 5 was 1.5. The mirror node held only because the output conductance of the 16u/0.13u input pair and the bleed added to the diode, and that conductance moves with temperature, so k moved by about half a step between -20 and 85 C. Gain yield at 1.08 V was 49 of 60 at ss 85 C and 40 of 60 at ff 85 C, and one sample held at code 6 latched at ss -20 C.
+     - serious
+     - Input pair at L 0.3u and no bleed, so the extra conductance is a small and steady share of the diode. Diode, cross-coupled, trim and sink devices are one unit finger, and code c gives k of about 0.45 + 0.1 c, so the nominal circuit is held at code 4 near k = 0.85.
+     - ``keff`` bench, which prints k_eff for every code of both OTAs, at every corner and at the four gain conditions. Rows ``gain_yield`` and ``monostable``.
+   * - 17
+     - Binary trim units of 0.22u x 0.3u carried about 16 % current sigma, so one step spanned 0.4 to 0.9 of its size over 8 seeds and the step from code 3 to 4 could go backwards.
+     - serious
+     - Seven equal units, decoded from trim0 to trim2 by static CMOS gates in the cell.
+     - ``keff`` bench under mismatch prints the smallest and largest step of each sample.
+   * - 18
+     - The mirror diode was L 0.3u and the output sink L 0.7u (1u in ota2), so the output current followed a corner-dependent current-density ratio and the ota2 start-up error reached 13 mV of its 15 mV limit.
+     - serious
+     - Every mirror device is the same unit finger, and the mirror ratio is a finger count.
+     - Rows ``startup_cm1`` and ``startup_cm2`` at every corner.
+   * - 19
+     - The CMFB refresh capacitors were charged from the tail mirror's gate, so every phase kicked that node, and the ss_cold modulator runs at -0.16 and +0.16 V stopped with "timestep too small" at the bias pad.
+     - serious
+     - The CMFB has its own reference leg, a copy of the sink current into a diode of the output sources, decoupled by a MIM capacitor.
+     - Rows ``density_low`` and ``density_high`` at ss_cold, which must complete.
+   * - 20
+     - On a +84 mV step the ota1 sink of one side turned off for about 50 ns while its output slewed on an 18.6 uA source, and the x1 common mode dipped 11 to 13 mV and was still moving when the phase ended.
+     - serious
+     - A class-AB pull-up: each output's source is helped by a mirror of the other side's sink.
+     - ``modulator`` bench prints the largest x1 and x2 common-mode dip at every corner.
+   * - 21
+     - The switch bench judged each plate alone and read one P1 end and one P2 end after whichever DAC selection happened. It counted common-mode lag as settling error (492 ppm a side, 82 ppm differentially) and missed the planted narrow refp switch, which conducts only when dacp is high.
+     - serious
+     - Each capacitor pair is judged on its differential charge against its differential source, floored at 0.1 V, over at least eight phase ends that include both DAC selections. The common-mode lag is printed as a figure of its own, because a 3-sigma mismatch of the switch resistances turns it into differential error. The limit stays 100 ppm.
+     - Row ``switch_settle`` and the planted fault ``narrow_refp_switch``.
+   * - 22
+     - A reading still moving in a code's hysteresis test ended the whole sample, a latch window narrower than the 50 uV test step could read as monostable, and a sample whose code 7 read free of hysteresis never saw its latching border.
+     - serious
+     - A moving code counts as unusable and the search goes on, a narrow window is reported as undecided, and the bench says when the border was not seen.
+     - ``tests/test_tester.py``, one synthetic case for each.
+   * - 23
+     - A trim run took 56 s at tt and 67 s at ss -20 C, because every one of about 90 readings followed a 10-cycle CMFB refresh, and 420 such runs dominated the check.
+     - serious
+     - The tester refreshes only when the time since the last refresh would pass a bound set from the droop measured in the same run at the temperature of the reading, so the checks at 85 C use a far shorter bound than the search at 27 C.
+     - CPU of the ``trim`` bench in the README, and the droop at the bound printed by the bench.
+   * - 24
+     - Five single-line changes to the trim bench's verdicts (linear gain, 10 log10, a 40 dB limit, ota1 alone, a single-sided input) and a worst taken over one loop configuration all passed the tests.
+     - serious
+     - The verdicts are small functions with tests at 49.9 and 50.1 dB, both OTAs in both orders, a failed sample, and both loop configurations in both orders.
+     - ``tests/test_trim_bench.py`` and ``tests/test_loop_bench.py``.
+   * - 25
+     - The modulator, tone and switch decks typed in code 5 while the trim search decided the code.
+     - serious
+     - Those benches are commands that take the nominal circuit's held code from a tester search at tt in the same run.
+     - ``modulator``, ``tone`` and ``switches`` benches print the code they used. ``tests/test_trim_bench.py`` checks that the rebuilt header is the typical one.
+   * - 26
+     - Review rows claimed margins that no bench measured, the README compared x1 swings of two different tones, several size comments were wrong, devices of 8u to 14u were single fingers, and the ngspice wrapper sat inside the trim bench.
+     - minor
+     - Claims reduced to what was run, comments corrected, every device split into fingers of 5u or less, and the wrapper moved to ``huitrim/ngspice.py``.
+     - Reading of the netlists and the README.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - With gm3 of about 200 uS, larger trim units, a class-AB tap and a longer input pair put 50 to 90 fF on the mirror node, which leaves 24 to 39 degrees of phase margin at k = 0.9.
+     - serious
+     - Every gate and junction on the node is counted in Cx, the mirror devices stay at L 0.3u, and the gain comes from a cascode on the sink.
+     - Rows ``ota1_phase_margin`` and ``ota2_phase_margin``, and the margin at code 5 (k near 0.95) printed by the loop bench.
+   * - 28
+     - A drift budget of half a step lets the latching and gain failures back in (held k 0.8 less 0.05 and a 3-sigma step error of 0.03 gives about 48 dB).
+     - serious
+     - The drift of k_eff from tt is held to 0.02 at every corner and gain condition.
+     - ``keff`` bench.
+   * - 29
+     - With k = 0.4 + 0.1 c, code 6 sits on the latching border, so the nominal held code falls on 4 or 5 by chance.
+     - serious
+     - k of about 0.45 + 0.1 c.
+     - ``keff`` bench at tt, and the code printed by the ``trim`` bench.
+   * - 30
+     - A refresh bound taken at 27 C is 30 to 100 times too long at 85 C.
+     - serious
+     - The bound comes from the droop measured at the temperature of each reading.
+     - ``trim`` bench at ff_hot and at the 85 C gain conditions.
+   * - 31
+     - The CPU budget omitted the clockgen and comparator benches, the fault reruns, the ota1 configuration, the tester searches inside the command benches and the cost of the extracted netlist.
+     - serious
+     - Every run is budgeted with 20 % margin under 180 core-minutes.
+     - CPU table in the README, from the last whole run.
