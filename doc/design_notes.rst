@@ -28,7 +28,7 @@ Settling of the C2s sampling path at ss_cold
    With 2u NMOS switches for the x1 sampling and top-plate switches, the C2s path read 164 ppm at the end of P1 at ss_cold (limit 100). The network itself settles in a few nanoseconds, but x1 still moves late in P1 while ota1 holds, and the capacitor lags it by the path's time constant. Switches of 4u halve that lag and give 58 ppm (``switches`` bench, schematic, ss_cold).
 
 Settling at the nominal held code
-   Once the loop and switch benches took the code from the trim search, the nominal sample was held at code 5 (k near 0.9) instead of code 4, and the switch settling at ss_cold rose from 58 to 492 ppm (limit 100). The error sits on the C2s path at the end of P1 and on the C1s path at the end of P2, where x1 still moves late in each phase. Centring the trim window of ota1, so that the nominal sample is held near k = 0.85, is the fix being designed. The row is listed as unmet until then.
+   Once the loop and switch benches took the code from the trim search, the nominal sample of the first cut was held at code 5 (k near 0.9) instead of code 4, and the per-plate switch settling at ss_cold rose from 58 to 492 ppm (limit 100). The rebuilt OTAs place code 4 at k_eff 0.85, so the nominal sample is held there, and the bench now judges each capacitor pair differentially. The ``switches`` bench reads 46.6 ppm at ss_cold with a common-mode lag of 77 ppm (schematic).
 
 Benches
 -------
@@ -37,7 +37,13 @@ Settling read during the switch edge
    The first switch bench read each capacitor at the 90 % point of the falling phase. Gate feedthrough had already pulled the top plate by 3 mV there, which read as 65,000 ppm, and the falling-edge count also picked the wrong cycle after power-up. The bench now finds the phase ends from one P1 edge after 5.5 us and reads 2 ns before each switch starts to open.
 
 ngspice stalled on the bias pin
-   With the 10 uA bias source tied straight to the bias diode, the modulator runs stopped with "timestep too small" at node ibias, each time about 6 ns after a falling clock edge, when P2 closes. Tighter gmin, a lower integration order, trapezoidal integration, a higher iteration limit and shunt conductances did not help. The benches now feed the pin as a pad does, through 1 pF of pad load and a 1 kOhm series resistor, and run the modulator at reltol 3e-4, which the 1e-3 runs that had stalled (tt at -0.16 and +0.16 V, ss_cold at 0 V) pass. The ss_cold runs at -0.16 and +0.16 V still stop at 3e-4, 26 and 51 us in, so the cause is not found yet and those two densities are listed as unmeasured. Feeding the pin from a 10 V source through 950 kOhm instead of a current source let both of those runs finish (0.297 and 0.703) but stalled the tt run at 0 V, 37.5 us in, so it was not kept.
+   With the 10 uA bias source tied straight to the bias diode, the modulator runs stopped with "timestep too small" at node ibias about 6 ns after a falling clock edge, when P2 closes. The benches feed the pin as a pad does, through 1 pF and 1 kOhm, but the ss_cold runs at -0.16 and +0.16 V still stopped 26 and 51 us in. The cause was the CMFB refresh, whose capacitors were charged from the tail mirror's gate and kicked it at every phase. The CMFB now charges from a reference leg of its own, decoupled by 0.5 pF of MIM, and both ss_cold runs complete (0.2969 and 0.7031, schematic). Looser transient tolerances (trtol 50, chgtol 3e-13) still stalled there in full runs of the first-cut cells, so the modulator stays at reltol 3e-4.
+
+Loop bench hold search diverged
+   With cascoded sinks and sources the output common mode moves about 2000 times as far as the held control node, so the secant step of a 1 mV probe railed both outputs and then jumped far outside the supply. The bench now brackets the hold level, widening from 20 mV up to six times, and bisects up to 24 times to 1 mV, and it fails if either search ends without an answer.
+
+Operating point of ota2 at ss_cold
+   With the control node held, gmin and source stepping failed at some hold levels at ss_cold, ngspice fell back on a transient operating point with the outputs near 0.55 V, and the bisection chased that jump. Plates behind open switches there have only femtoamp leakage to ground. The AC and operating-point decks now give every node 1 TOhm to ground and start from the settled transient's node levels, which converges at most hold levels, but the ota2 search at ss_cold still ends 124 mV off, so that figure is listed as unmeasured.
 
 First OTA
 ---------
@@ -61,10 +67,19 @@ Summing nodes of the loop bench drifted
    Held through 1 GOhm, the summing nodes were pulled to 0.35 V by leakage in P2 at ff_hot, so the first margin figure (43.8 deg) was taken at a wrong input common mode. The loop bench now holds them through 10 MOhm, starts its sweep at 100 kHz and fails if a summing node drifts more than 10 mV from its settled level.
 
 Binary trim step varies with mismatch
-   The smallest trim unit is two narrow fingers with about 15 % current sigma, so in a study of a resized ota1 the step from code 5 to code 6 ranged from 0.038 to 0.09 over 8 seeds and the held k reached 0.94. Seven equal units with a thermometer decoder, or larger units, would hold the step near 0.1. The committed array is binary.
+   The smallest binary trim unit was two narrow fingers with about 15 % current sigma, so the step from code 5 to code 6 ranged from 0.038 to 0.09 over 8 seeds and the held k reached 0.94. Seven equal 0.6u/0.3u units a side, selected by a static thermometer decoder, give steps of 0.076 to 0.110 over 4 seeds at tt (``keff`` bench, schematic), which puts the step sigma near a tenth of a step rather than clearly under it.
 
 Common-mode drift counted as settling error
-   A large P2 step drags the x1 common mode down by about 20 mV, and the CMFB takes about 80 ns to restore it. The switch bench reads each side of every capacitor, so this drift shows as settling error at the end of P1 even where the differential output has settled. A faster common-mode path or a class-AB pull-up would reduce it.
+   A large P2 step dragged the x1 common mode down by about 20 mV, and the CMFB took about 80 ns to restore it. The switch bench read each side of every capacitor, so this drift showed as settling error at the end of P1 where the differential output had settled. The bench now judges the differential charge and prints the common-mode lag apart, and the class-AB pull-up holds the x1 dip to 1.8 mV at tt for +0.16 V (``modulator`` bench, schematic).
+
+k followed the input pair's conductance
+   In the first cut the cross-coupled width ratio at code 5 was 1.5, and the mirror node held only because the 16u/0.13u input pair and the bleed added about 105 uS beside a diode gm near 160 uS. That conductance moves with temperature, so k moved by about half a step between -20 and 85 C and the gain yield at 1.08 V and 85 C fell to 0.83. The bleed is removed and the input pair is 8 fingers of 4u/0.3u, so its conductance is about 0.06 of gm3. k_eff reads 0.478 + 0.094 c at tt, and code 4 moves by at most 0.019 from tt over every corner and gain condition (``keff`` bench, schematic). Codes 6 and 7 still drift by up to 0.026 at ff 1.08 V 85 C, because the NMOS mirror devices lose gm/gds when hot.
+
+Sink current followed the cascode bias
+   With a fixed CMFB reference leg the sink-to-diode current ratio was 0.66 at ss_cold and 0.84 at ff_hot, because the cascoded sink sits at a Vds of 0.1 V while the diode sits at its Vgs. That would have moved the output common mode by up to 29 mV. Two units on each mirror node now copy the sink current into the reference leg through a matching cascode, which leaves 1 to 5 mV.
+
+Second OTA phase margin 42.5 deg
+   The ota2 mirror node carries the gates of 33 units. Halving its tail to 20 uA and narrowing its input pair to 2u fingers lowers gm1 against gm3 and gives 48.8 deg at tt and 45.4 deg at ff_hot (``ota2_loop``, schematic).
 
 Production tester
 -----------------
@@ -80,3 +95,18 @@ A latching code can hide at one edge of its window
 
 Breakpoints of a PWL changed during a transient
    A PWL changed by ``alter`` in the middle of a transient sets no breakpoints, so its edges were stepped at 10 ns. Every new vertex is registered with ``ngSpice_SetBkpt``, the step limit is 5 us because ngspice drops breakpoints within about 1 ns of each other at a 10 us limit, and the clock is altered 5 cycles at a time because longer alter lines were occasionally garbled.
+
+Stopped-clock droop read as slow settling
+   Without a refresh before every reading, the output away from balance drifted about 3 mV per 15 us at tt, the settling check learned a 200 us time constant from it, every wait grew to 1 ms and a run took 180 s. Readings are now compared with the last reading at the same delay after a refresh, or within one stop, a steady drift is not taken as a decay, and off balance the step allows for the drift that the droop probe measured.
+
+Droop probe caught settling
+   A probe read straight after a refresh saw the output still settling (46 mV in 50 us at ss -20 C), which gave a 22 us bound and 42 refreshes. The probe now starts 25 us after the refresh.
+
+Droop at 85 C
+   With the first-cut cells the common-mode droop at ff 1.08 V 85 C was 0.27 to 0.36 mV/us against 0.11 to 0.13 mV/us at tt, so the bounds were 70 to 93 us and 218 to 235 us. A bound taken at 27 C would have been three times too long there, so every simulation process measures its own.
+
+A held code was lost to a refresh sawtooth
+   In 5 of 60 samples code 5 at tt alternated between 84.8 and 79.9 mV across refreshes and was marked unusable, and the corner check then started from an undefined input. Comparing readings at the same delay after a refresh removed the sawtooth, and an unusable held code now fails the sample.
+
+Gain follows the output common mode
+   A run with 1 ms tester readings held the same code and read 52.66 dB against 53.23 dB with short readings, because its output common mode sat about 20 mV lower (about 0.03 dB per mV, first-cut cells). The two gain points are therefore taken after a full refresh.

@@ -19,7 +19,7 @@ First review
      - At k = 0.91 with B = 2 and 2.8 pF of load the transconductance reaches 6.5 mS while the mirror pole falls to 30 to 60 MHz, leaving 10 to 25 degrees of phase margin.
      - serious
      - Two-pole model in the budget, short mirror devices, explicit load CL1 of about 10 pF, margin sized at the top of the held window.
-     - Rows ``ota1_phase_margin`` and ``ota2_phase_margin`` (``ota1_loop`` and ``ota2_loop`` benches). The loop bench also prints the margin at the code above the held one.
+     - Rows ``ota1_phase_margin`` and ``ota2_phase_margin`` (``ota1_loop`` and ``ota2_loop`` benches) at the nominal held code. The margin at the code above it (26.7 deg at tt, schematic) is short and listed as ``review/window_top_margin``.
    * - 2
      - In P1 the feedback factor of ota1 is near 1 and C2s loads it, so the crossover is about twice the P2 figure, and ota2 sees the comparator instead of C2s.
      - serious
@@ -97,12 +97,12 @@ Second review
      - The phase margin was taken only at the nominal sample's held k, while a mismatch sample can be held at the top of the window (k = 0.9), where the margin is about 3 times worse in ratio.
      - serious
      - The margin is judged at the top of the held window.
-     - ``ota1_loop`` takes its code from a trim search of the nominal sample at tt, which holds it at code 5 (k near 0.9, the top of the window). Samples held above the window are still open and listed.
+     - ``ota1_loop`` takes its code from a trim search of the nominal sample at tt, which now holds it at code 4 (k_eff 0.85). The top of the window (code 5) reads 26.7 deg and is listed as ``review/window_top_margin``.
    * - 15
      - The CMFB was refreshed only after a code change, so with a real tester's 1 ms readings its control node drifts about 100 mV a code through leakage.
      - serious
      - The CMFB is refreshed with at least 10 clock cycles before every reading, and the stopped time is bounded.
-     - ``huitrim.tester`` and ``tests/test_tester.py``. A trim run with tester-length readings of about 1 ms is still open and listed.
+     - ``huitrim.tester`` and ``tests/test_tester.py``. Since then the refresh follows a bound set from the measured droop. ``make trim-long`` runs one sample with 1 ms readings.
 
 Review of the first cut
 -----------------------
@@ -122,7 +122,7 @@ The first cut was read as netlists and benches, run at ss_cold, and its trim run
      - The cross-coupled width ratio at code 5 was 1.5. The mirror node held only because the output conductance of the 16u/0.13u input pair and the bleed added to the diode, and that conductance moves with temperature, so k moved by about half a step between -20 and 85 C. Gain yield at 1.08 V was 49 of 60 at ss 85 C and 40 of 60 at ff 85 C, and one sample held at code 6 latched at ss -20 C.
      - serious
      - Input pair at L 0.3u and no bleed, so the extra conductance is a small and steady share of the diode. Diode, cross-coupled, trim and sink devices are one unit finger, and code c gives k of about 0.45 + 0.1 c, so the nominal circuit is held at code 4 near k = 0.85.
-     - ``keff`` bench, which prints k_eff for every code of both OTAs, at every corner and at the four gain conditions. Rows ``gain_yield`` and ``monostable``.
+     - ``keff`` bench, which prints k_eff for every code of both OTAs, with project rows ``keff_held``, ``keff_held_gain_conditions`` and ``keff_latch_code``. Rows ``gain_yield`` and ``monostable``. The drift at codes 6 and 7 is listed.
    * - 17
      - Binary trim units of 0.22u x 0.3u carried about 16 % current sigma, so one step spanned 0.4 to 0.9 of its size over 8 seeds and the step from code 3 to 4 could go backwards.
      - serious
@@ -142,12 +142,12 @@ The first cut was read as netlists and benches, run at ss_cold, and its trim run
      - On a +84 mV step the ota1 sink of one side turned off for about 50 ns while its output slewed on an 18.6 uA source, and the x1 common mode dipped 11 to 13 mV and was still moving when the phase ended.
      - serious
      - A class-AB pull-up: each output's source is helped by a mirror of the other side's sink.
-     - ``modulator`` bench prints the largest x1 and x2 common-mode dip at every corner.
+     - ``modulator`` bench prints the largest x1 and x2 common-mode dip at every corner, and project row ``cm1_dip`` holds the x1 dip.
    * - 21
      - The switch bench judged each plate alone and read one P1 end and one P2 end after whichever DAC selection happened. It counted common-mode lag as settling error (492 ppm a side, 82 ppm differentially) and missed the planted narrow refp switch, which conducts only when dacp is high.
      - serious
      - Each capacitor pair is judged on its differential charge against its differential source, floored at 0.1 V, over at least eight phase ends that include both DAC selections. The common-mode lag is printed as a figure of its own, because a 3-sigma mismatch of the switch resistances turns it into differential error. The limit stays 100 ppm.
-     - Row ``switch_settle`` and the planted fault ``narrow_refp_switch``.
+     - Row ``switch_settle``, project row ``switch_cm_lag`` and the planted fault ``narrow_refp_switch``.
    * - 22
      - A reading still moving in a code's hysteresis test ended the whole sample, a latch window narrower than the 50 uV test step could read as monostable, and a sample whose code 7 read free of hysteresis never saw its latching border.
      - serious
@@ -157,7 +157,7 @@ The first cut was read as netlists and benches, run at ss_cold, and its trim run
      - A trim run took 56 s at tt and 67 s at ss -20 C, because every one of about 90 readings followed a 10-cycle CMFB refresh, and 420 such runs dominated the check.
      - serious
      - The tester refreshes only when the time since the last refresh would pass a bound set from the droop measured in the same run at the temperature of the reading, so the checks at 85 C use a far shorter bound than the search at 27 C.
-     - CPU of the ``trim`` bench in the README, and the droop at the bound printed by the bench.
+     - CPU of the ``trim`` bench in the README, and project row ``trim_droop`` on the droop at the bound (unmet, listed).
    * - 24
      - Five single-line changes to the trim bench's verdicts (linear gain, 10 log10, a 40 dB limit, ota1 alone, a single-sided input) and a worst taken over one loop configuration all passed the tests.
      - serious
@@ -190,17 +190,17 @@ Review of the revised plan
      - With gm3 of about 200 uS, larger trim units, a class-AB tap and a longer input pair put 50 to 90 fF on the mirror node, which leaves 24 to 39 degrees of phase margin at k = 0.9.
      - serious
      - Every gate and junction on the node is counted in Cx, the mirror devices stay at L 0.3u, and the gain comes from a cascode on the sink.
-     - Rows ``ota1_phase_margin`` and ``ota2_phase_margin``, and the margin at code 5 (k near 0.95) printed by the loop bench.
+     - Rows ``ota1_phase_margin`` and ``ota2_phase_margin`` at the held code. The margin at code 5 (k_eff 0.94) is 26.7 deg and listed as ``review/window_top_margin``.
    * - 28
      - A drift budget of half a step lets the latching and gain failures back in (held k 0.8 less 0.05 and a 3-sigma step error of 0.03 gives about 48 dB).
      - serious
      - The drift of k_eff from tt is held to 0.02 at every corner and gain condition.
-     - ``keff`` bench.
+     - ``keff`` bench and project rows ``keff_held`` and ``keff_held_gain_conditions``. Codes 6 and 7 drift by up to 0.026 and are listed.
    * - 29
      - With k = 0.4 + 0.1 c, code 6 sits on the latching border, so the nominal held code falls on 4 or 5 by chance.
      - serious
      - k of about 0.45 + 0.1 c.
-     - ``keff`` bench at tt, and the code printed by the ``trim`` bench.
+     - Project row ``keff_latch_code``, and the code printed by the ``trim`` bench.
    * - 30
      - A refresh bound taken at 27 C is 30 to 100 times too long at 85 C.
      - serious
@@ -210,4 +210,4 @@ Review of the revised plan
      - The CPU budget omitted the clockgen and comparator benches, the fault reruns, the ota1 configuration, the tester searches inside the command benches and the cost of the extracted netlist.
      - serious
      - Every run is budgeted with 20 % margin under 180 core-minutes.
-     - CPU table in the README, from the last whole run.
+     - CPU table in the README, from the last whole run. The check is still over its budget and listed as ``cpu/check``.
