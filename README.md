@@ -20,7 +20,7 @@ with a1 = 0.15, c1 = 0.83 and a2 = 0.25. Because a2 = 2 a1 c1, the noise transfe
  clk ─►[clockgen: P1 P1D P2 P2D, gated copies, DAC select]   ibias ─►[bias]   test ─►[testgate]─► atp, atn
 ```
 
-Both integrators use a gain-enhanced current-mirror OTA. A cross-coupled NMOS pair at each mirror node cancels a fraction k of the diode conductance, so the gain rises as (1 + k)/(1 - k) while the mirror pole falls with (1 - k). A 3-bit trim sets k in steps of 0.1, and the production tester holds each part one code below the highest code that shows no hysteresis, which keeps k between 0.8 and 0.9. The prior design for the loop, the OTA and the comparator is "A 1.2V 90dB CIFB Sigma-Delta Analog Modulator for Low-power Sensor Interface" (Park and Jang), sections II.1 and II.2.
+Both integrators use a gain-enhanced current-mirror OTA. A cross-coupled NMOS pair at each mirror node cancels a fraction k of the diode conductance, so the gain rises as (1 + k)/(1 - k) while the mirror pole falls with (1 - k). The diode, the cross-coupled pair, the seven equal trim units of each side and the output sink are all built from one 0.6u/0.3u finger, so k is a finger ratio. A static CMOS decoder in each OTA turns trim0 to trim2 into a thermometer code, and code c gives k of about 0.48 + 0.094 c in ota1 (one step less in ota2). The production tester holds each part one code below the highest code that shows no hysteresis, so the nominal part is held at code 4 (k 0.85). Each output has a cascoded sink and a class-AB pull-up driven from the other side's mirror node, and the CMFB charges its refresh capacitors from a reference leg of its own that copies the sink current. The prior design for the loop, the OTA and the comparator is "A 1.2V 90dB CIFB Sigma-Delta Analog Modulator for Low-power Sensor Interface" (Park and Jang), sections II.1 and II.2.
 
 Every sampling switch is an NMOS device, because the input, the references and the OTA inputs sit at a 0.2 V common mode. The switched-capacitor CMFB of each OTA takes its 0.3 V output reference as the mean of refp and vcm, and uses transmission gates at its bias and control nodes, which sit one PMOS Vgs below vdd. The second integrator shorts its two sampling-capacitor bottom plates together on P2, so that the 0.3 V common mode of x1 does not pull the ota2 inputs away from 0.2 V.
 
@@ -30,14 +30,16 @@ Every sampling switch is an NMOS device, because the input, the references and t
 |---|---|
 | Cells, one SPICE subcircuit a file | `cells/` (`ota1`, `ota2`, `integrator1`, `integrator2`, `comparator`, `clockgen`, `bias`, `testgate`) |
 | Top level, wiring only | `cells/huitrim.spice` |
-| Testbenches | `benches/*.sp` (plain ngspice decks), `huitrim/trim_bench.py`, `huitrim/loop_bench.py` |
+| Testbenches | `benches/*.sp` (plain ngspice decks), run at the nominal held code by `huitrim/deck_bench.py`, and the command benches `huitrim/trim_bench.py`, `huitrim/loop_bench.py` |
 | Production trim procedure | `huitrim/tester.py` |
 | Ideal loop model | `huitrim/loop_model.py` |
-| Measurement code | `huitrim/density.py`, `huitrim/tone_fit.py`, `huitrim/stability.py` |
+| Measurement code | `huitrim/density.py`, `huitrim/tone_fit.py`, `huitrim/stability.py`, `huitrim/switch_bench.py` |
+| ngspice shared-library wrapper | `huitrim/ngspice.py` |
 | Sizing tables | `tools/gmid_sweep.py` (writes `build/gmid/`) |
 | Sign-off configuration | `signoff/huitrim.toml`, with the locked `signoff/huitrim.limits.toml` |
 | Open items | `signoff/pending` |
 | Design review and design notes | `doc/design_review.rst`, `doc/design_notes.rst` |
+| Runs outside CI (crossings, tester-length readings) | `doc/verification.rst`, `tools/crossings.sh`, `tools/crossings.toml` |
 
 ## Signal interface
 
@@ -95,13 +97,15 @@ You need ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with num
 | `make check` | the test command: pytest, then `signoff run` whole on each configuration in `signoff/`, then the pending list |
 | `make tables` | writes the gm/ID tables used to size every device |
 | `make loop-model` | prints the ideal loop's state swings, densities and SQNR |
+| `make crossings` | each block's shortest bench at the crossings of the corner ranges, outside CI |
+| `make trim-long` | one trim sample with 1 ms tester readings, outside CI |
 | `signoff sim signoff/huitrim.toml BENCH --corner tt` | one bench at one corner, while designing |
 
 CI runs `.ci/run`, which installs what the checks use and calls `make check`.
 
 ## Production trim
 
-In test mode the integrator switches are open, the CMFB phases keep running, and inp and inn reach the ota1 inputs through T-switches of at most 300 Ohm while the ota1 outputs reach atp and atn. C1i stays in feedback, so the OTA settles with tau = (1 + A) Rs C1i. `huitrim.tester` refreshes the CMFB with at least 10 clock cycles before every reading, stops the clock low for a bounded time, scales every wait to tau with the gain of the previous code, and repeats a reading until it moves by less than 1 mV. It searches the codes by bisection for the highest one without hysteresis (the outputs after approaching the balance point from -10 mV and +10 mV differ by more than 50 mV, also after a doubled wait), holds the code one below it, and takes the gain from two points around the balance point. A sample with no such code fails. The code is chosen once per mismatch sample at 1.2 V, 27 C, typical, and held at every corner.
+In test mode the integrator switches are open, the CMFB phases keep running, and inp and inn reach the ota1 inputs through T-switches of at most 300 Ohm while the ota1 outputs reach atp and atn. C1i stays in feedback, so the OTA settles with tau = (1 + A) Rs C1i. With the clock stopped the CMFB control node droops, so `huitrim.tester` first measures that droop over a 50 us stop and sets its refresh bound to 25 mV of output common-mode movement. It refreshes the CMFB with 3 clock cycles whenever a reading would pass the bound, and with 5 cycles at every code change and before each gain point. Every wait is scaled to tau with the gain of the previous code, and a reading is repeated until it moves by less than 1 mV against the last reading at the same delay after a refresh. The codes are searched by bisection for the highest one without hysteresis (the outputs after approaching the balance point from -10 mV and +10 mV differ by more than 50 mV, also after a doubled wait), the code one below it is held, and the gain is taken from two points around the balance point. A code whose reading never settles counts as unusable and the search goes on. A code with no linear region whose latch cannot be shown is undecided, which counts as not monostable. A sample with no usable code fails. The code is chosen once per mismatch sample at 1.2 V, 27 C, typical, and held at every corner. The trim bench also prints whether the latching border was seen.
 
 ## CPU time
 
