@@ -43,7 +43,7 @@ Loop bench hold search diverged
    With cascoded sinks and sources the output common mode moves about 2000 times as far as the held control node, so the secant step of a 1 mV probe railed both outputs and then jumped far outside the supply. The bench now brackets the hold level, widening from 20 mV up to six times, and bisects up to 24 times to 1 mV, and it fails if either search ends without an answer.
 
 Operating point of ota2 at ss_cold
-   With the control node held, gmin and source stepping failed at some hold levels at ss_cold, ngspice fell back on a transient operating point with the outputs near 0.55 V, and the bisection chased that jump. Plates behind open switches there have only femtoamp leakage to ground. The AC and operating-point decks now give every node 1 TOhm to ground and start from the settled transient's node levels, which converges at most hold levels, but the ota2 search at ss_cold still ends 124 mV off, so that figure is listed as unmeasured.
+   With the control node held, gmin and source stepping failed at some hold levels at ss_cold, ngspice fell back on a transient operating point with the outputs near 0.55 V, and the bisection chased that jump. Plates behind open switches there have only femtoamp leakage to ground. The AC and operating-point decks now give every node 1 TOhm to ground and start from the settled transient's node levels, which converges at most hold levels, but the ota2 search at ss_cold still ends 124 mV off, so that figure is listed as unmeasured. A scan of the hold level shows why: the settled output common mode lies between 0.662 and 0.665 V of hold, exactly where the operating point fails (with itl1 raised to 1000 it converges on both sides, 0.455 V of output at 0.662 V and 0.186 V at 0.6653 V). Holding the output common mode instead of the control node would remove the steep search.
 
 First OTA
 ---------
