@@ -45,6 +45,9 @@ Loop bench hold search diverged
 Operating point of ota2 at ss_cold
    With the control node held, gmin and source stepping failed at some hold levels at ss_cold, ngspice fell back on a transient operating point with the outputs near 0.55 V, and the bisection chased that jump. Plates behind open switches there have only femtoamp leakage to ground. The AC and operating-point decks now give every node 1 TOhm to ground and start from the settled transient's node levels, which converges at most hold levels, but the ota2 search at ss_cold still ends 124 mV off, so that figure is listed as unmeasured. A scan of the hold level shows why: the settled output common mode lies between 0.662 and 0.665 V of hold, exactly where the operating point fails (with itl1 raised to 1000 it converges on both sides, 0.455 V of output at 0.662 V and 0.186 V at 0.6653 V). Holding the output common mode instead of the control node would remove the steep search.
 
+Tone run stalls at the bias pad with the rebuilt OTAs
+   In the whole run of this revision the tone run at tt stopped with "timestep too small" at node ibias_pad 8.3 us in, while the modulator runs at tt with DC inputs completed. The CMFB reference leg removed the refresh kicks from the tail mirror's gate, but the pad node still carries the gates of both OTAs' bias diodes and their new cascode and reference legs. The cause at that node is not found yet, and the tone row is listed as unmeasured.
+
 First OTA
 ---------
 

@@ -57,35 +57,41 @@ Every sampling switch is an NMOS device, because the input, the references and t
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet) and from runs of `signoff sim signoff/huitrim.toml BENCH --corner CORNER` on this revision, at the specification's corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). The whole `signoff run` of this revision was started and stopped after its modulator, tone and first 125 trim runs, so the table is assembled from those runs and from single-bench runs of the same files. The model rows wait for the real-number model. The two ss_cold runs at -0.16 and +0.16 V stop in ngspice with "timestep too small" at the bias pad node, so those densities are unmeasured (see the design notes).
+Every figure below is from the schematic with estimated wire loads, because no layout is drawn yet. It comes from one whole `signoff run signoff/huitrim.toml` of this revision on a clean clone (`.ci/run`), which ended `SIGNOFF FAIL`. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). In that run the modulator runs at ss_cold and ff_hot with -0.16 V and 0 V inputs were stopped by signoff's default 30-minute limit, so their rows read "not measured". The benches now allow 90 minutes. The rows that fail are listed in `signoff/pending`. The model rows wait for the real-number model.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
-|---|---|---|---|---|---|---|
-| Ones-density at -0.16 V | 0.28 to 0.32 | 0.301 | stalled | 0.297 | schematic | unmeasured at ss_cold, listed |
-| Ones-density at 0 V | 0.48 to 0.52 | 0.500 | 0.500 | 0.500 | schematic | met |
-| Ones-density at +0.16 V | 0.68 to 0.72 | 0.699 | stalled | 0.703 | schematic | unmeasured at ss_cold, listed |
-| Supply power | at most 500 uW (tt) | 262 | 221 | 302 | schematic | met |
-| ota1 output common-mode error after power-up (0 V input) | at most 15 mV | 1.8 | 4.6 | 10.1 | schematic | met |
-| ota2 output common-mode error after power-up (0 V input) | at most 15 mV | 2.0 | 11.1 | 13.1 | schematic | met |
-| Band-edge tone amplitude | 0.19 to 0.21 V (tt) | 0.2028 | | | schematic | met |
-| First-OTA gain yield at the held code | at least 0.95 of 60 | | 0.97 at 1.08 V -20 C, 0.83 at 1.08 V 85 C | not finished | schematic | unmet, listed |
-| Monostable at the held code, both OTAs | every sample | | 57 of 59 at 1.08 V -20 C | not finished | schematic | unmet, listed |
-| First-OTA unity-gain frequency | at least 25 MHz | 49.4 | 53.2 | 36.8 | schematic | met |
-| First-OTA phase margin | at least 50 deg | 60.0 | 58.3 | 72.3 | schematic | met |
-| Second-OTA phase margin | at least 45 deg | 63.8 | 60.4 | 68.0 | schematic | met |
-| Switch settling | at most 100 ppm (ss_cold) | | 492 (58 at code 4) | | schematic | unmet, listed |
-| Model against transistors | at most 0.01 | | | | model | not built, listed |
-| SNDR, 2^16 samples | at least 76 dB | | | | model | not built, listed |
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Ones-density at -0.16 V | 0.28 to 0.32 | 0.3008 (tt) | tt only | ss_cold and ff_hot stopped at 30 minutes |
+| Ones-density at 0 V | 0.48 to 0.52 | 0.5000 (tt) | tt only | ss_cold and ff_hot stopped at 30 minutes |
+| Ones-density at +0.16 V | 0.68 to 0.72 | 0.7031 | ss_cold | met at every corner |
+| Supply power | at most 500 uW | 250.0 uW | tt | met |
+| ota1 output common-mode error after power-up | at most 15 mV | 1.49 mV (tt) | tt only | ss_cold and ff_hot stopped at 30 minutes |
+| ota2 output common-mode error after power-up | at most 15 mV | 1.10 mV (tt) | tt only | ss_cold and ff_hot stopped at 30 minutes |
+| Band-edge tone amplitude | 0.19 to 0.21 V | | tt | not measured, ngspice stopped at the bias pad, listed |
+| First-OTA gain yield at the held code | at least 0.95 | 0.867 | ff 1.08 V 85 C | missed, listed |
+| Monostable at the held code, both OTAs | every sample | 178 of 180 | ss_cold samples 9 and 51 | missed, listed |
+| First-OTA unity-gain frequency | at least 25 MHz | 36.7 MHz | ss_cold | met |
+| First-OTA phase margin | at least 50 deg | 61.8 deg | ff_hot | met |
+| Second-OTA phase margin | at least 45 deg | 45.4 deg (ff_hot) | ss_cold not measured | listed |
+| Switch settling | at most 100 ppm | 46.6 ppm | ss_cold | met |
+| Model against transistors | at most 0.01 | | | not built, listed |
+| SNDR, 2^16 samples | at least 76 dB | | | not built, listed |
 
-The project's own rows from the design review:
+The planted fault `narrow_refp_switch` was caught (the faults check passed). The project's own rows in the same run:
 
-| Row | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| Clock non-overlap through the DAC select | at least 1 ns | 2.90 | 4.00 | 2.31 | schematic |
-| Comparator decision for 1 mV | at most 20 ns | 4.56 | 5.78 | 4.35 | schematic |
-| ota2 input common mode in the modulator (0 V input) | 0.17 to 0.23 V | 0.200 | 0.199 | 0.203 | schematic |
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Clock non-overlap through the DAC select | at least 1 ns | 2.31 ns | ff_hot | met |
+| Comparator decision for 1 mV | at most 20 ns | 5.65 ns | ss_cold | met |
+| ota2 input common mode in the modulator (0 V input) | 0.17 to 0.23 V | 0.2017 V (tt) | tt only | ss_cold and ff_hot stopped at 30 minutes |
+| k_eff of ota1 at code 4 | 0.83 to 0.87 | 0.834 | ff_hot | met |
+| k_eff of ota1 at code 4, gain conditions | 0.83 to 0.87 | 0.833 | ff 1.08 V 85 C | met |
+| k_eff of ota1 at code 6 | at least 1 | 1.0087 | ff_hot | met |
+| Switch common-mode lag | at most 400 ppm | 77.2 ppm | ss_cold | met |
+| x1 common-mode dip | at most 15 mV | 5.35 mV (ss_cold, +0.16 V) | 5 of 9 runs | four runs stopped at 30 minutes |
+| Tester droop over the refresh bound | at most 1 mV | 13.6 mV | tt sample 19 | missed, listed |
 
-The ideal loop (`make loop-model`, numpy) gives x1 within 0.082 V and x2 within 0.103 V a side for the 0.2 V tone, densities of 0.3008, 0.5000 and 0.6992, and an SQNR of 88.8 dB. On transistors the tone run holds x1 within 0.091 V a side. Every sample was held at code 4, 5 or 6, and the nominal sample at code 5, from a trim search at tt. The same seed draws the same mismatch at tt and at ss_cold, shown by the threshold shift of one T-switch device that the trim bench prints from both headers (seed 1: -2.8644 mV in both).
+The ideal loop (`make loop-model`, numpy) gives x1 within 0.082 V and x2 within 0.103 V a side for the 0.2 V tone, densities of 0.3008, 0.5000 and 0.6992, and an SQNR of 88.8 dB. The nominal sample is held at code 4 (k_eff 0.850 at tt) by the trim search at the start of every modulator, switch and loop run. The same seed draws the same mismatch at every corner, shown by the threshold shift of one T-switch device that the trim bench prints from both headers (seed 1: -2.8644 mV).
 
 ## Using it
 
@@ -109,16 +115,15 @@ In test mode the integrator switches are open, the CMFB phases keep running, and
 
 ## CPU time
 
-CPU time of one run of each bench kind, on one thread of this machine:
+The whole `.ci/run` of this revision took 26,314 s of user and 170 s of system CPU (441 core-minutes) and 75.5 minutes on 8 cores, measured with `/usr/bin/time -v`, with four modulator runs and the tone run stopped early. The check is over its 180 core-minute budget, so a 2-core machine cannot finish it in 120 minutes. This is listed in `signoff/pending`. CPU of one run of each bench kind in that run, on one thread of a fully loaded machine:
 
 | Bench | Runs in CI | CPU a run | Target |
 |---|---|---|---|
-| modulator (59.3 us, reltol 3e-4) | 9 | 11.5 minutes | 10 minutes, missed |
-| tone (72.2 us, reltol 3e-4) | 1 | not timed alone (20 minutes of wall time on a loaded machine) | 12 minutes |
-| trim (tester at tt, then checks at its own corner) | 420 | 50 to 130 s, typically 75 s | 15 s, missed |
-| ota1_loop and ota2_loop (nominal trim, then AC) | 6 | 77 s | 1 minute |
-| switches (6.3 us at reltol 1e-5) | 1 | 3.6 minutes | 2 minutes |
-| clockgen | 3 | 24 s | |
-| comparator | 3 | 9 s | |
+| modulator (59.3 us, reltol 3e-4, with its trim search) | 9 | 29 minutes (1737 to 1762 s of ngspice) | 8 minutes, missed |
+| tone (72.2 us) | 1 | stopped at 8.3 us | 12 minutes |
+| trim (tester at tt, then checks at its own corner) | 420 | 40 s on average, 132 s at most | 10 s, missed |
+| ota1_loop and ota2_loop (nominal trim, then AC) | 6 | about 65 s | 1 minute |
+| switches (4.7 us, with its trim search) | 1 | about 3.3 minutes | 2 minutes |
+| keff, clockgen, comparator | 7, 3, 3 | under 30 s | |
 
-The trim runs dominate, because every reading refreshes the CMFB through 10 clocked cycles (about 400 time points) and a search takes about 90 readings. The whole CI run therefore takes about 90 minutes on 8 cores, over its 60-minute aim. Both misses are listed in `signoff/pending`.
+Run alone, a trim run takes 12 to 27 s and a modulator run about 23 minutes. The rebuilt OTAs carry a class-AB pull-up, a cascoded sink, a CMFB reference leg and a 48-transistor decoder each, which roughly doubled the cost of every time point against the first cut.
