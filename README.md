@@ -57,16 +57,16 @@ Every sampling switch is an NMOS device, because the input, the references and t
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, because no layout is drawn yet. It comes from one whole `signoff run signoff/huitrim.toml` of this revision on a clean clone (`.ci/run`), which ended `SIGNOFF FAIL`. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). In that run the modulator runs at ss_cold and ff_hot with -0.16 V and 0 V inputs were stopped by signoff's default 30-minute limit, so their rows read "not measured". The benches now allow 90 minutes. The rows that fail are listed in `signoff/pending`. The model rows wait for the real-number model.
+Every figure below is from the schematic with estimated wire loads, because no layout is drawn yet. It comes from one whole `signoff run signoff/huitrim.toml` of this revision on a clean clone (`.ci/run`), which ended `SIGNOFF FAIL`. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). In that run the modulator runs at ss_cold and ff_hot with -0.16 V and 0 V inputs were stopped by signoff's default 30-minute limit, so their rows read "not measured". The benches now allow 90 minutes, and those four runs were repeated alone with `signoff sim signoff/huitrim.toml modulator --corner CORNER --at vin=VIN` on this revision; their figures are marked "rerun". The rows that fail are listed in `signoff/pending`. The model rows wait for the real-number model.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Ones-density at -0.16 V | 0.28 to 0.32 | 0.3008 (tt) | tt only | ss_cold and ff_hot stopped at 30 minutes |
-| Ones-density at 0 V | 0.48 to 0.52 | 0.5000 (tt) | tt only | ss_cold and ff_hot stopped at 30 minutes |
+| Ones-density at -0.16 V | 0.28 to 0.32 | 0.2969 (rerun) | ss_cold and ff_hot | met at every corner (tt 0.3008) |
+| Ones-density at 0 V | 0.48 to 0.52 | 0.5000 | every corner (ss_cold, ff_hot rerun) | met at every corner |
 | Ones-density at +0.16 V | 0.68 to 0.72 | 0.7031 | ss_cold | met at every corner |
 | Supply power | at most 500 uW | 250.0 uW | tt | met |
-| ota1 output common-mode error after power-up | at most 15 mV | 1.49 mV (tt) | tt only | ss_cold and ff_hot stopped at 30 minutes |
-| ota2 output common-mode error after power-up | at most 15 mV | 1.10 mV (tt) | tt only | ss_cold and ff_hot stopped at 30 minutes |
+| ota1 output common-mode error after power-up | at most 15 mV | 3.16 mV (rerun) | ff_hot | met at every corner |
+| ota2 output common-mode error after power-up | at most 15 mV | 1.58 mV (rerun) | ff_hot | met at every corner |
 | Band-edge tone amplitude | 0.19 to 0.21 V | | tt | not measured, ngspice stopped at the bias pad, listed |
 | First-OTA gain yield at the held code | at least 0.95 | 0.867 | ff 1.08 V 85 C | missed, listed |
 | Monostable at the held code, both OTAs | every sample | 178 of 180 | ss_cold samples 9 and 51 | missed, listed |
@@ -83,12 +83,12 @@ The planted fault `narrow_refp_switch` was caught (the faults check passed). The
 |---|---|---|---|---|
 | Clock non-overlap through the DAC select | at least 1 ns | 2.31 ns | ff_hot | met |
 | Comparator decision for 1 mV | at most 20 ns | 5.65 ns | ss_cold | met |
-| ota2 input common mode in the modulator (0 V input) | 0.17 to 0.23 V | 0.2017 V (tt) | tt only | ss_cold and ff_hot stopped at 30 minutes |
+| ota2 input common mode in the modulator (0 V input) | 0.17 to 0.23 V | 0.1998 to 0.2049 V (ss_cold, ff_hot rerun) | every corner | met |
 | k_eff of ota1 at code 4 | 0.83 to 0.87 | 0.834 | ff_hot | met |
 | k_eff of ota1 at code 4, gain conditions | 0.83 to 0.87 | 0.833 | ff 1.08 V 85 C | met |
 | k_eff of ota1 at code 6 | at least 1 | 1.0087 | ff_hot | met |
 | Switch common-mode lag | at most 400 ppm | 77.2 ppm | ss_cold | met |
-| x1 common-mode dip | at most 15 mV | 5.35 mV (ss_cold, +0.16 V) | 5 of 9 runs | four runs stopped at 30 minutes |
+| x1 common-mode dip | at most 15 mV | 5.35 mV | ss_cold, +0.16 V | met in all 9 runs (four rerun) |
 | Tester droop over the refresh bound | at most 1 mV | 13.6 mV | tt sample 19 | missed, listed |
 
 The ideal loop (`make loop-model`, numpy) gives x1 within 0.082 V and x2 within 0.103 V a side for the 0.2 V tone, densities of 0.3008, 0.5000 and 0.6992, and an SQNR of 88.8 dB. The nominal sample is held at code 4 (k_eff 0.850 at tt) by the trim search at the start of every modulator, switch and loop run. The same seed draws the same mismatch at every corner, shown by the threshold shift of one T-switch device that the trim bench prints from both headers (seed 1: -2.8644 mV).
