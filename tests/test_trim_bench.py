@@ -90,17 +90,22 @@ def test_nominal_search_uses_the_nominal_header(monkeypatch, tmp_path):
     assert "mismatch" not in text
 
 
-def test_bench_searches_at_typical_and_checks_at_its_own_corner(monkeypatch, tmp_path, capsys):
-    calls = []
-    fake_stages(monkeypatch, calls)
+def run_main(monkeypatch, tmp_path, capsys, header_text):
     header = tmp_path / "header.spice"
-    header.write_text(CORNER_HEADER)
+    header.write_text(header_text)
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     assert trim_bench.main([]) == 0
     printed = capsys.readouterr().out
     print(printed)
+    return printed
+
+
+def test_bench_searches_at_typical_and_checks_at_its_own_corner(monkeypatch, tmp_path, capsys):
+    calls = []
+    fake_stages(monkeypatch, calls)
+    printed = run_main(monkeypatch, tmp_path, capsys, CORNER_HEADER)
     tasks = [(bench.kind, task, bench.vdd) for bench, task, _ in calls]
     assert tasks == [("ota1", "code", 1.2), ("ota1", "gain", 1.08), ("ota2", "hysteresis", 1.08)]
     check_typical(calls[0][2], MISMATCH_SECTIONS)
@@ -114,14 +119,7 @@ def test_bench_searches_at_typical_and_checks_at_its_own_corner(monkeypatch, tmp
 def test_bench_at_the_typical_corner_measures_gain_in_the_search(monkeypatch, tmp_path, capsys):
     calls = []
     fake_stages(monkeypatch, calls)
-    header = tmp_path / "header.spice"
-    header.write_text(trim_bench.typical_header(CORNER_HEADER))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    assert trim_bench.main([]) == 0
-    printed = capsys.readouterr().out
-    print(printed)
+    printed = run_main(monkeypatch, tmp_path, capsys, trim_bench.typical_header(CORNER_HEADER))
     assert [(bench.kind, task) for bench, task, _ in calls] == [("ota1", "search"), ("ota2", "hysteresis")]
     assert "the typical corner itself" in printed
     assert "gain_db = 53.98" in printed and "typical_gain_db = 53.98" in printed
