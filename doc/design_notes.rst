@@ -43,7 +43,7 @@ Loop bench hold search diverged
    With cascoded sinks and sources the output common mode moves about 2000 times as far as the held control node, so the secant step of a 1 mV probe railed both outputs and then jumped far outside the supply. The bench now brackets the hold level, widening from 20 mV up to six times, and bisects up to 24 times to 1 mV, and it fails if either search ends without an answer.
 
 Operating point of ota2 at ss_cold
-   With the control node held, gmin and source stepping failed at some hold levels at ss_cold, ngspice fell back on a transient operating point with the outputs near 0.55 V, and the bisection chased that jump. Plates behind open switches there have only femtoamp leakage to ground. The AC and operating-point decks now give every node 1 TOhm to ground and start from the settled transient's node levels, which converges at most hold levels, but the ota2 search at ss_cold still ends 124 mV off, so that figure is listed as unmeasured. A scan of the hold level shows why: the settled output common mode lies between 0.662 and 0.665 V of hold, exactly where the operating point fails (with itl1 raised to 1000 it converges on both sides, 0.455 V of output at 0.662 V and 0.186 V at 0.6653 V). Holding the output common mode instead of the control node would remove the steep search.
+   With the control node held at a fixed level, gmin and source stepping failed at ss_cold and ngspice fell back on a transient operating point, which is no DC solution (summing nodes at 0.33 V against their 0.2 V holds, outputs near 0.55 V whatever the hold). The bisection of the hold level chased that jump and ended 124 mV off. A DC sweep of the hold shows a smooth curve with the settled output common mode at about 0.663 V, so the circuit has one solution there and only the fixed-hold operating point is ill-conditioned, because the output common mode moves about 200 mV per mV of hold. The loop bench now drives the hold from a DC servo on the output common mode (gain 1000, behind a 1 F capacitor so that the AC loop stays broken at the control node), refuses any deck whose log shows the transient fallback, and checks the operating point against the settled output common mode to 1 mV. The servo and a swept fixed hold give the same margin (53.41 and 53.43 deg, ota2 P1 hold at ss_cold, schematic). ``ota2_loop`` now reads 53.43 deg at ss_cold, 48.76 deg at tt and 45.37 deg at ff_hot (``signoff sim`` of each corner, schematic).
 
 Tone run stalls at the bias pad with the rebuilt OTAs
    In the whole run of this revision the tone run at tt stopped with "timestep too small" at node ibias_pad 8.3 us in, while the modulator runs at tt with DC inputs completed. The CMFB reference leg removed the refresh kicks from the tail mirror's gate, but the pad node still carries the gates of both OTAs' bias diodes and their new cascode and reference legs. The cause at that node is not found yet, and the tone row is listed as unmeasured.

@@ -18,14 +18,13 @@ EDGE = 1e-9
 SETTLE_CYCLES = 30
 CMFB_HOLD_OHM = "1g"
 SUM_HOLD_OHM = "10meg"
-HOLD_BRACKET = 0.02
-HOLD_WIDENINGS = 6
-HOLD_STEPS = 24
+HOLD_GAIN = 1000
 HOLD_TOLERANCE = 1e-3
 CM_DRIFT_LIMIT = 0.025
 SUM_DRIFT_LIMIT = 0.01
 CONFIGURATIONS = ("p1_hold", "p2_integrate")
 OSDI = ngspice.OSDI[0]
+FALLBACK = re.compile(r"(?i)transient op started")
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|no such vector")
 CELLS = {"ota1": ("ota1", "integrator1", "integrator2", "testgate", "bias"),
          "ota2": ("ota2", "integrator2", "bias")}
@@ -53,9 +52,14 @@ def held_netlist(netlist_text, ota):
     if not re.search(r"(?im)\scmfb(\s|$)", found.group(1)):
         raise BenchError(f"subcircuit {ota} has no node cmfb to hold")
     hold = ("* bench hold of the control node, which has no DC path\n"
-            f"rbenchhold cmfb benchhold {CMFB_HOLD_OHM}\n"
-            "vbenchhold benchhold vss dc {hold_cmfb}\n")
-    return netlist_text[:found.start(2)] + hold + netlist_text[found.start(2):]
+            "* In the operating point the hold follows the output common mode, so the outputs sit at\n"
+            "* their settled level. The 1 F capacitor keeps the loop broken at the control node in AC.\n"
+            "ebenchservo benchservo vss value={v(benchlevel) + v(benchgain)*((v(outp)+v(outn))/2 - v(benchtarget))}\n"
+            f"rbenchservo benchservo benchhold {CMFB_HOLD_OHM}\n"
+            "cbenchservo benchhold vss 1\n"
+            f"rbenchhold cmfb benchhold {CMFB_HOLD_OHM}\n")
+    held = netlist_text[:found.start(2)] + hold + netlist_text[found.start(2):]
+    return "* hold level, servo gain and target, set by each deck\n.global benchlevel benchgain benchtarget\n\n" + held
 
 
 def phase_levels(configuration):
@@ -104,10 +108,13 @@ def network(ota, source):
     return lines
 
 
-def deck(ota, configuration, code, header, netlist, vdd, analysis, holds=None, internal=(), nodeset=None):
-    """One deck: settling transient with clocked CMFB, or an operating point or AC with the holds in place."""
-    if analysis not in ("tran", "op", "ac"):
+def deck(ota, configuration, code, header, netlist, vdd, analysis, holds=None, internal=(), nodeset=None,
+         target=None):
+    """One deck: settling transient with clocked CMFB, or AC with the holds in place."""
+    if analysis not in ("tran", "ac"):
         raise BenchError(f"unknown analysis {analysis}")
+    if (analysis == "ac") != (target is not None):
+        raise BenchError("an AC deck needs the settled output common mode, and only an AC deck takes it")
     levels = phase_levels(configuration)
     hold_phase = configuration == "p1_hold"
     transient = analysis == "tran"
@@ -127,7 +134,10 @@ def deck(ota, configuration, code, header, netlist, vdd, analysis, holds=None, i
     lines = [f"* {ota} loop gain, {configuration}, code {code}, {analysis}",
              f".include {header}", f".include {netlist}", ""]
     add = lines.append
-    add(f".param hold_cmfb={holds['cmfb']:.9g}")
+    add("* control node hold, its servo off in the transient")
+    add(f"vbenchlevel benchlevel 0 dc {holds['cmfb']:.9g}")
+    add(f"vbenchgain benchgain 0 dc {0 if transient else HOLD_GAIN:g}")
+    add(f"vbenchtarget benchtarget 0 dc {0.3 if transient else target:.9g}")
     add("")
     add("* supply and bias")
     add(f"vsupply supplysource 0 {level(True)}")
@@ -203,9 +213,8 @@ def deck(ota, configuration, code, header, netlist, vdd, analysis, holds=None, i
     else:
         add("op")
         add("print v(outp) v(outn) v(sump) v(sumn) v(xdut.cmfb)")
-        if analysis == "ac":
-            add("ac dec 20 100k 2g")
-            add("wrdata loop.txt v(sump) v(sumn) v(pinp) v(pinn)")
+        add("ac dec 20 100k 2g")
+        add("wrdata loop.txt v(sump) v(sumn) v(pinp) v(pinn)")
     add(".endc")
     add(".end")
     return "\n".join(lines) + "\n"
@@ -280,10 +289,13 @@ def internal_nodes(netlist_text, ota):
             positional = positional[:-1]
         elif kind in "crvl":
             positional = positional[:2]
+        elif kind in "eg":
+            positional = positional[:2] if re.search(r"(?i)\bvalue\s*=", line) else positional[:4]
         else:
             raise BenchError(f"unexpected element {words[0]} in {ota}")
         nodes.update(node.lower() for node in positional)
-    return sorted(nodes - {port.lower() for port in ports} - {"0"})
+    shared = {node.lower() for line in re.findall(r"(?im)^\.global\s+(.*)$", netlist_text) for node in line.split()}
+    return sorted(nodes - {port.lower() for port in ports} - shared - {"0"})
 
 
 def measure_configuration(ota, configuration, code, workdir, header, netlist, vdd):
@@ -303,41 +315,22 @@ def measure_configuration(ota, configuration, code, workdir, header, netlist, vd
     holds = {node: settled[f"settled_{node}"] for node in ("cmfb", "sump", "sumn")}
     settled_cm = (settled["settled_outp"] + settled["settled_outn"]) / 2
 
-    # trim the hold source until the operating point has the settled output common mode
-    def common_mode(hold, analysis):
-        holds["cmfb"] = hold
-        path = workdir / f"{base}_{analysis}.sp"
-        path.write_text(deck(ota, configuration, code, header, netlist, vdd, analysis, holds, nodeset=nodeset))
-        values = read_values(run_ngspice(path), ["v(outp)", "v(outn)", "v(sump)", "v(sumn)", "v(xdut.cmfb)"])
-        return (values["v(outp)"] + values["v(outn)"]) / 2 - settled_cm, values
-
-    # The cascoded outputs give the control node a common-mode gain near 2000, so a secant step
-    # rails both outputs. Bracket the hold level first, then bisect.
-    centre = holds["cmfb"]
-    width = HOLD_BRACKET
-    for _ in range(HOLD_WIDENINGS):
-        low, high = centre - width, centre + width
-        error_low, _ = common_mode(low, "op")
-        error_high, _ = common_mode(high, "op")
-        if error_low * error_high <= 0:
-            break
-        width *= 2
-    if error_low * error_high > 0:
-        raise BenchError(f"{configuration}: no hold level within {1e3 * width / 2:.0f} mV of the settled control node "
-                         f"gives the settled output common mode ({1e3 * error_low:.1f}, {1e3 * error_high:.1f} mV)")
-    for _ in range(HOLD_STEPS):
-        hold = (low + high) / 2
-        error, operating = common_mode(hold, "op")
-        if abs(error) < HOLD_TOLERANCE:
-            break
-        if (error < 0) == (error_low < 0):
-            low, error_low = hold, error
-        else:
-            high = hold
-    else:
-        raise BenchError(f"{configuration}: hold search left a common-mode error of {1e3 * error:.2f} mV")
-    print(f"{configuration} hold {hold:.6f} V, common-mode error {1e3 * error:.2f} mV", flush=True)
-    error, operating = common_mode(hold, "ac")
+    # hold the control node by a DC servo on the output common mode
+    # A plain operating point at a fixed hold level fails at ss_cold, where the common-mode gain
+    # from the control node is near 2000, gmin and source stepping give up, and ngspice falls
+    # back to a transient operating point that is not a DC solution.
+    path = workdir / f"{base}_ac.sp"
+    path.write_text(deck(ota, configuration, code, header, netlist, vdd, "ac", holds, nodeset=nodeset,
+                         target=settled_cm))
+    log = run_ngspice(path)
+    refuse_fallback(log, path.name)
+    operating = read_values(log, ["v(outp)", "v(outn)", "v(sump)", "v(sumn)", "v(xdut.cmfb)"])
+    error = (operating["v(outp)"] + operating["v(outn)"]) / 2 - settled_cm
+    if abs(error) > HOLD_TOLERANCE:
+        raise BenchError(f"{configuration}: the held operating point is {1e3 * error:.2f} mV off the settled "
+                         "output common mode")
+    print(f"{configuration} hold {operating['v(xdut.cmfb)']:.6f} V, common-mode error {1e3 * error:.2f} mV",
+          flush=True)
     check_operating_point(configuration, operating, settled)
 
     data_path = workdir / "loop.txt"
@@ -351,6 +344,12 @@ def measure_configuration(ota, configuration, code, workdir, header, netlist, vd
             "output_cm": settled_cm,
             "ota_power_uw": settled["ota_current"] * vdd * 1e6,
             "bias_power_uw": (settled["bias_current"] + 10e-6) * vdd * 1e6}
+
+
+def refuse_fallback(log, name):
+    """A transient operating point after failed stepping is no DC solution."""
+    if FALLBACK.search(log):
+        raise BenchError(f"ngspice found no DC operating point in {name} and fell back to a transient one")
 
 
 def measure(ota, code, workdir, header, netlist, vdd):

@@ -40,3 +40,32 @@ def test_phase_levels_of_each_configuration():
     integrate = loop_bench.phase_levels("p2_integrate")
     assert hold["i1"] and not hold["i2"] and not hold["dacp"]
     assert integrate["i2"] and integrate["dacp"] and not integrate["i1"]
+
+
+def test_transient_fallback_is_refused():
+    log = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    with pytest.raises(loop_bench.BenchError, match="fell back to a transient"):
+        loop_bench.refuse_fallback(log, "ota2_p1_hold_code4_ac.sp")
+    loop_bench.refuse_fallback("Note: Dynamic gmin stepping completed\n", "ota2_p1_hold_code4_ac.sp")
+
+
+def test_held_netlist_servo_and_its_nodes():
+    cells = ".subckt ota2 vdd vss outp outn\nxm1 outp cmfb vss vss nmos\nc1 cmfb vss 1p\n.ends\n"
+    held = loop_bench.held_netlist(cells, "ota2")
+    assert ".global benchlevel benchgain benchtarget" in held
+    assert held.index("ebenchservo") < held.index(".ends")
+    nodes = loop_bench.internal_nodes(held, "ota2")
+    print(nodes)
+    assert nodes == ["benchhold", "benchservo", "cmfb"]
+
+
+def test_held_netlist_needs_control_node():
+    with pytest.raises(loop_bench.BenchError, match="no node cmfb"):
+        loop_bench.held_netlist(".subckt ota2 vdd vss outp outn\nm1 outp vss vss vss nmos\n.ends\n", "ota2")
+
+
+def test_ac_deck_needs_target():
+    with pytest.raises(loop_bench.BenchError, match="settled output common mode"):
+        loop_bench.deck("ota2", "p1_hold", 4, "header.spice", "cells.spice", 1.2, "ac")
+    with pytest.raises(loop_bench.BenchError, match="only an AC deck"):
+        loop_bench.deck("ota2", "p1_hold", 4, "header.spice", "cells.spice", 1.2, "tran", target=0.3)

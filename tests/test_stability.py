@@ -187,8 +187,10 @@ def test_deck_uses_the_real_integrators_and_ramped_pins():
     assert "vi2 i2source 0 pwl(0 0 1e-06 1.2)" in first and "vi1 i1source 0 dc 0" in first
     assert "vdacp dacpsource 0 pwl(0 0 1e-06 1.2)" in first
     second = loop_bench.deck("ota2", "p1_hold", 3, "h.spice", "n.spice", 1.08, "ac",
-                             {"cmfb": 0.6, "sump": 0.21, "sumn": 0.19})
+                             {"cmfb": 0.6, "sump": 0.21, "sumn": 0.19}, target=0.31)
     assert "integrator2" in second and "integrator1" not in second
+    assert "vbenchgain benchgain 0 dc 1000" in second and "vbenchtarget benchtarget 0 dc 0.31" in second
+    assert "vbenchgain benchgain 0 dc 0" in first
     assert "vi1 i1source 0 dc 1.08" in second and "vdacp dacpsource 0 dc 0" in second
     assert "vholdp holdp 0 dc 0.21" in second and "vholdn holdn 0 dc 0.19" in second
     assert "ac dec 20 100k 2g" in second
