@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all modulator tables loop-model test check pending crossings trim-long clean
+.PHONY: all modulator tables loop-model test check pending crossings trim-long window-margin clean
 
 all: modulator
 
@@ -38,6 +38,10 @@ crossings:
 # one trim sample with 1 ms tester readings, outside CI
 trim-long:
 	signoff sim tools/crossings.toml trim_long --corner tt --samples 0
+
+# first-OTA phase margin of 60 samples at their held codes, outside CI
+window-margin:
+	signoff sim tools/window_margin.toml ota1_loop_sample --corner ss_cold,ff_hot --samples 60 -j 2
 
 pending:
 	@echo "== signoff/pending"

@@ -19,6 +19,7 @@ SETTLE_CYCLES = 30
 CMFB_HOLD_OHM = "1g"
 SUM_HOLD_OHM = "10meg"
 HOLD_GAIN = 1000
+SUM_GAIN = 10
 HOLD_TOLERANCE = 1e-3
 CM_DRIFT_LIMIT = 0.025
 SUM_DRIFT_LIMIT = 0.01
@@ -176,7 +177,14 @@ def deck(ota, configuration, code, header, netlist, vdd, analysis, holds=None, i
     add(f"vreset resetsource 0 {level(transient)}\nrreset resetsource reset 100")
     for side in "pn":
         add(f"xmreset{side} sum{side} reset vcm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u")
-        add(f"rhold{side} sum{side} hold{side} {SUM_HOLD_OHM}\nvhold{side} hold{side} 0 dc {holds['sum' + side]:.9g}")
+        add(f"rhold{side} sum{side} hold{side} {SUM_HOLD_OHM}")
+        if side == "n" and not transient:
+            # A sample's offset rails the open-loop outputs against equal holds, so the n-side hold
+            # follows the differential output in the operating point and sits behind 1 F in AC.
+            add(f"esumservo sumservo 0 value={{{holds['sumn']:.9g} + {SUM_GAIN:g}*(v(outp)-v(outn))}}")
+            add(f"rsumservo sumservo holdn {CMFB_HOLD_OHM}\ncsumservo holdn 0 1")
+        else:
+            add(f"vhold{side} hold{side} 0 dc {holds['sum' + side]:.9g}")
     add("")
     add("* loop broken at the OTA pins")
     add("vinjectp pinp sump dc 0 ac 0.5")
@@ -377,11 +385,29 @@ def worst_configuration(results):
     return stability.worst({name: (results[name]["ugf_hz"], results[name]["pm_deg"]) for name in CONFIGURATIONS})
 
 
+def sample_held_code(header_path, netlist_path, folder):
+    """Held code of this mismatch sample, from the tester at the typical corner with the same draw."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    typical_path = folder / "typical_header.spice"
+    typical_path.write_text(trim_bench.typical_header(Path(header_path).read_text()))
+    bench = trim_bench.Bench("ota1", "typical", str(typical_path), str(netlist_path), str(folder), 1.2)
+    search = trim_bench.run_stage(bench, "code")
+    if "failure" in search:
+        raise ngspice.SimulationError(f"the sample has no valid code: {search['failure']}")
+    print(f"sample search done, {search['readings']} readings, {search['cpu_s']:.1f} s", flush=True)
+    return search["trim"]["code"]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="loop gain of an integrator OTA")
     parser.add_argument("ota", choices=OTAS)
     parser.add_argument("--code", type=int, default=None)
+    parser.add_argument("--sample-code", action="store_true",
+                        help="hold the code that the tester finds for this mismatch sample at tt")
     arguments = parser.parse_args(argv)
+    if arguments.code is not None and arguments.sample_code:
+        parser.error("--code and --sample-code exclude each other")
     if arguments.code is not None and not 0 <= arguments.code <= 7:
         parser.error("code must be 0 to 7")
     try:
@@ -394,7 +420,13 @@ def main(argv=None):
 
     # Trim the nominal circuit at tt, since both OTAs share the code that the tester holds for ota1
     code = arguments.code
-    if code is None:
+    if arguments.sample_code:
+        try:
+            code = sample_held_code(header, netlist, Path(workdir) / "trim")
+        except (ngspice.SimulationError, tester.TesterError) as error:
+            sys.exit(f"loop bench failed in the sample's trim: {error}")
+        print(f"code = {code}")
+    elif code is None:
         try:
             code = trim_bench.nominal_held_code(header, netlist, Path(workdir) / "trim")
         except (ngspice.SimulationError, tester.TesterError) as error:

@@ -192,7 +192,9 @@ def test_deck_uses_the_real_integrators_and_ramped_pins():
     assert "vbenchgain benchgain 0 dc 1000" in second and "vbenchtarget benchtarget 0 dc 0.31" in second
     assert "vbenchgain benchgain 0 dc 0" in first
     assert "vi1 i1source 0 dc 1.08" in second and "vdacp dacpsource 0 dc 0" in second
-    assert "vholdp holdp 0 dc 0.21" in second and "vholdn holdn 0 dc 0.19" in second
+    assert "vholdp holdp 0 dc 0.21" in second and "vholdn" not in second
+    assert "esumservo sumservo 0 value={0.19 + 10*(v(outp)-v(outn))}" in second
+    assert "vholdn holdn 0 dc 0" in first or "vholdn holdn 0 dc" in first
     assert "ac dec 20 100k 2g" in second
     with pytest.raises(loop_bench.BenchError, match="unknown analysis"):
         loop_bench.deck("ota2", "p1_hold", 3, "h", "n", 1.08, "noise")
