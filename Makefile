@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all modulator tables loop-model test check pending crossings trim-long clean
+.PHONY: all modulator tables loop-model layout layout-image test check pending crossings trim-long clean
 
 all: modulator
 
@@ -19,10 +19,18 @@ tables:
 loop-model:
 	$(PYTHON) -m huitrim.loop_model
 
+# drawn first OTA
+layout:
+	$(PYTHON) tools/ota1_layout.py build/layout/ota1.gds
+
+# picture of the drawn first OTA, through KLayout's Python
+layout-image: layout
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} tools/layout_image.py build/layout/ota1.gds doc/ota1_layout.png
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \

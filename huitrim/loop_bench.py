@@ -37,11 +37,21 @@ class BenchError(RuntimeError):
     pass
 
 
-def check_cells(netlist_text, ota):
-    """Refuse a netlist that lacks a cell the bench instantiates."""
+def check_cells(netlist_text, ota, included_text=""):
+    """Refuse a netlist that lacks a cell the bench instantiates, unless a file of the header holds it."""
     for cell in CELLS[ota]:
-        if not re.search(rf"(?im)^\.subckt\s+{cell}\s", netlist_text):
+        if not re.search(rf"(?im)^\.subckt\s+{cell}\s", netlist_text + "\n" + included_text):
             raise BenchError(f"the netlist has no subcircuit {cell}")
+
+
+def included_text(header_text):
+    """The SPICE files that the header includes. A drawn block's configuration brings the undrawn cells this way."""
+    texts = []
+    for path in re.findall(r'(?im)^\.include\s+"?([^"\s]+\.spice)"?\s*$', header_text):
+        if not Path(path).is_file():
+            raise BenchError(f"the header includes {path}, which does not exist")
+        texts.append(Path(path).read_text())
+    return "\n".join(texts)
 
 
 def held_netlist(netlist_text, ota):
@@ -360,7 +370,7 @@ def measure(ota, code, workdir, header, netlist, vdd):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     text = Path(netlist).read_text()
-    check_cells(text, ota)
+    check_cells(text, ota, included_text(Path(header).read_text()))
     held = workdir / f"{ota}_held_cells.spice"
     held.write_text(held_netlist(text, ota))
     results = {}

@@ -40,3 +40,19 @@ def test_phase_levels_of_each_configuration():
     integrate = loop_bench.phase_levels("p2_integrate")
     assert hold["i1"] and not hold["i2"] and not hold["dacp"]
     assert integrate["i2"] and integrate["dacp"] and not integrate["i1"]
+
+
+def test_cells_from_the_header_count(tmp_path):
+    cell = tmp_path / "ota2.spice"
+    cell.write_text(".subckt ota2 a b\n.ends ota2\n")
+    header = f'.lib /models/cornerMOSlv.lib mos_tt\n.include "{cell}"\n'
+    netlist = "".join(f".subckt {name} a b\n.ends {name}\n" for name in ("ota1", "integrator1", "integrator2", "testgate", "bias"))
+    with pytest.raises(loop_bench.BenchError, match="no subcircuit ota2"):
+        loop_bench.check_cells(netlist, "ota2")
+    loop_bench.check_cells(netlist, "ota2", loop_bench.included_text(header))
+    print("ota2 found through the header")
+
+
+def test_missing_header_file_fails(tmp_path):
+    with pytest.raises(loop_bench.BenchError, match="does not exist"):
+        loop_bench.included_text(f'.include "{tmp_path / "bias.spice"}"\n')

@@ -1,0 +1,54 @@
+"""First OTA layout tests"""
+import importlib.util
+from pathlib import Path
+
+import gdstk
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("ota1_layout", ROOT / "tools" / "ota1_layout.py")
+ota1_layout = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(ota1_layout)
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    path = tmp_path_factory.mktemp("layout") / "ota1.gds"
+    ota1_layout.build(path)
+    return gdstk.read_gds(str(path)).top_level()[0]
+
+
+def test_every_port_is_labelled_on_metal3(drawn):
+    _, ports = ota1_layout.read_schematic(ota1_layout.SCHEMATIC)
+    labels = {label.text for label in drawn.labels if (label.layer, label.texttype) == ota1_layout.M3_LABEL}
+    print(f"labels: {sorted(labels)}")
+    assert labels == set(ports)
+
+
+def test_each_label_sits_on_metal3(drawn):
+    metal = [polygon for polygon in drawn.polygons if (polygon.layer, polygon.datatype) == ota1_layout.LAYERS["m3"]]
+    for label in drawn.labels:
+        assert any(polygon.contain(label.origin) for polygon in metal), label.text
+
+
+def test_mim_count_and_sizes(drawn):
+    devices, _ = ota1_layout.read_schematic(ota1_layout.SCHEMATIC)
+    wanted = sorted(round(device.w * device.l, 2) for device in devices.values() if device.model == "cap_cmim")
+    found = sorted(round(polygon.area(), 2) for polygon in drawn.polygons if (polygon.layer, polygon.datatype) == ota1_layout.LAYERS["mim"])
+    print(f"{len(found)} MIM plates")
+    assert found == wanted
+
+
+def test_unit_finger_of_the_mirror_row():
+    devices, _ = ota1_layout.read_schematic(ota1_layout.SCHEMATIC)
+    names = [f"{kind}{side}" for kind in ("xm3", "xmc", "xm5", "xm8", "xmref") for side in "pn"]
+    names += [f"xmt{unit}{side}" for unit in range(1, 8) for side in "pn"]
+    fingers = {devices[name].finger for name in names}
+    assert fingers == {0.6}
+
+
+def test_fingers_never_exceed_five_microns():
+    devices, _ = ota1_layout.read_schematic(ota1_layout.SCHEMATIC)
+    widest = max(device.finger for device in devices.values() if device.model != "cap_cmim")
+    print(f"widest finger {widest} um")
+    assert widest <= 5.0

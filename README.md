@@ -36,7 +36,8 @@ Every sampling switch is an NMOS device, because the input, the references and t
 | Measurement code | `huitrim/density.py`, `huitrim/tone_fit.py`, `huitrim/stability.py`, `huitrim/switch_bench.py` |
 | ngspice shared-library wrapper | `huitrim/ngspice.py` |
 | Sizing tables | `tools/gmid_sweep.py` (writes `build/gmid/`) |
-| Sign-off configuration | `signoff/huitrim.toml`, with the locked `signoff/huitrim.limits.toml` |
+| First OTA layout (gdstk script, picture, user guide) | `tools/ota1_layout.py` (writes `build/layout/ota1.gds`), `doc/ota1_layout.png`, `doc/layout.rst` |
+| Sign-off configuration | `signoff/huitrim.toml`, with the locked `signoff/huitrim.limits.toml`, and `signoff/ota1.toml` for the drawn first OTA, with the locked `signoff/ota1.limits.toml` |
 | Open items | `signoff/pending` |
 | Design review and design notes | `doc/design_review.rst`, `doc/design_notes.rst` |
 | Runs outside CI (crossings, tester-length readings) | `doc/verification.rst`, `tools/crossings.sh`, `tools/crossings.toml` |
@@ -95,12 +96,14 @@ The ideal loop (`make loop-model`, numpy) gives x1 within 0.082 V and x2 within 
 
 ## Using it
 
-You need ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, GNU make, and the `signoff` command, which runs the benches at every corner and judges each figure against the specification. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
+You need ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, pytest and gdstk, GNU make, and the `signoff` command, which runs the benches at every corner and judges each figure against the specification. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | runs the modulator at tt on transistors and prints its densities and power |
 | `make check` | the test command: pytest, then `signoff run` whole on each configuration in `signoff/`, then the pending list |
+| `make layout` | draws the first OTA into `build/layout/ota1.gds` |
+| `make layout-image` | renders `doc/ota1_layout.png` from that GDS (needs `$PYTHON_EXE` with the klayout module) |
 | `make tables` | writes the gm/ID tables used to size every device |
 | `make loop-model` | prints the ideal loop's state swings, densities and SQNR |
 | `make crossings` | each block's shortest bench at the crossings of the corner ranges, outside CI |
