@@ -189,12 +189,4 @@ xmrvn refreshnb phi2 vcm vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.
 xmrona refreshna phi1 outn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmronb refreshnb phi1 outn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* wire load estimates
-cwmirp mirp vss 8f
-cwmirn mirn vss 8f
-cwtail tail vss 5f
-cwcmfb cmfb vss 10f
-cwcmref cmref vss 5f
-cwoutp outp vss 20f
-cwoutn outn vss 20f
 .ends ota1
