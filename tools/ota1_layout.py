@@ -31,12 +31,21 @@ NWELL_ENCLOSURE = 0.31
 # routing pitches (um)
 TRACK = 0.28
 PITCH = 0.8
+TRUNK_PITCH = 1.2
 CAP_GAP = 5.0
 
 # The mirror nodes set the OTA's second pole, so their tracks lie next to the devices with a
 # quiet net between them, which keeps their stubs short and their coupling to each other low.
 # Gate channels take them in the opposite order, so that both nodes see about the same wiring.
 MIRROR = ("mirp", "vss", "mirn")
+
+# The refresh kicks on cmref must not reach the bias pin, so ibias takes the tracks next to the
+# devices with vdd beside it, on a shield track where the channel has no vdd of its own.
+BIAS = ("ibias", "vdd")
+
+# The CMFB control node is sensed through 150 fF per output, so it keeps quiet neighbours and
+# equal wiring to both outputs. Its refresh nets stay away from it.
+CMFB_CHANNEL = ("refreshpa", "refreshpb", "refreshp", "outp", "cmref", "cmfb", "vdd", "outn", "refreshn", "refreshnb", "refreshna")
 
 
 def snap(value):
@@ -161,13 +170,14 @@ class Drawing:
 
     # routing
 
-    def channel(self, terminals, top, stub="m1", near=(), above=False):
+    def channel(self, terminals, top, stub="m1", near=(), above=False, shield=()):
         """One Metal2 track a net below top. Stubs run straight from each terminal to its track. Returns the bottom.
 
         The nets in near take the tracks next to the devices, in that order, so that their stubs stay short.
+        A net in shield gets a track along the whole channel even where it has no terminal.
         """
         nets = list(dict.fromkeys(net for _, net, _, _ in terminals))
-        nets = [net for net in near if net in nets] + [net for net in nets if net not in near]
+        nets = [net for net in near if net in nets or net in shield] + [net for net in nets if net not in near]
         nets = nets[::-1] if above else nets
         levels = {net: top - PITCH / 2 - index * PITCH for index, net in enumerate(nets)}
         spans = defaultdict(list)
@@ -184,6 +194,9 @@ class Drawing:
                 self.box("m3", x - 0.2, level - TRACK / 2, x + 0.6, level + TRACK / 2)
                 self.square("via2", x + 0.4, level, VIA)
                 spans[net] += [x, x + 0.4]
+        for net in shield:
+            if net in levels:
+                spans[net] += [min(x for _, _, x, _ in terminals), max(x for _, _, x, _ in terminals)]
         for net, xs in spans.items():
             self.tracks[net].append((levels[net], min(xs), max(xs)))
         return top - len(nets) * PITCH
@@ -197,20 +210,21 @@ class Drawing:
         self.box("m1", x0, y - 0.13, x1, y + 0.13)
         self.taps.append((net, y, x0))
 
-    def device_row(self, items, top, x=0.0, near=()):
+    def device_row(self, items, top, x=0.0, near=(), gate_near=None, shield=()):
         """Tie, gate channel, islands and source-drain channel, from top down. Returns (bottom, right)."""
         pmos = self.devices[items[0][0]].pmos
         highest = max(self.devices[item[0]].finger for item in items)
         trial = Drawing(self.devices, self.ports)
         right, found = trial.row(x, 0, items)
         gates = [terminal for terminal in found if terminal[0] == "g"]
-        gate_nets = list(dict.fromkeys(net for _, net, _, _ in gates))
+        gate_nets = list(dict.fromkeys(net for _, net, _, _ in gates)) + [net for net in shield if net in (gate_near or near)]
         tie = top - 0.3
         channel_top = tie - 0.8
         base = channel_top - len(gate_nets) * PITCH - 0.9 - highest
         right, terminals = self.row(x, base, items)
         self.tap_strip(x, right, tie, "vdd" if pmos else "vss", pmos)
-        self.channel([t for t in terminals if t[0] == "g"], channel_top, near=near[::-1], above=True)
+        gate_near = near[::-1] if gate_near is None else gate_near
+        self.channel([t for t in terminals if t[0] == "g"], channel_top, near=gate_near, above=True, shield=shield)
         bottom = self.channel([t for t in terminals if t[0] == "sd"], base - 0.6, near=near)
         if pmos:
             self.box("nwell", x - NWELL_ENCLOSURE - 0.1, base - NWELL_ENCLOSURE - 0.1, right + NWELL_ENCLOSURE + 0.1, tie + 0.5)
@@ -288,7 +302,7 @@ class Drawing:
             else:
                 index = len(columns)
                 columns.append(low)
-            place[net] = spine - index * PITCH
+            place[net] = spine - index * TRUNK_PITCH
         for net, tracks in self.tracks.items():
             for level, x0, x1 in tracks:
                 if net in place:
@@ -305,7 +319,7 @@ class Drawing:
             self.box("m3", x - TRACK / 2, min(ys) - 0.2, x + TRACK / 2, max(max(ys) + 0.2, min(ys) + 0.6))
             if net in self.ports:
                 self.cell.add(gdstk.Label(net, (x, snap(max(ys))), layer=M3_LABEL[0], texttype=M3_LABEL[1]))
-        return spine - len(columns) * PITCH
+        return spine - len(columns) * TRUNK_PITCH
 
 
 def spread(groups):
@@ -362,7 +376,7 @@ def build(out_path):
     # place the output sources, class-AB mirrors and bias legs
     pmos_row = ["xm6p", "xm7p", "xm9p", "xm9dp", "xmrefap", "xmbias", "xmbn", "xmtail", "xmcnb", "xmcasd",
                 "xmrefd", "xmrefan", "xm9dn", "xm9n", "xm7n", "xm6n"]
-    top, _ = drawing.device_row([(name, devices[name].ng) for name in pmos_row], top)
+    top, _ = drawing.device_row([(name, devices[name].ng) for name in pmos_row], top, near=BIAS, gate_near=BIAS, shield=("vdd",))
 
     # interdigitate the diodes, cross-coupled pair and trim units, with dummies at the ends
     slots = spread([pair_side("xm3", 9), pair_side("xmc", 5), [[(f"xmt{i}p", 1), (f"xmt{i}n", 1)] for i in range(1, 8)]])
@@ -384,8 +398,8 @@ def build(out_path):
 
     # place the decoder, phase inverters and CMFB switches
     logic = [name for name in devices if name.startswith(("xmd", "xmiphi", "xmr")) and devices[name].l < 0.2]
-    top, _ = drawing.device_row([(name, 1) for name in logic if devices[name].pmos], top)
-    top, device_right = drawing.device_row([(name, 1) for name in logic if not devices[name].pmos], top)
+    top, _ = drawing.device_row([(name, 1) for name in logic if devices[name].pmos], top, near=("cmfb", "vdd"))
+    top, device_right = drawing.device_row([(name, 1) for name in logic if not devices[name].pmos], top, near=("cmfb", "vss"))
 
     # place the CMFB capacitors, mirrored about the middle
     small = ["xcrpa", "xcrpb", "xcsp", "xcref", "xcsn", "xcrnb", "xcrna"]
@@ -396,7 +410,7 @@ def build(out_path):
     for name in small:
         terminals += drawing.mim(name, x, base + (highest - devices[name].l) / 2, upward=True)
         x += devices[name].w + CAP_GAP
-    drawing.channel(terminals, top, stub="m4")
+    drawing.channel(terminals, top, stub="m4", near=CMFB_CHANNEL)
 
     # place the output loads, common centroid in two by two
     size = devices["xclp0"].w
