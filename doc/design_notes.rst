@@ -84,6 +84,12 @@ Sink current followed the cascode bias
 Second OTA phase margin 42.5 deg
    The ota2 mirror node carries the gates of 33 units. Halving its tail to 20 uA and narrowing its input pair to 2u fingers lowers gm1 against gm3 and gives 48.8 deg at tt and 45.4 deg at ff_hot (``ota2_loop``, schematic).
 
+Mirror-node wiring cut the phase margin to 44 deg in the first layout
+   The first drawn core placed each channel's tracks in the order in which their nets appeared. The mirror nodes then ran beside each other over the whole mirror row, with long stubs through the fourteen trim tracks, and extracted at 92 fF (``mirp``) and 75 fF (``mirn``), 38 fF of it between them, against 8 fF estimated. ``ota1_loop`` on that extraction read 44.5 deg at tt and 43.9 deg at ff_hot. The mirror tracks now lie next to the devices with ``vss`` between them, in opposite orders in the gate and source-drain channels, on a 0.8 um track pitch. That gives 55.5 fF and 58.6 fF and 51.6 deg at tt and 51.0 deg at ff_hot (``signoff run signoff/ota1.toml``, commit 39e078f, extracted). The remaining margin is about 1 deg. A mirror row with shared diffusion would halve its length and is the next step if the margin must grow.
+
+Refresh kicks reached the bias pin through the wiring
+   In the first layouts the ``ibias`` tracks of the PMOS row lay beside ``cmref`` (7 fF), which the refresh capacitors kick every cycle, and the nominal trim of the loop bench stopped three times with "timestep too small" at the bias pad node. The ``ibias`` tracks now run beside ``vdd``, which leaves 0.8 fF to any switched net. The stall did not recur in any later run, but it was not shown to come from that coupling alone.
+
 Production tester
 -----------------
 

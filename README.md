@@ -58,7 +58,7 @@ Every sampling switch is an NMOS device, because the input, the references and t
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, because no layout is drawn yet. It comes from one whole `signoff run signoff/huitrim.toml` on a clean clone of commit 36bc21b (`.ci/run`), which ended `SIGNOFF FAIL`, so `.ci/run` did not pass. The cells and benches are unchanged since that commit except for the bench time limit below. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). In that run the modulator runs at ss_cold and ff_hot with -0.16 V and 0 V inputs were stopped by signoff's default 30-minute limit, so their rows read "not measured". The benches now allow 90 minutes, and those four runs were repeated alone with `signoff sim signoff/huitrim.toml modulator --corner CORNER --at vin=VIN` on this revision; their figures are marked "rerun". The rows that fail are listed in `signoff/pending`. The model rows wait for the real-number model.
+Every figure below is from the schematic with estimated wire loads, from the last whole run before the first OTA was drawn. The drawn first OTA and its own figures are given in "First OTA layout", section Results. It comes from one whole `signoff run signoff/huitrim.toml` on a clean clone of commit 36bc21b (`.ci/run`), which ended `SIGNOFF FAIL`, so `.ci/run` did not pass. The cells and benches are unchanged since that commit except for the bench time limit below. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). In that run the modulator runs at ss_cold and ff_hot with -0.16 V and 0 V inputs were stopped by signoff's default 30-minute limit, so their rows read "not measured". The benches now allow 90 minutes, and those four runs were repeated alone with `signoff sim signoff/huitrim.toml modulator --corner CORNER --at vin=VIN` on this revision; their figures are marked "rerun". The rows that fail are listed in `signoff/pending`. The model rows wait for the real-number model.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
