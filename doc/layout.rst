@@ -128,7 +128,7 @@ The figures below come from ``signoff run signoff/ota1.toml`` on commit 39e078f 
    * - Planted fault ``wide_trim_unit``
      - caught by LVS (``xmt4n`` W=0.6 in the schematic, W=0.7 in the layout)
 
-The phase margin limit is 50 deg, so the drawn core holds it with about 1 deg to spare at tt and ff_hot. At ss_cold the operating point of the extracted core at the last hold level fails gmin and source stepping, and ngspice falls back to a transient operating point, so the search cannot settle. The schematic converges there and reads 66.96 deg (``signoff sim signoff/ota1.toml ota1_loop --corner ss_cold --schematic``). The row is listed in ``signoff/pending``.
+The phase margin limit is 50 deg, so the drawn core holds it with about 1 deg to spare at tt and ff_hot. At ss_cold the operating point of the extracted core at the last hold level fails gmin and source stepping, and ngspice falls back to a transient operating point, so the search cannot settle. The schematic converges there and reads 66.96 deg (``signoff sim signoff/ota1.toml ota1_loop --corner ss_cold --schematic``). The same operating-point deck of the extracted core also converges once Magic's ``pre_layout=0`` is taken off its transistors, so the kit's post-layout mode, which shortens the model's overlap and charge lengths (lov, dlq), is enough to turn Newton away from a solution here. The row is listed in ``signoff/pending``.
 
 In the modulator's configuration
 --------------------------------
