@@ -69,3 +69,19 @@ def test_ac_deck_needs_target():
         loop_bench.deck("ota2", "p1_hold", 4, "header.spice", "cells.spice", 1.2, "ac")
     with pytest.raises(loop_bench.BenchError, match="only an AC deck"):
         loop_bench.deck("ota2", "p1_hold", 4, "header.spice", "cells.spice", 1.2, "tran", target=0.3)
+
+
+def test_cells_from_the_header_count(tmp_path):
+    cell = tmp_path / "ota2.spice"
+    cell.write_text(".subckt ota2 a b\n.ends ota2\n")
+    header = f'.lib /models/cornerMOSlv.lib mos_tt\n.include "{cell}"\n'
+    netlist = "".join(f".subckt {name} a b\n.ends {name}\n" for name in ("ota1", "integrator1", "integrator2", "testgate", "bias"))
+    with pytest.raises(loop_bench.BenchError, match="no subcircuit ota2"):
+        loop_bench.check_cells(netlist, "ota2")
+    loop_bench.check_cells(netlist, "ota2", loop_bench.included_text(header))
+    print("ota2 found through the header")
+
+
+def test_missing_header_file_fails(tmp_path):
+    with pytest.raises(loop_bench.BenchError, match="does not exist"):
+        loop_bench.included_text(f'.include "{tmp_path / "bias.spice"}"\n')

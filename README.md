@@ -36,7 +36,8 @@ Every sampling switch is an NMOS device, because the input, the references and t
 | Measurement code | `huitrim/density.py`, `huitrim/tone_fit.py`, `huitrim/stability.py`, `huitrim/switch_bench.py` |
 | ngspice shared-library wrapper | `huitrim/ngspice.py` |
 | Sizing tables | `tools/gmid_sweep.py` (writes `build/gmid/`) |
-| Sign-off configuration | `signoff/huitrim.toml`, with the locked `signoff/huitrim.limits.toml` |
+| First OTA layout (gdstk script, picture, user guide) | `tools/ota1_layout.py` (writes `build/layout/ota1.gds`), `doc/ota1_layout.png`, `doc/layout.rst` |
+| Sign-off configuration | `signoff/huitrim.toml`, with the locked `signoff/huitrim.limits.toml`, and `signoff/ota1.toml` for the drawn first OTA, with the locked `signoff/ota1.limits.toml` |
 | Open items | `signoff/pending` |
 | Design review and design notes | `doc/design_review.rst`, `doc/design_notes.rst` |
 | Runs outside CI (crossings, tester-length readings) | `doc/verification.rst`, `tools/crossings.sh`, `tools/crossings.toml` |
@@ -57,7 +58,7 @@ Every sampling switch is an NMOS device, because the input, the references and t
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, because no layout is drawn yet. It comes from one whole `signoff run signoff/huitrim.toml` on a clean clone of commit 36bc21b (`.ci/run`), which ended `SIGNOFF FAIL`, so `.ci/run` did not pass. The cells and benches are unchanged since that commit except for the bench time limit below. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). In that run the modulator runs at ss_cold and ff_hot with -0.16 V and 0 V inputs were stopped by signoff's default 30-minute limit, so their rows read "not measured". The benches now allow 90 minutes, and those four runs were repeated alone with `signoff sim signoff/huitrim.toml modulator --corner CORNER --at vin=VIN` on this revision; their figures are marked "rerun". The rows that fail are listed in `signoff/pending`. The model rows wait for the real-number model.
+Every figure below is from the schematic with estimated wire loads, from the last whole run before the first OTA was drawn. The drawn first OTA and its own figures are given in "First OTA layout", section Results. It comes from one whole `signoff run signoff/huitrim.toml` on a clean clone of commit 36bc21b (`.ci/run`), which ended `SIGNOFF FAIL`, so `.ci/run` did not pass. The cells and benches are unchanged since that commit except for the bench time limit below. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). In that run the modulator runs at ss_cold and ff_hot with -0.16 V and 0 V inputs were stopped by signoff's default 30-minute limit, so their rows read "not measured". The benches now allow 90 minutes, and those four runs were repeated alone with `signoff sim signoff/huitrim.toml modulator --corner CORNER --at vin=VIN` on this revision; their figures are marked "rerun". The rows that fail are listed in `signoff/pending`. The model rows wait for the real-number model.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -95,12 +96,14 @@ The ideal loop (`make loop-model`, numpy) gives x1 within 0.082 V and x2 within 
 
 ## Using it
 
-You need ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, GNU make, and the `signoff` command, which runs the benches at every corner and judges each figure against the specification. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
+You need ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, pytest and gdstk, GNU make, and the `signoff` command, which runs the benches at every corner and judges each figure against the specification. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | runs the modulator at tt on transistors and prints its densities and power |
 | `make check` | the test command: pytest, then `signoff run` whole on each configuration in `signoff/`, then the pending list |
+| `make layout` | draws the first OTA into `build/layout/ota1.gds` |
+| `make layout-image` | renders `doc/ota1_layout.png` from that GDS (needs `$PYTHON_EXE` with the klayout module) |
 | `make tables` | writes the gm/ID tables used to size every device |
 | `make loop-model` | prints the ideal loop's state swings, densities and SQNR |
 | `make crossings` | each block's shortest bench at the crossings of the corner ranges, outside CI |
