@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all modulator tables loop-model layout layout-image test check pending crossings trim-long window-margin clean
+.PHONY: all modulator tables loop-model layout extracted layout-image test check pending crossings trim-long window-margin clean
 
 all: modulator
 
@@ -23,6 +23,11 @@ loop-model:
 layout:
 	$(PYTHON) tools/ota1_layout.py build/layout/ota1.gds
 
+# Magic's capacitance extraction, reduced for the benches that simulate it
+extracted: layout
+	signoff extract signoff/ota1.toml ota1
+	$(PYTHON) tools/reduce_extracted.py build/extracted/ota1.spice build/layout/ota1_extracted.spice
+
 # picture of the drawn first OTA, through KLayout's Python
 layout-image: layout
 	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} tools/layout_image.py build/layout/ota1.gds doc/ota1_layout.png
@@ -30,7 +35,7 @@ layout-image: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test layout
+check: test extracted
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
