@@ -37,8 +37,8 @@ xm3p mirp mirp vss vss sg13_lv_nmos w=5.4u l=0.3u ng=9 as=1.116p ad=1.116p ps=9.
 xm3n mirn mirn vss vss sg13_lv_nmos w=5.4u l=0.3u ng=9 as=1.116p ad=1.116p ps=9.72u pd=9.72u ; matched to xm3p
 
 * cross-coupled load, fixed part
-xmcp mirp mirn vss vss sg13_lv_nmos w=2.4u l=0.3u ng=4 as=0.636p ad=0.456p ps=5.72u pd=3.92u ; 4 units, k about 0.35 at code 0
-xmcn mirn mirp vss vss sg13_lv_nmos w=2.4u l=0.3u ng=4 as=0.636p ad=0.456p ps=5.72u pd=3.92u ; matched to xmcp
+xmcp mirp mirn vss vss sg13_lv_nmos w=1.8u l=0.3u ng=3 as=0.432p ad=0.432p ps=3.84u pd=3.84u ; 3 units, two trim steps below ota1, so that held codes up to 5 stay monostable at ss_cold
+xmcn mirn mirp vss vss sg13_lv_nmos w=1.8u l=0.3u ng=3 as=0.432p ad=0.432p ps=3.84u pd=3.84u ; matched to xmcp
 
 * trim array, seven equal units a side
 * Each unit has its own source switch, so its junctions stay off the mirror node.

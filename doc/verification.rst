@@ -35,7 +35,7 @@ Both blocks hold their rows at every crossing. The ``keff``, ``ota1_loop``, ``ot
 Tester-length readings
 ----------------------
 
-``make trim-long`` runs the trim bench at tt with every reading held for 1 ms, as a production tester takes it. On the current cells it held code 3, with code 4 the highest without hysteresis, a gain of 58.96 dB, both OTAs monostable and a refresh bound of 330 us, in 176 s of CPU. The short-reading search of the same draw (seed 1, ``signoff sim signoff/huitrim.toml trim --corner tt --samples 2``) held the same code with 60.61 dB. The gain reads 1.65 dB lower with 1 ms readings because the output common mode drifts by up to 23 mV between refreshes, and the gain follows the common mode.
+``make trim-long`` runs the trim bench at tt with every reading held for 1 ms, as a production tester takes it. On revision 20a8051, before the tester measured its droop at balance, it held code 3, with code 4 the highest without hysteresis, a gain of 58.96 dB, both OTAs monostable and a refresh bound of 330 us, in 176 s of CPU. The short-reading search of the same draw (seed 1, ``signoff sim signoff/huitrim.toml trim --corner tt --samples 2``) held the same code with 60.61 dB. The gain reads 1.65 dB lower with 1 ms readings because the output common mode drifts by up to 23 mV between refreshes, and the gain follows the common mode.
 
 Not run yet
 -----------

@@ -53,7 +53,12 @@ class Settings:
     wait_min: float = 15e-6
     wait_max: float = 1e-3
     stopped_max: float = 1e-3
+    first_bound_max: float = 250e-6
     droop_probe: float = 50e-6
+    droop_step_share: float = 0.7
+    bound_tries: int = 4
+    bound_margin: float = 0.9
+    bound_floor: float = 30e-6
     droop_budget: float = 25e-3
     refresh_cycles: int = 3
     full_refresh_cycles: int = 5
@@ -69,6 +74,7 @@ class Settings:
     gain_cap: float = 5000.0
     responded: float = 0.1
     rail_level: float = 0.4
+    latch_share: float = 0.9
     clock_period: float = 200e-9
     input_range: float = 50e-3
     gain_points_max: int = 4
@@ -188,6 +194,9 @@ class Tester:
         self.tau_seen = 0.0
         self.gain = self.settings.gain_start
         self.balance = None
+        self.balance_probed = False
+        self.settled_input = None
+        self.swing = 0.0
         self.results = {}
 
     # Timing
@@ -237,47 +246,91 @@ class Tester:
 
     # Droop
 
-    def measure_droop(self):
-        """Set the refresh bound from the common-mode droop seen over one stopped probe.
+    def measure_droop(self, volts=None):
+        """Set the refresh bound from the common-mode droop seen over one stopped probe, at an input if given.
 
         The probe runs at the present temperature, because leakage grows tens of times from 27 to
-        85 C and a bound taken elsewhere would let the output common mode run away. It starts half
-        a probe after the refresh, so that the settling of the output does not count as droop.
+        85 C and a bound taken elsewhere would let the output common mode run away. The output
+        common mode keeps settling for tens of microseconds after a refresh, against the droop, so
+        the probe starts one probe length after the refresh and takes the faster of its two halves. A
+        railed output droops several times slower than one at balance, so the probe is repeated at
+        the first balance point found.
         """
         probe = self.settings.droop_probe
+        if volts is not None:
+            self.apply(volts)
+            self.balance_probed = True
         self.refresh(full=True)
-        self.stopped_wait(probe / 2)
-        first = self.read()
         self.stopped_wait(probe)
-        second = self.read()
-        droop = Droop(second.common_mode - first.common_mode, second.differential - first.differential, probe)
-        bound = self.settings.stopped_max
-        if droop.rate > 0:
-            bound = min(bound, self.settings.droop_budget / droop.rate)
-        shortest = self.settings.refresh_cycles * self.settings.clock_period
-        if bound < shortest:
-            raise TesterError(f"the output common mode droops {1e-3 * droop.rate:.2f} mV/us, "
-                              f"so the clock cannot stop for even {1e6 * shortest:.1f} us")
-        self.bound = bound
-        self.drift_rate = abs(droop.differential) / probe
-        self.log(f"droop {1e3 * droop.common_mode:.3f} mV common mode, {1e3 * droop.differential:.3f} mV "
-                 f"differential over {1e6 * probe:.0f} us, refresh bound {1e6 * bound:.1f} us")
+        readings = [self.read()]
+        for _ in range(2):
+            self.stopped_wait(probe / 2)
+            readings.append(self.read())
+        halves = list(zip(readings, readings[1:]))
+        common_mode = max((b.common_mode - a.common_mode for a, b in halves), key=abs)
+        differential = max((b.differential - a.differential for a, b in halves), key=abs)
+        droop = Droop(common_mode, differential, probe / 2)
+        self.set_bound(self.settings.droop_budget / droop.rate if droop.rate > 0 else math.inf)
+        self.drift_rate = abs(droop.differential) / droop.over
+        where = "" if volts is None else f" at {1e3 * volts:.4f} mV"
+        self.log(f"droop{where} {1e3 * droop.common_mode:.3f} mV common mode, {1e3 * droop.differential:.3f} mV "
+                 f"differential over {1e6 * droop.over:.0f} us, refresh bound {1e6 * self.bound:.1f} us")
         return droop
 
+    def set_bound(self, bound):
+        # Until the probe at balance, cap the bound, because a probe at a railed or settling output
+        # can read almost no droop at 85 C. A shorter bound changes the refresh sawtooth, so a time
+        # constant learned under the old one is dropped.
+        bound = min(self.settings.stopped_max if self.balance_probed else self.settings.first_bound_max, bound)
+        if self.bound is not None and bound < self.bound:
+            self.tau_seen = 0.0
+        shortest = self.settings.refresh_cycles * self.settings.clock_period
+        if bound < shortest:
+            raise TesterError(f"the output common mode droops so fast that the clock cannot stop "
+                              f"for even {1e6 * shortest:.1f} us")
+        self.bound = bound
+
     def droop_at(self, volts):
-        """Differential and common-mode movement over one refresh bound at a given input."""
+        """Differential and common-mode movement over one refresh bound at a given input.
+
+        The movement is taken between the earliest and the latest reading that one stop can hold,
+        from a reading's wait after a full refresh to the bound, so that the recovery from the
+        refresh itself is not counted as droop.
+        """
         if self.bound is None:
             self.measure_droop()
-        self.settled(volts, self.settle_wait())
+        if self.settled_input != volts:
+            self.settled(volts, self.settle_wait())
         self.refresh(full=True)
+        start = min(self.settle_wait(), self.bound / 2)
+        self.stopped_wait(start)
         first = self.read()
-        self.stopped_wait(self.bound)
+        self.stopped_wait(self.bound - start)
         second = self.read()
         self.droop = Droop(second.common_mode - first.common_mode, second.differential - first.differential,
-                           self.bound)
+                           self.bound - start)
         self.log(f"code {self.code}: droop over the bound {1e3 * self.droop.differential:.4f} mV differential, "
                  f"{1e3 * self.droop.common_mode:.3f} mV common mode")
         return self.droop
+
+    def hold_droop(self, volts):
+        """Shorten the refresh bound until the output at a balance point stays within its budgets over one stop.
+
+        The differential budget is a share of the reading step, because readings within one stop are
+        compared against that step. The differential movement grows about as the square of the stop,
+        because it follows the common mode away from its clocked level through the mismatch of the
+        two sides. The bound never falls below bound_floor, where the refreshes would outnumber the
+        readings, and the movement found there is returned as it is.
+        """
+        limit = self.settings.droop_step_share * self.settings.reading_step
+        for _ in range(self.settings.bound_tries):
+            droop = self.droop_at(volts)
+            excess = max(math.sqrt(abs(droop.differential) / limit), abs(droop.common_mode) / self.settings.droop_budget)
+            if excess <= 1 or self.bound <= self.settings.bound_floor:
+                return droop
+            self.set_bound(max(self.settings.bound_margin * self.bound / excess, self.settings.bound_floor))
+            self.log(f"code {self.code}: refresh bound shortened to {1e6 * self.bound:.1f} us")
+        return self.droop_at(volts)
 
     # Pins
 
@@ -287,6 +340,7 @@ class Tester:
         self.instrument.set_code(code)
         self.code = code
         self.tau_seen = 0.0
+        self.settled_input = None
 
         # Refresh in full, because a new code moves the output common mode by tens of mV
         # The first code also sets the refresh bound, which the droop probe's refresh serves.
@@ -300,6 +354,7 @@ class Tester:
             raise SampleFailure(f"input {1e3 * volts:.2f} mV needed at code {self.code} is outside the tester range")
         self.instrument.set_input(volts)
         self.input = volts
+        self.settled_input = None
 
     # Readings
 
@@ -316,6 +371,7 @@ class Tester:
         if not (-1.0 < outp < 3.0 and -1.0 < outn < 3.0):
             raise TesterError(f"output at code {self.code} is out of any supply range ({outp}, {outn})")
         self.last = Reading(outp, outn)
+        self.swing = max(self.swing, abs(self.last.differential))
         self.readings += 1
         self.read_at = self.time
         return self.last
@@ -357,7 +413,7 @@ class Tester:
             readings.append((value, self.refreshes, self.stopped, self.read_at))
             if abs(value) > self.settings.rail_level and sign_only is not None and len(readings) == 1:
                 if abs(value - sign_only) > self.settings.responded:
-                    break
+                    return self.last
             earlier = self.earlier_match(readings)
             if earlier is None:
                 continue
@@ -388,6 +444,7 @@ class Tester:
         else:
             raise SampleFailure(f"output at code {self.code} and input {1e3 * volts:.3f} mV "
                                 f"still moves after {self.settings.readings_max} readings")
+        self.settled_input = volts
         return self.last
 
     def earlier_match(self, readings):
@@ -516,8 +573,20 @@ class Tester:
                 self.log(f"code {self.code}: no linear region down to {1e6 * (above - below):.2f} uV")
                 return Balance((below + above) / 2, bound, False, None, below, above)
 
+            # Stop as soon as the bracket rises at twice the gain cap, because the output falls off
+            # toward the rails, so the window around the crossing is steeper still than the bracket
+            if bracketed:
+                low_value = next(p[1].differential for p in points if p[0] == below)
+                high_value = next(p[1].differential for p in points if p[0] == above)
+                slope = (high_value - low_value) / (above - below)
+                if max(-low_value, high_value) < self.settings.rail_level and slope > 2 * self.settings.gain_cap:
+                    self.log(f"code {self.code}: no linear region, {slope:.0f} across {1e6 * (above - below):.2f} uV")
+                    return Balance((below + above) / 2, slope, False, None, below, above)
+
             # Look for memory once the output first jumps between rails, since a latch shows there
-            railed = [p for p in points if abs(p[1].differential) > self.settings.rail_level]
+            # The test needs outputs near the widest swing seen, because a steep linear code also
+            # jumps past the rail level within one search step.
+            railed = [p for p in points if abs(p[1].differential) > self.settings.latch_share * self.swing]
             ends = [p for p in railed if p[0] in (below, above)]
             if bracketed and len(ends) >= 2 and not probed:
                 probed = True
@@ -587,12 +656,16 @@ class Tester:
         try:
             search = self.find_balance(start)
             balance, slope, linear = search.point, search.gain, search.linear
+            if linear and not self.balance_probed:
+                self.measure_droop(balance)
             if search.latch:
                 test = search.latch
             elif linear:
                 test = self.hysteresis(balance)
             else:
-                test = self.hysteresis_bracket(search)
+                # Skip the memory test, since either answer leaves the code out of the search
+                test = Approach(math.nan, False, True, self.last, balance, undecided=True)
+                self.log(f"code {code}: no linear region, so undecided")
         except SampleFailure as failure:
             self.log(f"code {code}: {failure}, so it counts as unusable")
             return self.record(CodeResult(code, math.nan, False, unusable=True, reason=str(failure)))
@@ -607,8 +680,13 @@ class Tester:
         self.log(f"code {result.code}: {result.verdict}")
         return result
 
-    def run(self, gain=True):
-        """Return the held code and its gain, or raise SampleFailure."""
+    def run(self, gain=True, droop=False):
+        """Return the held code and its gain, or raise SampleFailure.
+
+        Without gain only the code is wanted. The held code then is not read again when the
+        bisection did not reach it, because k falls with the code below a code free of hysteresis.
+        With droop the refresh bound is held to its budgets at the held code before the gain is taken.
+        """
         # Bisect for the highest code shown free of hysteresis, since k rises with the code
         # Code 0 is read only when every code above it fails, because k is monotonic.
         good, bad = -1, self.settings.codes
@@ -628,6 +706,12 @@ class Tester:
             self.log(f"code {good} is free of hysteresis, so the latching border was not seen")
         if held < 0:
             raise SampleFailure("only code 0 is free of hysteresis, so no code can be held below it")
+        if not gain:
+            nearest = self.results.get(held, self.results[good])
+            trim = TrimResult(held, nearest.gain, nearest.balance, good, dict(self.results), self.settings.codes - 1)
+            if held in self.results and not nearest.free:
+                raise SampleFailure(f"held code {held} reads {nearest.verdict}, so it cannot be held")
+            return trim
 
         # Measure the held code from its own balance point
         if held not in self.results:
@@ -639,12 +723,14 @@ class Tester:
             raise SampleFailure(f"held code {held} reads {known.verdict}, so it cannot be held")
         trim = TrimResult(held, math.nan, math.nan, good, dict(self.results), self.settings.codes - 1)
         trim.balance, trim.gain = known.balance, known.gain
-        if known.linear and gain:
+        if known.linear:
+            if droop:
+                self.hold_droop(known.balance)
             self.gain = known.gain
             trim.gain, trim.balance = self.measure_gain(known.balance, known.gain)
         return trim
 
-    def check_code(self, code, start=0.0, gain=True):
+    def check_code(self, code, start=0.0, gain=True, droop=False):
         """Hysteresis and, if monostable, gain of one fixed code, as at a corner with the held code."""
         self.set_code(code)
         try:
@@ -656,6 +742,8 @@ class Tester:
         balance, slope, linear = search.point, search.gain, search.linear
         if linear:
             self.gain = max(slope, 1.0)
+            if not self.balance_probed:
+                self.measure_droop(balance)
         if search.latch:
             test = search.latch
         elif linear:
@@ -666,6 +754,8 @@ class Tester:
         if not result.free or not gain:
             return result
         if linear:
+            if droop:
+                self.hold_droop(balance)
             result.gain, result.balance = self.measure_gain(balance, self.gain)
         else:
             result.gain = slope

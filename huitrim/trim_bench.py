@@ -15,7 +15,7 @@ PERIOD = 200e-9
 EDGE = 3e-9
 GAP = 3e-9
 RAMP = 1e-6
-STARTUP_CYCLES = 6
+STARTUP_CYCLES = 3
 CLOCK_CHUNK = 5
 TRAN_STOP = 1.0
 STEP_MAX = 5e-6
@@ -133,7 +133,11 @@ def deck_text(bench, sources):
              "",
              "* supply, bias and references from zero",
              f"vsup vdd 0 pwl(0 0 {RAMP} {vdd})",
-             f"ibb vdd ibias pwl(0 0 {RAMP} 10u)",
+             "* bias current through a pad, since a bare current source into the bias diode stalled",
+             "* ngspice during the supply ramp",
+             f"ibb vdd ibias_pad pwl(0 0 {RAMP} 10u)",
+             "cibias ibias_pad 0 1p",
+             "rbias ibias_pad ibias 1k",
              f"vrp refp_src 0 pwl(0 0 {RAMP} 0.4)",
              f"vcm vcm_src 0 pwl(0 0 {RAMP} {INPUT_COMMON_MODE})",
              "rrp refp_src refp 50",
@@ -340,20 +344,18 @@ def stage(bench, task, start_balance, start_gain, code, log, reading_wait=None, 
     result = {"draw": draw_probe(instrument), "startup_points": instrument.points}
     try:
         if task in ("search", "code"):
-            trim = procedure.run(gain=(task == "search"))
+            trim = procedure.run(gain=(task == "search"), droop=droop)
             result["trim"] = {"code": trim.code, "gain": trim.gain, "balance": trim.balance,
                               "highest": trim.highest_monostable, "border_seen": trim.border_seen,
                               "two_point": task == "search",
                               "codes": {c: asdict(r) for c, r in trim.codes.items()}}
-            if droop and procedure.results[trim.code].free:
-                result["droop"] = asdict(procedure.droop_at(trim.balance))
         else:
-            if start_gain:
+            if start_gain and math.isfinite(start_gain):
                 procedure.gain = start_gain
-            check = procedure.check_code(code, start=start_balance, gain=(task == "gain"))
+            check = procedure.check_code(code, start=start_balance, gain=(task == "gain"), droop=droop)
             result["check"] = asdict(check)
-            if droop and check.free:
-                result["droop"] = asdict(procedure.droop_at(check.balance))
+        if procedure.droop is not None:
+            result["droop"] = asdict(procedure.droop)
     except tester.SampleFailure as failure:
         result["failure"] = str(failure)
     result["bound_s"] = procedure.bound

@@ -265,9 +265,10 @@ def test_refresh_bound_follows_the_measured_droop(cm_droop):
     # Keep every stop within the bound from here on
     instrument.stopped_max = procedure.bound
     droop = procedure.droop_at(result.balance)
-    assert droop.over == procedure.bound
-    assert droop.differential == pytest.approx(1e-3 * cm_droop * procedure.bound, rel=1e-3)
-    assert droop.common_mode == pytest.approx(-cm_droop * procedure.bound, rel=1e-6)
+    start = min(procedure.settle_wait(), procedure.bound / 2)
+    assert droop.over == pytest.approx(procedure.bound - start, rel=1e-9)
+    assert droop.differential == pytest.approx(1e-3 * cm_droop * droop.over, rel=1e-3)
+    assert droop.common_mode == pytest.approx(-cm_droop * droop.over, rel=1e-6)
 
 
 def test_bound_is_measured_by_each_run():
@@ -282,9 +283,9 @@ def test_bound_is_measured_by_each_run():
 
 
 def test_runaway_droop_fails():
-    settings = tester.Settings(droop_probe=10e-6)
+    settings = tester.Settings(droop_probe=2e-6)
     with pytest.raises(tester.TesterError, match="droops"):
-        tester.Tester(SyntheticOta(loop_gains(), cm_droop=5e4), settings, log=quiet).run()
+        tester.Tester(SyntheticOta(loop_gains(), cm_droop=1e5), settings, log=quiet).run()
 
 
 def test_check_code_of_latching_and_monostable_code():
@@ -344,3 +345,100 @@ def test_long_waits_refresh_on_time():
     procedure.wait(1e-3)
     print(f"{instrument.refreshes} refreshes over {1e3 * instrument.time:.3f} ms")
     assert instrument.refreshes == 5
+
+
+class SettlingOta(SyntheticOta):
+    """Output common mode that rises back by `bump` with a 20 us time constant after each refresh, against its droop."""
+
+    def __init__(self, gains, bump, **options):
+        super().__init__(gains, **options)
+        self.bump = bump
+
+    def read(self):
+        outp, outn = super().read()
+        rise = self.bump * (1 - math.exp(-self.stopped / 20e-6))
+        return outp + rise, outn + rise
+
+
+@pytest.mark.parametrize("bump", [0.0, 3e-3, -3e-3])
+def test_droop_probe_skips_the_settling_after_a_refresh(bump):
+    # 72 V/s is the droop at balance at 27 C; read from 25 us on, a 3 mV bump would make the bound 28 % long
+    droop = 72.0
+    instrument = SettlingOta(loop_gains(), bump, cm_droop=droop)
+    procedure = tester.Tester(instrument, log=quiet)
+    procedure.set_code(4)
+    probe = procedure.measure_droop(instrument.balance(4))
+    expected = procedure.settings.droop_budget / droop
+    print(f"bump {1e3 * bump:.1f} mV: rate {probe.rate:.1f} V/s, bound {1e6 * procedure.bound:.1f} us")
+    assert probe.common_mode < 0
+    assert procedure.bound == pytest.approx(expected, rel=0.12)
+    assert procedure.bound <= 1.05 * expected
+
+
+def hold(differential_droop, cm_droop=72.0):
+    instrument = SyntheticOta(loop_gains(), cm_droop=cm_droop, differential_droop=differential_droop)
+    procedure = tester.Tester(instrument, log=quiet)
+    procedure.set_code(4)
+    procedure.measure_droop(instrument.balance(4))
+    before = procedure.bound
+    instrument.stopped_max = before
+    droop = procedure.hold_droop(instrument.balance(4))
+    print(f"differential {differential_droop} V/s: bound {1e6 * before:.1f} to {1e6 * procedure.bound:.1f} us, "
+          f"droop {1e3 * droop.differential:.3f} mV, {1e3 * droop.common_mode:.3f} mV common mode")
+    return procedure, droop, before
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_bound_is_shortened_to_the_differential_budget(sign):
+    # 10 V/s moves the output 3.1 mV over the 347 us common-mode bound, so the bound must fall
+    procedure, droop, before = hold(sign * 10.0)
+    limit = procedure.settings.droop_step_share * procedure.settings.reading_step
+    assert before == pytest.approx(25e-3 / 72.0, rel=1e-6)
+    assert abs(droop.differential) <= limit
+    assert abs(droop.differential) > limit / 4
+    assert droop.differential * sign > 0
+    assert procedure.bound < before / 2
+    assert procedure.droop is droop
+
+
+def test_small_droop_keeps_the_common_mode_bound():
+    procedure, droop, before = hold(1.0)
+    assert procedure.bound == before
+    assert droop.differential == pytest.approx(1.0 * droop.over, rel=1e-3)
+    assert droop.common_mode == pytest.approx(-72.0 * droop.over, rel=1e-6)
+
+
+def test_bound_stops_at_its_floor():
+    # A droop of 1000 V/s cannot be held to 0.7 mV by any bound above the floor, and is returned as it is
+    procedure, droop, _ = hold(1000.0)
+    assert procedure.bound == pytest.approx(procedure.settings.bound_floor)
+    assert droop.differential == pytest.approx(1000.0 * droop.over, rel=1e-3)
+    assert abs(droop.differential) > procedure.settings.reading_step
+
+
+@pytest.mark.parametrize("gain, undecided", [(2.5e4, True), (3000.0, False)])
+def test_steep_bracket_ends_the_search(gain, undecided):
+    # Above twice the gain cap the search stops on the bracket slope, below the cap it finds the linear region
+    gains = loop_gains()
+    gains[5] = gain
+    procedure = tester.Tester(SyntheticOta(gains), log=quiet)
+    procedure.evaluate(4)
+    readings = procedure.readings
+    result = procedure.evaluate(5)
+    print(f"gain {gain:.0f}: {result.verdict}, {procedure.readings - readings} readings")
+    assert result.undecided == undecided
+    assert result.free != undecided
+    if not undecided:
+        assert result.gain == pytest.approx(gain, rel=0.02)
+
+
+def test_held_code_is_not_read_again_for_the_code_alone():
+    gains = loop_gains(start=0.3)
+    full = tester.Tester(SyntheticOta(gains), log=quiet).run()
+    instrument = SyntheticOta(gains)
+    code_only = tester.Tester(instrument, log=quiet).run(gain=False)
+    print(f"held {full.code} and {code_only.code}, codes read {sorted(code_only.codes)}")
+    assert code_only.code == full.code == 5
+    assert code_only.highest_monostable == 6
+    assert 5 not in code_only.codes
+    assert code_only.balance == pytest.approx(instrument.balance(6), abs=2e-6)

@@ -242,3 +242,14 @@ def test_reading_wait_sets_both_wait_limits():
     settings = trim_bench.tester_settings("ota1", reading_wait=1e-3)
     assert settings.wait_min == settings.wait_max == 1e-3
     assert isinstance(trim_bench.tester_settings("ota2"), tester.Settings)
+
+
+@pytest.mark.parametrize("kind", ["ota1", "ota2"])
+def test_bias_current_reaches_its_pin_through_a_pad(kind):
+    bench = trim_bench.Bench(kind, "tt", "header.spice", "cells.spice", ".", 1.2)
+    sources = {name: trim_bench.Pwl(name, 0.0) for name in ("vphi1", "vphi2", "vinp", "vinn")}
+    lines = trim_bench.deck_text(bench, sources).splitlines()
+    print("\n".join(line for line in lines if "ibias" in line))
+    assert any(line.startswith("ibb vdd ibias_pad pwl(") for line in lines)
+    assert "cibias ibias_pad 0 1p" in lines and "rbias ibias_pad ibias 1k" in lines
+    assert "xbias vdd 0 ibias ib1 ib2 bias" in lines
