@@ -85,7 +85,7 @@ Second OTA undecided at held code 5 at ss_cold
    In the whole run of revision 20a8051, ss_cold sample 51 held code 5 and ota2 showed no linear region there, so it read undecided and the sample was not monostable. A rerun of that sample (trim bench, ss_cold, seed 51, schematic) gave the same result: ota2 has no linear region down to 15.6 uV and no memory at either end of its bracket. With four fixed cross-coupled units ota2 reaches the width ratio of 1 at code 5, where ota1 stands at code 4, and its smaller input pair leaves less conductance at the mirror node, so its k_eff there is closer to 1 than that of ota1. The fixed pair is now three units, which puts ota2 two trim steps below ota1 and its nominal held k inside the planned 0.7 to 0.8. In the trim rerun at ss_cold (samples 1 to 60, schematic) sample 51 holds code 5 again and ota2 is monostable there with 0.48 mV of approach difference, as is every other sample that ran.
 
 Second OTA phase margin 42.5 deg
-   The ota2 mirror node carries the gates of 33 units. Halving its tail to 20 uA and narrowing its input pair to 2u fingers lowers gm1 against gm3 and gives 48.8 deg at tt and 45.4 deg at ff_hot (``ota2_loop``, schematic).
+   The ota2 mirror node carries the gates of 33 units. Halving its tail to 20 uA and narrowing its input pair to 2u fingers lowers gm1 against gm3 and gives 48.8 deg at tt and 45.4 deg at ff_hot (``ota2_loop``, schematic). With the cross-coupled pair lowered to three units the margin is 65.4 deg at tt and 61.2 deg at ff_hot, with the P2 unity-gain frequency at 17.6 and 20.4 MHz (``ota2_loop``, schematic).
 
 Production tester
 -----------------
@@ -118,13 +118,13 @@ Gain follows the output common mode
    A run with 1 ms tester readings held the same code and read 52.66 dB against 53.23 dB with short readings, because its output common mode sat about 20 mV lower (about 0.03 dB per mV, first-cut cells). The two gain points are therefore taken after a full refresh.
 
 Droop probe hid the droop at 85 C
-   In a rerun of revision 20a8051 (trim bench, ff_hot at 1.08 V and 85 C, samples 1 to 55, schematic) six samples read 34.2 to 39.5 dB against 50, and all six had a refresh bound of 1000 us with 122 to 151 mV of common-mode droop over it. The probe read from 25 to 75 us after a refresh, while the output common mode was still rising back from the refresh, and that rise cancelled the droop. The gain points were then taken with the outputs far below their clocked common mode. At tt (seed 2, probe run of the trim bench deck, schematic) the common mode rises 3.2 mV in the first 50 us and then falls 72 mV/ms at balance, while a railed output falls only about 23 mV/ms. The probe now starts 50 us after the refresh, takes the faster of its two halves and is repeated at the first balance point.
+   In a rerun of revision 20a8051 (trim bench, ff_hot at 1.08 V and 85 C, samples 1 to 55, schematic) six samples read 34.2 to 39.5 dB against 50, and all six had a refresh bound of 1000 us with 122 to 151 mV of common-mode droop over it. The probe read from 25 to 75 us after a refresh, while the output common mode was still rising back from the refresh, and that rise cancelled the droop. The gain points were then taken with the outputs far below their clocked common mode. At tt (seed 2, probe run of the trim bench deck, schematic) the common mode rises 3.2 mV in the first 50 us and then falls 72 mV/ms at balance, while a railed output falls only about 23 mV/ms. The probe now starts 50 us after the refresh, takes the faster of its two halves and is repeated at the first balance point. In the trim rerun at ff 1.08 V 85 C (samples 1 to 60, of which 57 ran and the other three were rerun alone) every sample reaches 50 dB, the lowest 58.79 dB (schematic).
 
 Differential droop follows the common mode
-   At the held code the differential output moves with the common mode through the mismatch of the two sides, about 0.08 mV for each mV at tt (seed 2) and up to 0.23 mV for each mV at tt seed 19, where the whole run read 13.6 mV over the bound. A bound set from the common-mode budget alone therefore cannot hold the 1 mV reading step, so the tester now reads the differential movement at the held code and shortens the bound until it stays within 0.7 mV. The first estimate took the movement as linear in the stop and cut the bound from 314 to 34.5 us at tt seed 19, after which the gain points of that sample took 227 refreshes and 23.65 ms of simulated time (69 s of CPU). The shortening now takes the movement as quadratic in the stop and stops at 50 us.
+   At the held code the differential output moves with the common mode through the mismatch of the two sides, about 0.08 mV for each mV at tt (seed 2) and up to 0.23 mV for each mV at tt seed 19, where the whole run read 13.6 mV over the bound. A bound set from the common-mode budget alone therefore cannot hold the 1 mV reading step, so the tester now reads the differential movement at the held code and shortens the bound until it stays within 0.7 mV. The first estimate took the movement as linear in the stop and cut the bound from 314 to 34.5 us at tt seed 19, after which the gain points of that sample took 227 refreshes and 23.65 ms of simulated time (69 s of CPU). The shortening now takes the movement as quadratic in the stop and ends at a floor of 30 us. In the trim rerun seed 19 at tt moves 0.68 mV, and ff_hot seed 4 moved 1.007 mV with the floor at 50 us and 0.57 mV over 38 us with the floor at 30 us (schematic).
 
 Gate leakage of the output sources
-   At ff 1.08 V 85 C (seed 6, probe run of the trim bench deck at code 4, schematic) the control node gains about 77 pA with the clock stopped. Of this, xm6p and xm6n carry 34 pA each as gate tunnelling current (26 pA to the source and 9 pA to the drain), and the CMFB transmission gates add about 5 pA of junction and gate current. Narrowing the transmission gate PMOS from 1u to 0.15u cut the droop by 7 %, so the gates of the output sources set it. The output common mode falls 256 mV/ms there and the differential output 0.13 mV/us, which no bound above the 15 us reading wait can hold within 1 mV. A trial with xm6p and xm6n at 9u/0.5u and the reference diode at 4u/0.5u, which keeps the mirror ratio, halved the common-mode droop and cut the differential droop six times (same run). It is not adopted, because ota1 is being drawn and the modulator rows have not been run with it.
+   At ff 1.08 V 85 C (seed 6, probe run of the trim bench deck at code 4, schematic) the control node gains about 77 pA with the clock stopped. Of this, xm6p and xm6n carry 34 pA each as gate tunnelling current (26 pA to the source and 9 pA to the drain), and the CMFB transmission gates add about 5 pA of junction and gate current. Narrowing the transmission gate PMOS from 1u to 0.15u cut the droop by 7 %, so the gates of the output sources set it. The output common mode falls 256 mV/ms there and the differential output 0.13 mV/us at 70 mV off balance. At balance the movement is smaller, but in the trim rerun 3 of 57 samples at ff 1.08 V 85 C still moved more than 1 mV with the bound at its 50 us floor (at most 5.63 mV, seed 10). A trial with xm6p and xm6n at 9u/0.5u and the reference diode at 4u/0.5u, which keeps the mirror ratio, halved the common-mode droop and cut the differential droop six times (same run). It is not adopted, because ota1 is being drawn and the modulator rows have not been run with it.
 
 Hysteresis read at ss_cold sample 9
    In the whole run of revision 20a8051 ota1 at held code 4 of ss_cold sample 9 read 56 mV of approach difference with a bound taken from the railed probe. With the bound taken at balance the same sample reads 0.69 mV for ota1 and 1.40 mV for ota2 and is monostable (trim bench, ss_cold, seed 9, schematic, before the ota2 change; 0.70 and 1.01 mV after it), so the hysteresis was common-mode droop between the two approaches.

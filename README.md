@@ -72,7 +72,7 @@ Every figure below is from the schematic with estimated wire loads, because no l
 | Monostable at the held code, both OTAs | every sample | 178 of 180 (every sample in the trim rerun) | ss_cold samples 9 and 51 | see the trim rerun below |
 | First-OTA unity-gain frequency | at least 25 MHz | 36.7 MHz | ss_cold | met |
 | First-OTA phase margin | at least 50 deg | 61.8 deg | ff_hot | met |
-| Second-OTA phase margin | at least 45 deg | 45.4 deg (ff_hot) | ss_cold not measured | listed |
+| Second-OTA phase margin | at least 45 deg | 45.4 deg (ff_hot; 61.2 deg in the ota2_loop rerun with the three-unit cross-coupled pair) | ss_cold not measured | listed |
 | Switch settling | at most 100 ppm | 46.6 ppm | ss_cold | met |
 | Model against transistors | at most 0.01 | | | not built, listed |
 | SNDR, 2^16 samples | at least 76 dB | | | not built, listed |
