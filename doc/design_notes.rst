@@ -93,6 +93,9 @@ Mirror-node wiring cut the phase margin to 44 deg in the first layout
 Refresh kicks reached the bias pin through the wiring
    In the first layouts the ``ibias`` tracks of the PMOS row lay beside ``cmref`` (7 fF), which the refresh capacitors kick every cycle, and the nominal trim of the loop bench stopped three times with "timestep too small" at the bias pad node. The ``ibias`` tracks now run beside ``vdd``, which leaves 0.8 fF to any switched net. The stall did not recur in any later run, but it was not shown to come from that coupling alone.
 
+Extracted first OTA doubled the cost of every bench
+   Magic writes each finger of a multi-finger device as a transistor of its own and every coupling it finds as a capacitor, so the extracted core had 260 transistors (shorted dummies among them) and 1088 capacitors against 130 and 11 in the schematic. The ``ota1_loop`` bench took 157 s of ngspice CPU against 77 s at tt. ``make extracted`` now passes Magic's netlist through ``tools/reduce_extracted.py``, which joins parallel fingers with the same terminals back into one device with ``ng`` and drops the dummies whose terminals share one net, so every bench evaluates 130 transistors again. Every coupling capacitor is kept. The joined netlist reads 52.22 deg at ff_hot against 50.95 deg from Magic's own (``ota1_loop``, extracted), because the kit divides the gate fringe capacitance of one instance by its finger count (``cfrw = 2e-16/ng``), so ng fingers in one instance carry less fringe than ng instances of one finger. The schematic uses the same multi-finger instances. The drawn block's own configuration, ``signoff/ota1.toml``, keeps Magic's netlist, so its phase margin row is judged on the lower figure.
+
 Production tester
 -----------------
 

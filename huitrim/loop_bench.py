@@ -20,6 +20,7 @@ CMFB_HOLD_OHM = "1g"
 SUM_HOLD_OHM = "10meg"
 HOLD_GAIN = 1000
 SUM_GAIN = 10
+SERVO_OHM = 1
 HOLD_TOLERANCE = 1e-3
 CM_DRIFT_LIMIT = 0.025
 SUM_DRIFT_LIMIT = 0.01
@@ -66,7 +67,7 @@ def held_netlist(netlist_text, ota):
             "* In the operating point the hold follows the output common mode, so the outputs sit at\n"
             "* their settled level. The 1 F capacitor keeps the loop broken at the control node in AC.\n"
             "ebenchservo benchservo vss value={v(benchlevel) + v(benchgain)*((v(outp)+v(outn))/2 - v(benchtarget))}\n"
-            f"rbenchservo benchservo benchhold {CMFB_HOLD_OHM}\n"
+            f"rbenchservo benchservo benchhold {SERVO_OHM}\n"
             "cbenchservo benchhold vss 1\n"
             f"rbenchhold cmfb benchhold {CMFB_HOLD_OHM}\n")
     held = netlist_text[:found.start(2)] + hold + netlist_text[found.start(2):]
@@ -192,7 +193,7 @@ def deck(ota, configuration, code, header, netlist, vdd, analysis, holds=None, i
             # A sample's offset rails the open-loop outputs against equal holds, so the n-side hold
             # follows the differential output in the operating point and sits behind 1 F in AC.
             add(f"esumservo sumservo 0 value={{{holds['sumn']:.9g} + {SUM_GAIN:g}*(v(outp)-v(outn))}}")
-            add(f"rsumservo sumservo holdn {CMFB_HOLD_OHM}\ncsumservo holdn 0 1")
+            add(f"rsumservo sumservo holdn {SERVO_OHM}\ncsumservo holdn 0 1")
         else:
             add(f"vhold{side} hold{side} 0 dc {holds['sum' + side]:.9g}")
     add("")
