@@ -21,6 +21,7 @@ SUM_HOLD_OHM = "10meg"
 HOLD_GAIN = 1000
 SUM_GAIN = 10
 SERVO_OHM = 1
+RESET_GAIN = 0.1
 HOLD_TOLERANCE = 1e-3
 CM_DRIFT_LIMIT = 0.025
 SUM_DRIFT_LIMIT = 0.01
@@ -186,8 +187,13 @@ def deck(ota, configuration, code, header, netlist, vdd, analysis, holds=None, i
     add("")
     add("* summing nodes, reset to vcm while the CMFB settles, then held")
     add(f"vreset resetsource 0 {level(transient)}\nrreset resetsource reset 100")
+    if transient:
+        # A sample's offset rails the open-loop outputs against a plain reset, so the n side
+        # resets to a level that follows the differential output, slowly enough to stay stable.
+        add(f"eresetlevel resetlevel 0 value={{v(vcm) + {RESET_GAIN:g}*(v(outp)-v(outn))}}")
     for side in "pn":
-        add(f"xmreset{side} sum{side} reset vcm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u")
+        target = "resetlevel" if transient and side == "n" else "vcm"
+        add(f"xmreset{side} sum{side} reset {target} vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u")
         add(f"rhold{side} sum{side} hold{side} {SUM_HOLD_OHM}")
         if side == "n" and not transient:
             # A sample's offset rails the open-loop outputs against equal holds, so the n-side hold
