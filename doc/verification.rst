@@ -37,7 +37,33 @@ Tester-length readings
 
 ``make trim-long`` runs the trim bench at tt with every reading held for 1 ms, as a production tester takes it. On revision 20a8051, before the tester measured its droop at balance, it held code 3, with code 4 the highest without hysteresis, a gain of 58.96 dB, both OTAs monostable and a refresh bound of 330 us, in 176 s of CPU. The short-reading search of the same draw (seed 1, ``signoff sim signoff/huitrim.toml trim --corner tt --samples 2``) held the same code with 60.61 dB. The gain reads 1.65 dB lower with 1 ms readings because the output common mode drifts by up to 23 mV between refreshes, and the gain follows the common mode.
 
-Not run yet
------------
+Phase margin over mismatch
+--------------------------
 
-The phase margin of ota1 over the 60 samples at their held codes at ss_cold and ff_hot has not been run. The margin at code 5, the top of the held window, is 26.7 deg at tt from a loop bench run at that code.
+``make window-margin`` runs ``tools/window_margin.toml``, which adds a loop bench that holds each mismatch sample at the code that the tester finds for it at tt, over the 60 samples at ss_cold and ff_hot. The run on commit 6e7f9c5 (schematic of ota1 with estimated wire loads, the tester before its droop bounds) took 9,556 s of CPU. At ss_cold it gave these margins for the samples whose settling transient stayed balanced:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Held code
+     - Samples
+     - Balanced settle
+     - Lowest margin
+     - Below 50 deg
+   * - 3
+     - 5
+     - 5
+     - 77.9 deg
+     - 0
+   * - 4
+     - 45
+     - 23
+     - 50.8 deg
+     - 0
+   * - 5
+     - 10
+     - 7
+     - 6.1 deg (sample 36)
+     - 7
+
+Every sample held at code 5 misses 50 deg at ss_cold. The nominal circuit's code 5 has k_eff 0.94 and 26.7 deg at tt, and the margin falls as k approaches 1 because the mirror pole, (1 - k) gm3 / Cx, falls towards the unity-gain frequency while the gain rises. The other 25 samples settled with one output railed by their offset, so their figures are not valid. The bench now resets the n-side summing node to a level that follows the differential output. Rerun that way, sample 41 (code 4) reads 49.1 deg and sample 7 (code 5) 30.4 deg. The ff_hot half of the run failed in every sample on the balance check of the P2 operating point, a fault of the bench's summing-node servo (behind 1 GOhm) that has since been fixed. The whole run has not been repeated with these fixes. The shortfall is listed in ``signoff/pending`` as ``review/window_top_margin``.
