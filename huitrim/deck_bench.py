@@ -24,6 +24,8 @@ FAILURE = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) abor
                      r"^undefined parameter|unable to open input file|failed!|"
                      r"^too (few|many) parameters for subcircuit", re.I)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+STEPS = {"accepted_points": "Accepted timepoints", "rejected_points": "Rejected timepoints",
+         "newton_iterations": "Transient iterations"}
 
 
 class BenchError(Exception):
@@ -77,6 +79,16 @@ def figures(log_text, names):
     return found
 
 
+def step_counts(log_text):
+    """Accepted and rejected time points and Newton iterations from ngspice's rusage report."""
+    found = {}
+    for name, label in STEPS.items():
+        match = re.search(rf"^\s*{label}\s*=\s*(\d+)\s*$", log_text, re.M)
+        if match:
+            found[name] = int(match.group(1))
+    return found
+
+
 def simulate(deck_path, folder):
     """Run ngspice on one deck, return its log and CPU seconds; any ngspice error fails the bench."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -92,6 +104,11 @@ def simulate(deck_path, folder):
     return log, cpu
 
 
+def profile_lines(time_points, clk, arguments):
+    per_cycle, near_edge = density.step_profile(time_points, clk, arguments.skip, arguments.count)
+    return [f"points_per_cycle = {per_cycle:.1f}", f"edge_point_share = {near_edge:.3f}"]
+
+
 def post(bench, folder, arguments):
     """Figures from the waveforms that the deck wrote."""
     if bench == "switches":
@@ -99,15 +116,18 @@ def post(bench, folder, arguments):
                                                          arguments.cycles))
     path = folder / density.WAVEFORM_FILE
     if bench == "tone":
-        bits = density.bitstream(*density.read_waveform(path))
+        time_points, dout, clk = density.read_waveform(path)
+        bits = density.bitstream(time_points, dout, clk)
         amplitude = tone_fit.fit_amplitude(bits, arguments.skip, arguments.count, arguments.tone_cycles)
-        return [f"cycles = {len(bits)}", f"amplitude_v = {amplitude:.6f}"]
+        return [f"cycles = {len(bits)}", f"amplitude_v = {amplitude:.6f}",
+                *profile_lines(time_points, clk, arguments)]
 
     # Density and common-mode dips over the counted window
     time_points, dout, clk, x1cm, x2cm = density.read_table(path, ["dout", "clk", "x1cm", "x2cm"])
     bits = density.bitstream(time_points, dout, clk)
     lines = [f"cycles = {len(bits)}",
-             f"density = {density.ones_density(bits, arguments.skip, arguments.count):.6f}"]
+             f"density = {density.ones_density(bits, arguments.skip, arguments.count):.6f}",
+             *profile_lines(time_points, clk, arguments)]
     for name, signal in (("cm1_dip_mv", x1cm), ("cm2_dip_mv", x2cm)):
         dip = density.largest_dip(time_points, clk, signal, arguments.skip, arguments.count)
         lines.append(f"{name} = {1e3 * dip:.3f}")
@@ -169,6 +189,8 @@ def main(argv=None):
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     print("\n".join(lines))
+    for name, value in step_counts(log).items():
+        print(f"{name} = {value}")
     print(f"ngspice_cpu_s = {cpu:.1f}")
     return 0
 

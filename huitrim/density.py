@@ -115,6 +115,34 @@ def largest_dip(time, clk, signal, skip, count):
     return largest
 
 
+def rising_edges(time, clk):
+    """Times where clk rises through half its high level."""
+    falling, threshold = falling_edges(time, clk)
+    above = clk > threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    start, stop = clk[index], clk[index + 1]
+    fraction = (threshold - start) / (stop - start)
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def step_profile(time, clk, skip, count, after=10e-9, before=1e-9):
+    """Time points a cycle over the counted window, and the share of them near a clock edge.
+
+    A point counts as near an edge from before ahead of either clk edge's half-level crossing
+    to after behind it. A run shorter than the window is profiled over the cycles it has.
+    """
+    edges, _ = falling_edges(time, clk)
+    last = min(skip + count, len(edges) - 1)
+    if last <= skip:
+        raise WaveformError(f"found {len(edges)} clock edges, none left after the {skip} skipped")
+    start, stop = edges[skip], edges[last]
+    inside = time[(time >= start) & (time < stop)]
+    crossings = np.sort(np.concatenate([edges, rising_edges(time, clk)]))
+    position = np.searchsorted(crossings, inside + before, side="right") - 1
+    near = (position >= 0) & (inside + before - crossings[np.clip(position, 0, None)] <= before + after)
+    return len(inside) / (last - skip), float(np.mean(near)) if len(inside) else 0.0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Ones-density of the dout bitstream")
     parser.add_argument("--skip", type=int, default=32)

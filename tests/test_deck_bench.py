@@ -107,3 +107,11 @@ def test_command_without_environment_fails(tmp_path):
                             env=environment, capture_output=True, text=True)
     assert result.returncode != 0
     assert "SIGNOFF_HEADER" in result.stderr
+
+
+def test_step_counts_read():
+    log = "Transient iterations = 90491\nTransient timepoints = 21812\nAccepted timepoints = 15717\nRejected timepoints = 6095\n"
+    found = deck_bench.step_counts(log)
+    print(found)
+    assert found == {"accepted_points": 15717, "rejected_points": 6095, "newton_iterations": 90491}
+    assert deck_bench.step_counts("power_uw = 1\n") == {}

@@ -135,3 +135,23 @@ def test_short_file_fails(tmp_path):
     result = subprocess.run([sys.executable, "-m", "huitrim.density", "--file", str(tmp_path / "dout.txt")],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_step_profile_counts_points_near_edges():
+    # Ten points in the 10 ns after each clk edge and two in the rest of each half cycle
+    edges = np.arange(300) * PERIOD / 2
+    time = np.sort(np.concatenate([edges[:, None] + np.linspace(0.1e-9, 9.9e-9, 10),
+                                   edges[:, None] + np.array([40e-9, 70e-9])], axis=None))
+    phase = np.mod(time, PERIOD)
+    clk = 1.2 * np.clip(np.minimum(phase / 1e-9, (PERIOD / 2 + 1e-9 - phase) / 1e-9), 0, 1)
+    per_cycle, near = density.step_profile(time, clk, 32, 100)
+    print(f"{per_cycle:.1f} points a cycle, {near:.3f} near an edge")
+    assert per_cycle == pytest.approx(24, abs=0.1)
+    assert near == pytest.approx(20 / 24, abs=0.01)
+
+
+def test_step_profile_needs_cycles_after_skip(tmp_path):
+    write_waveform(tmp_path / "dout.txt", pattern()[:20])
+    time, _, clk = density.read_waveform(tmp_path / "dout.txt")
+    with pytest.raises(density.WaveformError, match="none left"):
+        density.step_profile(time, clk, 32, 256)
