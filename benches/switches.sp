@@ -16,9 +16,18 @@ Huitrim switch settling
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 ibb vdd ibias_pad pwl(0 0 {tramp} 10u)
 
-* bias pad with its ESD series resistor
-* The resistor keeps the current source off the diode node, where ngspice stalled at a P2 edge.
-rbias ibias_pad ibias 1k
+* bias pad, the ESD network of the kit's analog pad (sg13g2_IOPadAnalog)
+* The primary diodes clamp the pad to the pad ring rails, and the secondary protection (rppd
+* and two diodes) sits in front of the pin. The pad's gate-off clamps conduct only in an ESD
+* event, so they are left out.
+viovdd iovdd 0 pwl(0 0 {tramp} 3.3)
+xpaddn1 0 ibias_pad dantenna l=1.26u w=27.78u
+xpaddn2 0 ibias_pad dantenna l=1.26u w=27.78u
+xpaddp1 ibias_pad iovdd dpantenna l=1.26u w=27.78u
+xpaddp2 ibias_pad iovdd dpantenna l=1.26u w=27.78u
+xpadres ibias_pad ibias 0 rppd l=2u w=1u
+xpadsn 0 ibias dantenna l=3.1u w=0.64u
+xpadsp ibias iovdd dpantenna l=0.64u w=4.98u
 
 * references through their source impedance
 vrp refp_src 0 pwl(0 0 {tramp} 0.4)

@@ -11,19 +11,32 @@ Huitrim modulator, band-edge tone
 .param tramp=1u
 .param period=200n
 
-* relaxed tolerance, the loop decisions match those at 1e-4 in less time
-* At 1e-3 ngspice stalled near the bias pin a few nanoseconds after some falling clock edges.
-* A looser charge or truncation tolerance (chgtol=3e-13 or trtol=50) keeps the first 90 decisions
-* in about half the time, but ngspice then stalls at the bias pad after 52 us at tt.
+* relaxed tolerance
+* A step that spans the clock generator's cascade from a hold delay to the next phase, about
+* 4 ns after a clock edge at tt, can drive the Newton iterate to NaN. ngspice retries every
+* shorter step from that iterate and stops with "timestep too small" at the deck's first free
+* node (ibias_pad or the first pad diode), which itself moves by about 2 uV a cycle. Longer
+* steps make this likelier, so trtol stays at its default. Full runs with trtol 50 stopped this
+* way three times in seven and with trtol 20 once at ss_cold. Both put the 0 V idle pattern two
+* decisions out of phase from the fourth decision on against reltol 1e-4 (schematic, tt).
 .option reltol=3e-4
 
 * supply and bias
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 ibb vdd ibias_pad pwl(0 0 {tramp} 10u)
 
-* bias pad with its ESD series resistor
-* The resistor keeps the current source off the diode node, where ngspice stalled at a P2 edge.
-rbias ibias_pad ibias 1k
+* bias pad, the ESD network of the kit's analog pad (sg13g2_IOPadAnalog)
+* The primary diodes clamp the pad to the pad ring rails, and the secondary protection (rppd
+* and two diodes) sits in front of the pin. The pad's gate-off clamps conduct only in an ESD
+* event, so they are left out.
+viovdd iovdd 0 pwl(0 0 {tramp} 3.3)
+xpaddn1 0 ibias_pad dantenna l=1.26u w=27.78u
+xpaddn2 0 ibias_pad dantenna l=1.26u w=27.78u
+xpaddp1 ibias_pad iovdd dpantenna l=1.26u w=27.78u
+xpaddp2 ibias_pad iovdd dpantenna l=1.26u w=27.78u
+xpadres ibias_pad ibias 0 rppd l=2u w=1u
+xpadsn 0 ibias dantenna l=3.1u w=0.64u
+xpadsp ibias iovdd dpantenna l=0.64u w=4.98u
 
 * references through their source impedance
 vrp refp_src 0 pwl(0 0 {tramp} 0.4)
@@ -71,6 +84,7 @@ set wr_vecnames
 set wr_singlescale
 tran 10n 72.2u
 print length(time)
+rusage all
 wrdata dout.txt v(dout) v(clk)
 
 * peak state swing a side, after the settling cycles
