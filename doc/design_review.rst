@@ -190,7 +190,7 @@ Review of the revised plan
      - With gm3 of about 200 uS, larger trim units, a class-AB tap and a longer input pair put 50 to 90 fF on the mirror node, which leaves 24 to 39 degrees of phase margin at k = 0.9.
      - serious
      - Every gate and junction on the node is counted in Cx, the mirror devices stay at L 0.3u, and the gain comes from a cascode on the sink.
-     - Rows ``ota1_phase_margin`` and ``ota2_phase_margin`` at the held code. The margin at code 5 (k_eff 0.94) is 26.7 deg and listed as ``review/window_top_margin``.
+     - Rows ``ota1_phase_margin`` and ``ota2_phase_margin`` at the held code, and ``make window-margin``, which runs the loop bench for each of the 60 samples at its own held code at ss_cold and ff_hot. The margin at code 5 (k_eff 0.94) is 26.7 deg at tt, every sample held at code 5 reads below 50 deg at ss_cold (lowest 6.1 deg), and this is listed as ``review/window_top_margin``.
    * - 28
      - A drift budget of half a step lets the latching and gain failures back in (held k 0.8 less 0.05 and a 3-sigma step error of 0.03 gives about 48 dB).
      - serious
