@@ -1,7 +1,7 @@
 Runs outside CI
 ===============
 
-These runs are too long or too many for every landing. Each is started by a make target, and its results are recorded here with the revision they ran on. Every figure is from the schematic with estimated wire loads.
+These runs are too long or too many for every landing. Each is started by a make target, and its results are recorded here with the revision they ran on and what was simulated.
 
 Crossings of the corner ranges
 ------------------------------
@@ -29,8 +29,50 @@ Crossings of the corner ranges
      - 3.96 ns
      - 5.65 ns
      - 4.28 ns
+   * - ``ota1_loop`` phase margin (at least 50 deg)
+     - 59.17 deg
+     - 49.38 deg, missed
+     - 52.15 deg
+     - 51.23 deg
+     - 56.68 deg
+   * - ``ota1_loop`` unity-gain frequency (at least 25 MHz)
+     - 28.2 MHz
+     - 44.3 MHz
+     - 38.5 MHz
+     - 39.8 MHz
+     - 33.2 MHz
+   * - ``ota2_loop`` phase margin (at least 45 deg)
+     - 69.33 deg
+     - 62.66 deg
+     - 64.57 deg
+     - 66.89 deg
+     - 64.94 deg
+   * - ``switches`` settling (at most 100 ppm)
+     - 51.7 ppm
+     - 22.1 ppm
+     - 16.1 ppm
+     - 48.4 ppm
+     - 16.9 ppm
+   * - ``switches`` common-mode lag (at most 400 ppm)
+     - 86.1 ppm
+     - 107.6 ppm
+     - 203.5 ppm
+     - 70.8 ppm
+     - 302.4 ppm
+   * - ``keff`` ota1 k_eff at code 4 (0.83 to 0.87)
+     - 0.837
+     - 0.856
+     - 0.851
+     - 0.858
+     - 0.834
+   * - ``keff`` ota1 k_eff at code 6 (at least 1)
+     - 1.014
+     - 1.037
+     - 1.031
+     - 1.040
+     - 1.009
 
-Both blocks hold their rows at every crossing. The ``keff``, ``ota1_loop``, ``ota2_loop``, ``switches`` and ``trim`` benches have not been run at the crossings with the current OTA cells, which is listed in ``signoff/pending``.
+The clock generator and the comparator hold their rows at every crossing (schematic with estimated wire loads, before the first OTA was drawn). The OTA, switch and k_eff rows were run on commit d1f5184, with the extracted first OTA (fingers joined, every coupling kept) and the schematic of every other cell. The first OTA misses its phase margin at ff 1.08 V -20 C by 0.6 deg, which is listed in ``signoff/pending`` as ``corners/ota1_margin_ff_cold``. Every other row holds at every crossing. The ``trim`` bench has not been run at the crossings, because it draws 60 samples at each, and is listed with the same key as before.
 
 Tester-length readings
 ----------------------
