@@ -104,7 +104,7 @@ The planted fault ``wide_trim_unit`` draws the fourth trim unit of the n side wi
 Results
 -------
 
-The figures below come from ``signoff run signoff/ota1.toml`` on commit 39e078f (extracted layout, capacitance only). The capacitance of a net is the sum of its extracted wiring capacitors.
+The figures below come from ``signoff run signoff/ota1.toml`` on commit 39e078f and, for the loop bench, from the whole ``.ci/run`` of commit ad4ea89, whose layout is the same (extracted layout, capacitance only). The capacitance of a net is the sum of its extracted wiring capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -124,11 +124,11 @@ The figures below come from ``signoff run signoff/ota1.toml`` on commit 39e078f 
    * - ``ota1_loop`` at ff_hot
      - 50.95 deg (P1 hold), UGF 38.3 MHz (P2 integrate)
    * - ``ota1_loop`` at ss_cold
-     - not measured (the hold search of the P1 operating point ends 256 mV off its target)
+     - 54.47 deg, UGF 33.7 MHz (whole run of commit ad4ea89)
    * - Planted fault ``wide_trim_unit``
      - caught by LVS (``xmt4n`` W=0.6 in the schematic, W=0.7 in the layout)
 
-The phase margin limit is 50 deg, so the drawn core holds it with about 1 deg to spare at tt and ff_hot. At ss_cold the operating point of the extracted core at the last hold level fails gmin and source stepping, and ngspice falls back to a transient operating point, so the search cannot settle. The schematic converges there and reads 66.96 deg (``signoff sim signoff/ota1.toml ota1_loop --corner ss_cold --schematic``). The same operating-point deck of the extracted core also converges once Magic's ``pre_layout=0`` is taken off its transistors, so the kit's post-layout mode, which shortens the model's overlap and charge lengths (lov, dlq), is enough to turn Newton away from a solution here. The row is listed in ``signoff/pending``.
+The phase margin limit is 50 deg, so the drawn core holds it with about 1 deg to spare at tt and ff_hot. In commit 39e078f the loop bench searched a fixed hold level for the CMFB control node, and at ss_cold the operating point of the extracted core fell back to a transient operating point, which is no DC solution. The bench now holds that node with a DC servo on the output common mode and refuses any fallback, and the extracted core then reads 54.47 deg at ss_cold. Its ``signoff run`` ends ``SIGNOFF PASS``.
 
 In the modulator's configuration
 --------------------------------
@@ -157,7 +157,7 @@ In the modulator's configuration
      - 369 s
      - 226 s
 
-The extracted wiring costs 12.7 deg of phase margin and 4 MHz of UGF at tt, and k_eff does not move. Both benches take longer on the extracted core, whose netlist holds about 1,100 wiring capacitors beside its transistors. The share of that cost in each analysis has not been measured.
+The extracted wiring costs 12.7 deg of phase margin and 4 MHz of UGF at tt, and k_eff does not move. Both benches took longer on the extracted core, mainly because Magic writes each finger as a transistor of its own. ``make extracted`` now joins the fingers with ``tools/reduce_extracted.py`` for the benches of ``signoff/huitrim.toml``, which brings ``ota1_loop`` to 70 to 92 s of ngspice CPU in the whole run of commit ad4ea89.
 
 Changes to the schematic
 ------------------------

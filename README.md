@@ -37,10 +37,11 @@ Every sampling switch is an NMOS device, because the input, the references and t
 | ngspice shared-library wrapper | `huitrim/ngspice.py` |
 | Sizing tables | `tools/gmid_sweep.py` (writes `build/gmid/`) |
 | First OTA layout (gdstk script, picture, user guide) | `tools/ota1_layout.py` (writes `build/layout/ota1.gds`), `doc/ota1_layout.png`, `doc/layout.rst` |
+| Extracted first OTA for the benches | `tools/reduce_extracted.py` (joins Magic's parallel fingers, writes `build/layout/ota1_extracted.spice`) |
 | Sign-off configuration | `signoff/huitrim.toml`, with the locked `signoff/huitrim.limits.toml`, and `signoff/ota1.toml` for the drawn first OTA, with the locked `signoff/ota1.limits.toml` |
 | Open items | `signoff/pending` |
 | Design review and design notes | `doc/design_review.rst`, `doc/design_notes.rst` |
-| Runs outside CI (crossings, tester-length readings) | `doc/verification.rst`, `tools/crossings.sh`, `tools/crossings.toml` |
+| Runs outside CI (crossings, tester-length readings, phase margin over mismatch) | `doc/verification.rst`, `tools/crossings.sh`, `tools/crossings.toml`, `tools/window_margin.toml` |
 
 ## Signal interface
 
@@ -58,23 +59,23 @@ Every sampling switch is an NMOS device, because the input, the references and t
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, from the last whole run before the first OTA was drawn. The drawn first OTA and its own figures are given in "First OTA layout", section Results. It comes from one whole `signoff run signoff/huitrim.toml` on a clean clone of commit 36bc21b (`.ci/run`), which ended `SIGNOFF FAIL`, so `.ci/run` did not pass. The cells and benches are unchanged since that commit except for the bench time limit below. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). In that run the modulator runs at ss_cold and ff_hot with -0.16 V and 0 V inputs were stopped by signoff's default 30-minute limit, so their rows read "not measured". The benches now allow 90 minutes, and those four runs were repeated alone with `signoff sim signoff/huitrim.toml modulator --corner CORNER --at vin=VIN` on this revision; their figures are marked "rerun". The rows that fail are listed in `signoff/pending`. The model rows wait for the real-number model.
+Every figure below comes from one whole `.ci/run` on a clean clone of commit ad4ea89, in which every bench simulated the extracted first OTA (Magic's capacitance extraction of the drawn core with its fingers joined, `make extracted`) and the schematics of the other cells. Later commits change only the documents and `signoff/pending`. `signoff run signoff/huitrim.toml` ended `SIGNOFF FAIL`, because the rows of the ss_cold modulator run at 0 V were not yet listed. That run stopped in ngspice with "timestep too small" 34.4 us in, and its rows are now listed in `signoff/pending`. `signoff run signoff/ota1.toml` ended `SIGNOFF PASS`. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Ones-density at -0.16 V | 0.28 to 0.32 | 0.2969 (rerun) | ss_cold and ff_hot | met at every corner (tt 0.3008) |
-| Ones-density at 0 V | 0.48 to 0.52 | 0.5000 | every corner (ss_cold, ff_hot rerun) | met at every corner |
-| Ones-density at +0.16 V | 0.68 to 0.72 | 0.7031 | ss_cold | met at every corner |
-| Supply power | at most 500 uW | 250.0 uW | tt | met |
-| ota1 output common-mode error after power-up | at most 15 mV | 3.16 mV (rerun) | ff_hot | met at every corner |
-| ota2 output common-mode error after power-up | at most 15 mV | 1.58 mV (rerun) | ff_hot | met at every corner |
-| Band-edge tone amplitude | 0.19 to 0.21 V | | tt | not measured, ngspice stopped at the bias pad, listed |
-| First-OTA gain yield at the held code | at least 0.95 | 0.867 (1.0 in the trim rerun) | ff 1.08 V 85 C | see the trim rerun below |
-| Monostable at the held code, both OTAs | every sample | 178 of 180 (every sample in the trim rerun) | ss_cold samples 9 and 51 | see the trim rerun below |
-| First-OTA unity-gain frequency | at least 25 MHz | 36.7 MHz | ss_cold | met |
-| First-OTA phase margin | at least 50 deg | 61.8 deg | ff_hot | met |
-| Second-OTA phase margin | at least 45 deg | 45.4 deg (ff_hot; 61.2 deg in the ota2_loop rerun with the three-unit cross-coupled pair) | ss_cold not measured | listed |
-| Switch settling | at most 100 ppm | 46.6 ppm | ss_cold | met |
+| Ones-density at -0.16 V | 0.28 to 0.32 | 0.2969 | tt and ss_cold | met at every corner |
+| Ones-density at 0 V | 0.48 to 0.52 | 0.5000 | tt and ff_hot | ss_cold not measured, listed |
+| Ones-density at +0.16 V | 0.68 to 0.72 | 0.7031 | every corner | met at every corner |
+| Supply power | at most 500 uW | 251.9 uW | tt | met |
+| ota1 output common-mode error after power-up | at most 15 mV | 1.92 mV | tt | ss_cold not measured, listed |
+| ota2 output common-mode error after power-up | at most 15 mV | 1.68 mV | ff_hot | ss_cold not measured, listed |
+| Band-edge tone amplitude | 0.19 to 0.21 V | 0.2028 V | tt | met |
+| First-OTA gain yield at the held code | at least 0.95 | 1.0 | all four gain conditions | met |
+| Monostable at the held code, both OTAs | every sample | 180 of 180 | tt, ss_cold, ff_hot | met |
+| First-OTA unity-gain frequency | at least 25 MHz | 34.1 MHz | ss_cold | met |
+| First-OTA phase margin | at least 50 deg | 52.2 deg | ff_hot | met |
+| Second-OTA phase margin | at least 45 deg | 61.2 deg | ff_hot | met |
+| Switch settling | at most 100 ppm | 47.0 ppm | ss_cold | met |
 | Model against transistors | at most 0.01 | | | not built, listed |
 | SNDR, 2^16 samples | at least 76 dB | | | not built, listed |
 
@@ -84,24 +85,17 @@ The planted fault `narrow_refp_switch` was caught (the faults check passed). The
 |---|---|---|---|---|
 | Clock non-overlap through the DAC select | at least 1 ns | 2.31 ns | ff_hot | met |
 | Comparator decision for 1 mV | at most 20 ns | 5.65 ns | ss_cold | met |
-| ota2 input common mode in the modulator (0 V input) | 0.17 to 0.23 V | 0.1998 to 0.2049 V (ss_cold, ff_hot rerun) | every corner | met |
+| ota2 input common mode in the modulator (0 V input) | 0.17 to 0.23 V | 0.2016 to 0.2049 V | tt, ff_hot | ss_cold not measured, listed |
 | k_eff of ota1 at code 4 | 0.83 to 0.87 | 0.834 | ff_hot | met |
 | k_eff of ota1 at code 4, gain conditions | 0.83 to 0.87 | 0.833 | ff 1.08 V 85 C | met |
 | k_eff of ota1 at code 6 | at least 1 | 1.0087 | ff_hot | met |
-| Switch common-mode lag | at most 400 ppm | 77.2 ppm | ss_cold | met |
-| x1 common-mode dip | at most 15 mV | 5.35 mV | ss_cold, +0.16 V | met in all 9 runs (four rerun) |
-| Tester droop over the refresh bound | at most 1 mV | 13.6 mV (1.007 mV in the trim rerun, ff_hot sample 4) | tt sample 19 | see the trim rerun below, listed |
+| Switch common-mode lag | at most 400 ppm | 91.1 ppm | ss_cold | met |
+| x1 common-mode dip | at most 15 mV | 5.80 mV | ss_cold, -0.16 V | met in the eight runs that completed |
+| Tester droop over the refresh bound | at most 1 mV | 0.875 mV | ff_hot sample 44 | met in all 180 sample runs |
 
-The tester, the trim bench and ota2 were changed after that run. Their rows were rerun on the schematic with `signoff sim signoff/huitrim.toml trim --corner CORNER --at vdd=VDD --at temp=TEMP --samples N -j 2`, which draws samples 1 to N:
+The drawn first OTA's own configuration, `signoff/ota1.toml`, simulates Magic's netlist as it is: zero KLayout DRC errors, an LVS match of 141 devices, the planted layout fault `wide_trim_unit` caught by LVS, and a phase margin of 50.95 deg at ff_hot, 51.61 deg at tt and 54.46 deg at ss_cold (see `doc/layout.rst`). The joined netlist reads about 1.3 deg more, because the kit's gate fringe capacitance is divided by the finger count of one instance.
 
-| Condition | Samples | Gain at least 50 dB | Monostable | Droop over the bound | Lowest gain |
-|---|---|---|---|---|---|
-| tt (1.2 V, 27 C) | 1 to 20 | 20 of 20 | 20 of 20 | at most 0.694 mV | 60.59 dB |
-| ss_cold, also the gain condition ss 1.08 V -20 C | 1 to 60, 59 ran | 59 of 59 | 59 of 59 | at most 0.699 mV | 59.79 dB |
-| ff_hot (ff, 1.32 V, 85 C) | 1 to 12 | 12 of 12 | 12 of 12 | 11 of 12 within 1 mV, 1.007 mV at sample 4 with the bound at its floor of then 50 us | 59.38 dB |
-| ff 1.08 V 85 C | 1 to 60, 57 ran | 57 of 57 | 57 of 57 | not judged, at most 5.63 mV | 58.79 dB |
-
-The failed runs stopped in ngspice with a timestep too small at node ibias, during the supply ramp of the ota2 deck (ss_cold sample 28) or just after a latching code was set with a 10 us step limit (ff 1.08 V 85 C samples 9, 14 and 16). The trim deck now feeds the bias current through a pad of 1 kOhm and 1 pF and keeps the 5 us step limit, and those four samples were rerun alone on the final revision. All four complete, reach 62.4 to 67.1 dB, are monostable and droop at most 0.66 mV. Sample 4 of ff_hot, rerun with the final 30 us floor, droops 0.57 mV over a 38 us bound. The ff 1.08 V 85 C run used the 10 us step limit, and every run in the table used a 50 us floor and no pad. The gain conditions at ff 1.08 V -20 C and ss 1.08 V 85 C were not rerun.
+Runs outside CI are in `doc/verification.rst`. The first OTA misses 50 deg at ff 1.08 V -20 C (49.4 deg), and every mismatch sample held at code 5 misses it at ss_cold (lowest 6.1 deg). Both are listed.
 
 The ideal loop (`make loop-model`, numpy) gives x1 within 0.082 V and x2 within 0.103 V a side for the 0.2 V tone, densities of 0.3008, 0.5000 and 0.6992, and an SQNR of 88.8 dB. The nominal sample is held at code 4 (k_eff 0.850 at tt) by the trim search at the start of every modulator, switch and loop run. The same seed draws the same mismatch at every corner, shown by the threshold shift of one T-switch device that the trim bench prints from both headers (seed 1: -2.8644 mV).
 
@@ -112,13 +106,15 @@ You need ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with num
 | Command | What it does |
 |---|---|
 | `make` | runs the modulator at tt on transistors and prints its densities and power |
-| `make check` | the test command: pytest, then `signoff run` whole on each configuration in `signoff/`, then the pending list |
+| `make check` | the test command: pytest, the extracted first OTA, then `signoff run` whole on each configuration in `signoff/`, then the pending list |
 | `make layout` | draws the first OTA into `build/layout/ota1.gds` |
+| `make extracted` | extracts the drawn first OTA with `signoff extract` and joins its fingers for the benches |
 | `make layout-image` | renders `doc/ota1_layout.png` from that GDS (needs `$PYTHON_EXE` with the klayout module) |
 | `make tables` | writes the gm/ID tables used to size every device |
 | `make loop-model` | prints the ideal loop's state swings, densities and SQNR |
 | `make crossings` | each block's shortest bench at the crossings of the corner ranges, outside CI |
 | `make trim-long` | one trim sample with 1 ms tester readings, outside CI |
+| `make window-margin` | the first OTA's phase margin for 60 samples at their own held codes at ss_cold and ff_hot, outside CI |
 | `signoff sim signoff/huitrim.toml BENCH --corner tt` | one bench at one corner, while designing |
 
 CI runs `.ci/run`, which installs what the checks use and calls `make check`.
@@ -149,15 +145,17 @@ The trim bench prints the droop over the bound at the held code, the bound itsel
 
 ## CPU time
 
-The whole `.ci/run` of this revision took 26,314 s of user and 170 s of system CPU (441 core-minutes) and 75.5 minutes on 8 cores, measured with `/usr/bin/time -v`, with four modulator runs and the tone run stopped early. The check is over its 180 core-minute budget, so a 2-core machine cannot finish it in 120 minutes. This is listed in `signoff/pending`. CPU of one run of each bench kind in that run, on one thread of a fully loaded machine:
+The whole `.ci/run` of commit ad4ea89 took 28,779 s of user and 149 s of system CPU (482 core-minutes) and 70.1 minutes on 8 cores, measured with `/usr/bin/time -v`. The check is over its 180 core-minute budget, so a 2-core machine cannot finish it in 120 minutes. This is listed in `signoff/pending`. CPU of one run of each bench kind in that run, on one thread of a fully loaded machine, with the extracted first OTA:
 
 | Bench | Runs in CI | CPU a run | Target |
 |---|---|---|---|
-| modulator (59.3 us, reltol 3e-4, with its trim search) | 9 | 29 minutes (1737 to 1762 s of ngspice) | 8 minutes, missed |
-| tone (72.2 us) | 1 | stopped at 8.3 us | 12 minutes |
-| trim (tester at tt, then checks at its own corner) | 420 | 40 s on average, 132 s at most (trim rerun at ss_cold: 28.7 s on average, 66 s at most, two runs at a time on a loaded machine) | 10 s, missed |
-| ota1_loop and ota2_loop (nominal trim, then AC) | 6 | about 65 s | 1 minute |
-| switches (4.7 us, with its trim search) | 1 | about 3.3 minutes | 2 minutes |
-| keff, clockgen, comparator | 7, 3, 3 | under 30 s | |
+| modulator (59.3 us, reltol 3e-4, with its trim search) | 9 | 1419 to 1527 s of ngspice (about 24 minutes) | 8 minutes, missed |
+| tone (72.2 us) | 1 | 1844 s of ngspice | 12 minutes, missed |
+| trim (tester at tt, then checks at its own corner) | 420 | 27.6 s on average, 49.7 s at most | 10 s, missed |
+| ota1_loop (nominal trim, then AC) | 3, and 3 in `signoff/ota1.toml` | 70 to 92 s | 1 minute, missed |
+| ota2_loop (nominal trim, then AC) | 3 | 47 to 64 s | 1 minute |
+| switches (4.7 us, with its trim search), also rerun by the planted fault | 2 | 220 s | 2 minutes, missed |
+| keff (operating points of every code, both OTAs) | 7 | 188 to 207 s of wall time each | |
+| clockgen, comparator | 3, 3 | 25 to 27 s and 10 s of wall time each | |
 
-Run alone, a trim run took 12 to 27 s and a modulator run about 23 minutes. A trim run's cost is its time points, and the trim rerun took 9,700 points on average at ss_cold against about 14,100 for the previous tester at ff 1.08 V 85 C. Most points follow the clock edges of the CMFB refreshes and the input steps, and the refreshes grow in number where the droop at the held code shortens the refresh bound. The rebuilt OTAs carry a class-AB pull-up, a cascoded sink, a CMFB reference leg and a 48-transistor decoder each, which roughly doubled the cost of every time point against the first cut.
+A trim run's cost is its time points, most of which follow the clock edges of the CMFB refreshes. In the modulator 87 % of the 361 time points a cycle fall near the clock edges, limited by the clock generator's nodes. Magic writes every finger as a transistor of its own, which doubled the cost of the extracted first OTA until `tools/reduce_extracted.py` joined them again.
