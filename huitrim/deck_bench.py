@@ -167,7 +167,7 @@ def main(argv=None):
         # Find the held code of the nominal circuit
         started = time.process_time()
         searched = resource.getrusage(resource.RUSAGE_CHILDREN)
-        code = trim_bench.nominal_held_code(header, netlist, folder / "nominal")
+        code = trim_bench.held_code(header, netlist, folder / "nominal")
         searched_after = resource.getrusage(resource.RUSAGE_CHILDREN)
         search_cpu = (time.process_time() - started + searched_after.ru_utime + searched_after.ru_stime
                       - searched.ru_utime - searched.ru_stime)

@@ -192,8 +192,8 @@ def deck(ota, configuration, code, header, netlist, vdd, analysis, holds=None, i
         # resets to a level that follows the differential output, slowly enough to stay stable.
         add(f"eresetlevel resetlevel 0 value={{v(vcm) + {RESET_GAIN:g}*(v(outp)-v(outn))}}")
     for side in "pn":
-        target = "resetlevel" if transient and side == "n" else "vcm"
-        add(f"xmreset{side} sum{side} reset {target} vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u")
+        reset_to = "resetlevel" if transient and side == "n" else "vcm"
+        add(f"xmreset{side} sum{side} reset {reset_to} vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u")
         add(f"rhold{side} sum{side} hold{side} {SUM_HOLD_OHM}")
         if side == "n" and not transient:
             # A sample's offset rails the open-loop outputs against equal holds, so the n-side hold
@@ -402,20 +402,6 @@ def worst_configuration(results):
     return stability.worst({name: (results[name]["ugf_hz"], results[name]["pm_deg"]) for name in CONFIGURATIONS})
 
 
-def sample_held_code(header_path, netlist_path, folder):
-    """Held code of this mismatch sample, from the tester at the typical corner with the same draw."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    typical_path = folder / "typical_header.spice"
-    typical_path.write_text(trim_bench.typical_header(Path(header_path).read_text()))
-    bench = trim_bench.Bench("ota1", "typical", str(typical_path), str(netlist_path), str(folder), 1.2)
-    search = trim_bench.run_stage(bench, "code")
-    if "failure" in search:
-        raise ngspice.SimulationError(f"the sample has no valid code: {search['failure']}")
-    print(f"sample search done, {search['readings']} readings, {search['cpu_s']:.1f} s", flush=True)
-    return search["trim"]["code"]
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="loop gain of an integrator OTA")
     parser.add_argument("ota", choices=OTAS)
@@ -435,19 +421,13 @@ def main(argv=None):
     except KeyError as missing:
         sys.exit(f"loop bench needs the environment variable {missing}")
 
-    # Trim the nominal circuit at tt, since both OTAs share the code that the tester holds for ota1
+    # Trim at tt, the nominal circuit or this sample, since both OTAs share the code held for ota1
     code = arguments.code
-    if arguments.sample_code:
+    if code is None:
         try:
-            code = sample_held_code(header, netlist, Path(workdir) / "trim")
+            code = trim_bench.held_code(header, netlist, Path(workdir) / "trim", mismatch=arguments.sample_code)
         except (ngspice.SimulationError, tester.TesterError) as error:
-            sys.exit(f"loop bench failed in the sample's trim: {error}")
-        print(f"code = {code}")
-    elif code is None:
-        try:
-            code = trim_bench.nominal_held_code(header, netlist, Path(workdir) / "trim")
-        except (ngspice.SimulationError, tester.TesterError) as error:
-            sys.exit(f"loop bench failed in the nominal trim: {error}")
+            sys.exit(f"loop bench failed in the trim search: {error}")
         print(f"code = {code}")
     print(f"loop bench {arguments.ota} code {code} corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}", flush=True)
     started = time.monotonic()

@@ -404,19 +404,21 @@ def nominal_header(header_text):
     return retargeted_header(header_text, TYPICAL_NOMINAL)
 
 
-def nominal_held_code(header_path, netlist_path, folder):
-    """Run the tester on the nominal circuit at the typical corner and return its held code."""
+def held_code(header_path, netlist_path, folder, mismatch=False):
+    """Run the tester at the typical corner and return the held code, of the nominal circuit or of this sample."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    typical_path = folder / "nominal_header.spice"
-    typical_path.write_text(nominal_header(Path(header_path).read_text()))
-    bench = Bench("ota1", "nominal", str(typical_path), str(netlist_path), str(folder), 1.2)
+    name = "sample" if mismatch else "nominal"
+    rebuild = typical_header if mismatch else nominal_header
+    typical_path = folder / f"{name}_header.spice"
+    typical_path.write_text(rebuild(Path(header_path).read_text()))
+    bench = Bench("ota1", name, str(typical_path), str(netlist_path), str(folder), 1.2)
 
     # Skip the gain of the held code, since only the code is wanted
     search = run_stage(bench, "code")
     if "failure" in search:
-        raise SimulationError(f"the nominal circuit has no valid code: {search['failure']}")
-    print(f"nominal search done, {search['readings']} readings, {search['cpu_s']:.1f} s", flush=True)
+        raise SimulationError(f"the {name} circuit has no valid code: {search['failure']}")
+    print(f"{name} search done, {search['readings']} readings, {search['cpu_s']:.1f} s", flush=True)
     return search["trim"]["code"]
 
 

@@ -81,13 +81,24 @@ def test_nominal_search_uses_the_nominal_header(monkeypatch, tmp_path):
     fake_stages(monkeypatch, calls)
     header = tmp_path / "header.spice"
     header.write_text(CORNER_HEADER)
-    code = trim_bench.nominal_held_code(header, tmp_path / "cells.spice", tmp_path / "trim")
+    code = trim_bench.held_code(header, tmp_path / "cells.spice", tmp_path / "trim")
     assert code == 4
     (bench, task, text), = calls
     assert task == "code"
     assert bench.vdd == 1.2
     check_typical(text, NOMINAL_SECTIONS)
     assert "mismatch" not in text
+
+
+def test_sample_search_keeps_the_draw(monkeypatch, tmp_path):
+    calls = []
+    fake_stages(monkeypatch, calls)
+    header = tmp_path / "header.spice"
+    header.write_text(CORNER_HEADER)
+    assert trim_bench.held_code(header, tmp_path / "cells.spice", tmp_path / "trim", mismatch=True) == 4
+    (bench, task, text), = calls
+    assert task == "code" and bench.name == "sample"
+    check_typical(text, MISMATCH_SECTIONS)
 
 
 def run_main(monkeypatch, tmp_path, capsys, header_text):
