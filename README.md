@@ -59,7 +59,7 @@ Every sampling switch is an NMOS device, because the input, the references and t
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit ad4ea89, in which every bench simulated the extracted first OTA (Magic's capacitance extraction of the drawn core with its fingers joined, `make extracted`) and the schematics of the other cells. Later commits change only the documents and `signoff/pending`. `signoff run signoff/huitrim.toml` ended `SIGNOFF FAIL`, because the rows of the ss_cold modulator run at 0 V were not yet listed. That run stopped in ngspice with "timestep too small" 34.4 us in, and its rows are now listed in `signoff/pending`. `signoff run signoff/ota1.toml` ended `SIGNOFF PASS`. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
+Every figure below comes from one whole `.ci/run` on a clean clone of commit ad4ea89, in which every bench simulated the extracted first OTA (Magic's capacitance extraction of the drawn core with its fingers joined, `make extracted`) and the schematics of the other cells. Later commits change the documents and `signoff/pending`, and one (ad36422) merges the nominal and the per-sample held-code searches into one function of `huitrim/trim_bench.py` and adds tests; that commit was checked by pytest and one `ota2_loop` run at tt (65.4 deg, as before), not by a whole run. `signoff run signoff/huitrim.toml` ended `SIGNOFF FAIL`, because the rows of the ss_cold modulator run at 0 V were not yet listed. That run stopped in ngspice with "timestep too small" 34.4 us in, and its rows are now listed in `signoff/pending`. `signoff run signoff/ota1.toml` ended `SIGNOFF PASS`. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
