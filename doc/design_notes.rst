@@ -97,7 +97,7 @@ Extracted first OTA doubled the cost of every bench
    Magic writes each finger of a multi-finger device as a transistor of its own and every coupling it finds as a capacitor, so the extracted core had 260 transistors (shorted dummies among them) and 1088 capacitors against 130 and 11 in the schematic. The ``ota1_loop`` bench took 157 s of ngspice CPU against 77 s at tt. ``make extracted`` now passes Magic's netlist through ``tools/reduce_extracted.py``, which joins parallel fingers with the same terminals back into one device with ``ng`` and drops the dummies whose terminals share one net, so every bench evaluates 130 transistors again. Every coupling capacitor is kept. The joined netlist reads 52.22 deg at ff_hot against 50.95 deg from Magic's own (``ota1_loop``, extracted), because the kit divides the gate fringe capacitance of one instance by its finger count (``cfrw = 2e-16/ng``), so ng fingers in one instance carry less fringe than ng instances of one finger. The schematic uses the same multi-finger instances. The drawn block's own configuration, ``signoff/ota1.toml``, keeps Magic's netlist, so its phase margin row is judged on the lower figure.
 
 Phase margin at the top of the held window
-   ``make window-margin`` held each of the 60 samples at its own code. At ss_cold every sample held at code 5 read below 50 deg (lowest 6.1 deg), while the nominal circuit at code 4 reads 52 to 56 deg extracted. As k nears 1 the mirror pole, (1 - k) gm3 / Cx, falls and the gain rises, so the margin collapses within one trim step. The same mechanism leaves 49.4 deg at ff 1.08 V -20 C for the nominal circuit (extracted). No repair has been tried. Both are listed in ``signoff/pending``.
+   ``make window-margin`` held each of the 60 samples at its own code. At ss_cold every sample held at code 5 read below 50 deg (lowest 6.1 deg), while the nominal circuit at code 4 reads 52 to 56 deg extracted. As k nears 1 the mirror pole, (1 - k) gm3 / Cx, falls and the gain rises, so the margin collapses within one trim step. The nominal circuit reads 49.4 deg at ff 1.08 V -20 C (extracted), where its k_eff at code 4 is 0.856, among the highest of the crossings; that the same mechanism causes it has not been shown. No repair has been tried. Both are listed in ``signoff/pending``.
 
 Production tester
 -----------------
