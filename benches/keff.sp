@@ -1,10 +1,6 @@
 Huitrim trim ratio k_eff of both OTAs
 
-* k_eff = gmc / (gm3 + g_o) at the balanced mirror nodes. A test current into both mirror
-* nodes gives the common-mode conductance (1 + k) G, and a test voltage between them the
-* differential conductance (1 - k) G, so k_eff = (Gcm - Gdm) / (Gcm + Gdm) counts every
-* conductance on the node. The voltage source also holds a code past the latching border at
-* its balance point, where its k_eff is above 1.
+* k_eff = gmc / (gm3 + g_o) at the balanced mirror nodes of each code
 
 * supply, bias and references
 vsupply vdd 0 {vdd}
@@ -24,27 +20,36 @@ vphi2 phi2 0 0
 xota1 vdd 0 vcm vcm out1p out1n ib1 trim0 trim1 trim2 phi1 phi2 refp vcm ota1
 xota2 vdd 0 vcm vcm out2p out2n ib2 trim0 trim1 trim2 phi1 phi2 refp vcm ota2
 
-* test currents into the mirror nodes
-itest1p 0 xota1.mirp dc 0
-itest1n 0 xota1.mirn dc 0
-itest2p 0 xota2.mirp dc 0
-itest2n 0 xota2.mirn dc 0
-vtest1 xota1.mirp xota1.mirn dc 0
-vtest2 xota2.mirp xota2.mirn dc 0
+* test current into one mirror node of each OTA
+* A current i into mirp alone gives v(mirp) = i G / (G^2 - gmc^2) and v(mirn) = -k v(mirp), so
+* k_eff = gmc / G = -v(mirn)/v(mirp) counts every conductance on the node. The inductors hold
+* the nodes at one voltage in the operating point, also for a code past the latching border,
+* and are open at the test frequency.
+itest1 0 xota1.mirp dc 0 ac 1u
+itest2 0 xota2.mirp dc 0 ac 1u
+lbalance1 xota1.mirp xota1.mirn 1g
+lbalance2 xota2.mirp xota2.mirn 1g
+
+* control node servos
+* The control node has no DC path, so its operating point is set by a servo on the output
+* common mode, through 1 GOhm and behind 1 F so that it is open at the test frequency.
+eservo1 servo1 0 value={0.7 + 1000*((v(out1p)+v(out1n))/2 - 0.3)}
+rservo1 servo1 hold1 1
+chold1 hold1 0 1
+rhold1 xota1.cmfb hold1 1g
+eservo2 servo2 0 value={0.7 + 1000*((v(out2p)+v(out2n))/2 - 0.3)}
+rservo2 servo2 hold2 1
+chold2 hold2 0 1
+rhold2 xota2.cmfb hold2 1g
 
 .control
 set num_threads=1
-
-* The test signals move the nodes by about 1 mV, so the solution must be far tighter
-option reltol=1e-6 vntol=1e-10 abstol=1e-15
+option itl1=500
 
 * supply level for the trim pins
 op
 let supply = v(vdd)
 set supply = "$&supply"
-set delta = 2e-7
-set minus = -2e-7
-set step = 1e-3
 set codes = ( 0 1 2 3 4 5 6 7 )
 set last1 = 0
 set last2 = 0
@@ -53,7 +58,7 @@ set largest1 = -1
 set smallest2 = 1
 set largest2 = -1
 
-* sweep the code, four operating points each
+* sweep the code, one operating point and one AC point each
 foreach code $codes
   let bit0 = $code - 2*floor($code/2)
   let bit1 = floor($code/2) - 2*floor($code/4)
@@ -65,60 +70,29 @@ foreach code $codes
   alter vtrim1 dc = $&level1
   alter vtrim2 dc = $&level2
 
-  * common-mode pair
-  alter itest1p dc = $delta
-  alter itest1n dc = $delta
-  alter itest2p dc = $delta
-  alter itest2n dc = $delta
+  * servo check on the operating point
   op
-  let sum1 = v(xota1.mirp) + v(xota1.mirn)
-  let sum2 = v(xota2.mirp) + v(xota2.mirn)
-  set cmplus1 = "$&sum1"
-  set cmplus2 = "$&sum2"
-  alter itest1p dc = $minus
-  alter itest1n dc = $minus
-  alter itest2p dc = $minus
-  alter itest2n dc = $minus
-  op
-  let sum1 = v(xota1.mirp) + v(xota1.mirn)
-  let sum2 = v(xota2.mirp) + v(xota2.mirn)
-  set cmminus1 = "$&sum1"
-  set cmminus2 = "$&sum2"
-
-  * differential pair
-  alter itest1p dc = 0
-  alter itest1n dc = 0
-  alter itest2p dc = 0
-  alter itest2n dc = 0
-  alter vtest1 dc = $step
-  alter vtest2 dc = $step
-  op
-  let current1 = i(vtest1)
-  let current2 = i(vtest2)
-  set dmplus1 = "$&current1"
-  set dmplus2 = "$&current2"
-  alter vtest1 dc = -$step
-  alter vtest2 dc = -$step
-  op
-  let current1 = i(vtest1)
-  let current2 = i(vtest2)
-  set dmminus1 = "$&current1"
-  set dmminus2 = "$&current2"
-  alter vtest1 dc = 0
-  alter vtest2 dc = 0
-
-  * k from the conductances a side
-  let gcm1 = 4*$delta/($cmplus1 - $cmminus1)
-  let gdm1 = -($dmplus1 - $dmminus1)/$step
-  let gcm2 = 4*$delta/($cmplus2 - $cmminus2)
-  let gdm2 = -($dmplus2 - $dmminus2)/$step
-  let broken = (gcm1 le 0) | (gcm2 le 0)
-  if broken
-    echo "error: common-mode conductance not positive at code $code"
+  let cmerror1 = abs((v(out1p)+v(out1n))/2 - 0.3)
+  let cmerror2 = abs((v(out2p)+v(out2n))/2 - 0.3)
+  let missed = (cmerror1 gt 1m) | (cmerror2 gt 1m)
+  if missed
+    echo "error: output common mode not held at code $code"
     quit 1
   end
-  let keff1 = (gcm1 - gdm1)/(gcm1 + gdm1)
-  let keff2 = (gcm2 - gdm2)/(gcm2 + gdm2)
+
+  * small-signal ratio at 1 kHz
+  ac lin 1 1k 1k
+  let near1 = real(v(xota1.mirp))
+  let far1 = real(v(xota1.mirn))
+  let near2 = real(v(xota2.mirp))
+  let far2 = real(v(xota2.mirn))
+  let broken = (near1 + far1 le 0) | (near2 + far2 le 0)
+  if broken
+    echo "error: common-mode impedance not positive at code $code"
+    quit 1
+  end
+  let keff1 = -far1/near1
+  let keff2 = -far2/near2
   echo "keff1_code$code = $&keff1"
   echo "keff2_code$code = $&keff2"
 

@@ -75,3 +75,14 @@ def test_dead_mirror_node_fails(tmp_path):
     result, figures = run_deck(tmp_path, text)
     assert result.returncode != 0
     assert "keff1_code0" not in figures
+
+
+def test_unheld_output_fails(tmp_path):
+    print("ota2 outputs stuck at 1 V, whatever its control node")
+    text = CELLS.read_text().replace(
+        "half k0=0.35\nbop outp vss v = 1 - v(cmfb)\nbon outn vss v = 1 - v(cmfb)\n",
+        "half k0=0.35\nbop outp vss v = 1\nbon outn vss v = 1\n")
+    result, figures = run_deck(tmp_path, text)
+    assert result.returncode != 0
+    assert "output common mode not held" in result.stdout
+    assert "keff2_code0" not in figures

@@ -2,6 +2,7 @@
 
 * Each mirror node has a diode conductance G of 100 uS and a cross conductance k G from
 * the other node, with k = k0 + 0.1 code, so the bench must print exactly k0 + 0.1 code.
+* The outputs follow the control node, which the bench's servo sets.
 
 .subckt bias vdd vss ibias ib1 ib2
 rpin ibias vss 10k
@@ -11,14 +12,14 @@ rib2 ib2 vss 10k
 
 .subckt ota1 vdd vss inp inn outp outn ibias trim0 trim1 trim2 phi1 phi2 refp vcm
 xhalf vdd vss mirp mirn trim0 trim1 trim2 half k0=0.45
-rop outp vss 1k
-ron outn vss 1k
+bop outp vss v = 1 - v(cmfb)
+bon outn vss v = 1 - v(cmfb)
 .ends ota1
 
 .subckt ota2 vdd vss inp inn outp outn ibias trim0 trim1 trim2 phi1 phi2 refp vcm
 xhalf vdd vss mirp mirn trim0 trim1 trim2 half k0=0.35
-rop outp vss 1k
-ron outn vss 1k
+bop outp vss v = 1 - v(cmfb)
+bon outn vss v = 1 - v(cmfb)
 .ends ota2
 
 .subckt half vdd vss mirp mirn trim0 trim1 trim2 k0=0.45
