@@ -17,6 +17,7 @@ GAP = 3e-9
 RAMP = 1e-6
 STARTUP_CYCLES = 3
 CLOCK_CHUNK = 5
+LINE_MAX = 1000
 TRAN_STOP = 1.0
 STEP_MAX = 5e-6
 INPUT_COMMON_MODE = 0.2
@@ -53,6 +54,13 @@ class Pwl:
                 return v0 + (v1 - v0) * (when - t0) / (t1 - t0) if t1 > t0 else v1
             previous = point
         return previous[1]
+
+    def command(self, now):
+        """The alter line for the schedule from the vertex in force at now onwards."""
+        past = [p for p in self.points if p[0] <= now]
+        future = [p for p in self.points if p[0] > now]
+        points = " ".join(f"{t:.12g} {v:.12g}" for t, v in past[-1:] + future)
+        return f"alter @{self.name}[pwl] = [ {points} ]"
 
     def trim(self, now):
         past = [p for p in self.points if p[0] <= now]
@@ -187,11 +195,12 @@ def deck_text(bench, sources):
 # Instrument
 
 class NgspiceInstrument(tester.Instrument):
-    """Test-mode bench run as one transient that halts at every reading."""
+    """Test-mode bench run as one transient that halts only where the tester reads."""
 
     def __init__(self, bench):
         self.bench = bench
         self.now = 0.0
+        self.simulated = 0.0
         self.started = False
         self.pending = []
         self.points_back = 4000
@@ -215,6 +224,7 @@ class NgspiceInstrument(tester.Instrument):
         self.deck.write_text(deck_text(bench, self.sources))
         self.spice = Ngspice(folder / f"trim_{bench.kind}_{bench.name}.log")
         self.spice.command("set num_threads=1")
+        self.spice.command("set numdgt=15")
         self.spice.load_models()
         self.spice.command(f"source {self.deck}")
         if self.spice.errors:
@@ -225,21 +235,43 @@ class NgspiceInstrument(tester.Instrument):
         self.clock(STARTUP_CYCLES)
 
     def _alter(self, names, times):
+        # Catch up first when a schedule of unsimulated vertices would make too long a line
+        if any(len(self.sources[name].command(self.simulated)) > LINE_MAX for name in names):
+            self._run()
         for name in names:
             source = self.sources[name]
-            source.trim(self.now)
-            self.spice.command(f"alter @{name}[pwl] = [ {source.spice()} ]")
+            source.trim(self.simulated)
+            self._send(source)
         for when in sorted(set(times)):
-            if when > self.now:
+            if when > self.simulated:
                 self.spice.breakpoint(when)
                 self.pending.append(when)
 
+    def _send(self, source):
+        # Read every schedule back, because ngspice cuts a command line near 1 kB without a word
+        line = source.command(self.simulated)
+        if len(line) > LINE_MAX:
+            raise SimulationError(f"the schedule of {source.name} needs {len(line)} characters, over {LINE_MAX}")
+        self.spice.command(line)
+        answer = " ".join(self.spice.query(f"print @{source.name}[pwl]"))
+        listed = re.search(r"=\s*\(([^)]*)\)", answer)
+        numbers = [float(word) for word in listed.group(1).split()] if listed else []
+        expected = [value for point in source.points for value in point]
+        if len(numbers) != len(expected) or not all(math.isclose(a, b, rel_tol=1e-9, abs_tol=1e-15)
+                                                    for a, b in zip(numbers, expected)):
+            raise SimulationError(f"the schedule of {source.name} did not reach ngspice intact")
+
     def advance(self, until):
+        # Only move the tester's clock. Each halt is a breakpoint, after which ngspice restarts
+        # from a tenth of its step, so the transient runs on only when an output is read.
+        self.now = max(self.now, float(f"{until:.15g}"))
+
+    def _run(self):
         # Halt at the target. The stop condition sets a breakpoint of its own there, which ngspice
         # may still step past by up to a step, so the clock is read from the halt itself.
-        if until <= self.now:
+        until = self.now
+        if until <= self.simulated:
             return
-        until = float(f"{until:.15g}")
         self.spice.command("delete all")
         self.spice.command(f"stop when time >= {until:.15g}")
         if not self.started:
@@ -259,7 +291,8 @@ class NgspiceInstrument(tester.Instrument):
             data, length = self.spice.vector("time")
             points = [data[i] for i in range(max(0, length - self.points_back), length)]
             self.missed += sum(1 for when in due if not any(abs(point - when) < 0.3 * EDGE for point in points))
-        self.now = reached
+        self.simulated = reached
+        self.now = max(self.now, reached)
 
     def set_code(self, code):
         times = []
@@ -286,8 +319,6 @@ class NgspiceInstrument(tester.Instrument):
         # Start each phase as the other reaches zero, which keeps them apart with the fewest breakpoints
         phi1 = self.sources["vphi1"]
         phi2 = self.sources["vphi2"]
-        phi1.trim(self.now)
-        phi2.trim(self.now)
         start = on_grid(self.now)
         times = []
         for cycle in range(cycles):
@@ -303,6 +334,7 @@ class NgspiceInstrument(tester.Instrument):
         self.advance(self.now + seconds)
 
     def read(self):
+        self._run()
         return tuple(self.spice.last(name) for name in self.outputs)
 
     @property

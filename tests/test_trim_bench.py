@@ -264,3 +264,89 @@ def test_bias_current_reaches_its_pin_through_a_pad(kind):
     assert any(line.startswith("ibb vdd ibias_pad pwl(") for line in lines)
     assert "cibias ibias_pad 0 1p" in lines and "rbias ibias_pad ibias 1k" in lines
     assert "xbias vdd 0 ibias ib1 ib2 bias" in lines
+
+
+# Instrument on a scripted simulator
+
+class ScriptedSpice:
+    """Stands in for ngspice: keeps the altered schedules and jumps to every stop it is given."""
+
+    def __init__(self, log_path, cut=None):
+        self.errors = []
+        self.time = 0.0
+        self.stop = 0.0
+        self.runs = 0
+        self.schedules = {}
+        self.breakpoints = []
+        self.cut = cut
+
+    def command(self, text):
+        if text.startswith("alter @"):
+            name = text.split("@")[1].split("[")[0]
+            numbers = text.split("[ ")[1].rstrip(" ]")[:self.cut].split()
+            self.schedules[name] = numbers
+        elif text.startswith("stop when time >= "):
+            self.stop = float(text.split(">= ")[1])
+        elif text.startswith(("tran", "resume")):
+            self.time = self.stop
+            self.runs += 1
+
+    def query(self, text):
+        if text.startswith("print @"):
+            name = text.split("@")[1].split("[")[0]
+            return [f"@{name}[pwl] = ( {' '.join(self.schedules[name])} )"]
+        return []
+
+    def load_models(self):
+        pass
+
+    def breakpoint(self, when):
+        self.breakpoints.append(when)
+
+    def last(self, name):
+        return self.time if name == "time" else 0.3
+
+    def vector(self, name):
+        return [self.time], 1
+
+    def points(self):
+        return self.runs
+
+
+def scripted_instrument(monkeypatch, tmp_path, cut=None):
+    monkeypatch.setattr(trim_bench, "Ngspice", lambda log_path: ScriptedSpice(log_path, cut))
+    bench = trim_bench.Bench("ota1", "tt", "header.spice", "cells.spice", str(tmp_path), 1.2)
+    return trim_bench.NgspiceInstrument(bench)
+
+
+def test_transient_runs_only_to_readings(monkeypatch, tmp_path):
+    instrument = scripted_instrument(monkeypatch, tmp_path)
+    spice = instrument.spice
+    instrument.set_code(4)
+    instrument.clock(5)
+    instrument.set_input(1e-3)
+    instrument.wait(40e-6)
+    instrument.clock(3)
+    instrument.wait(40e-6)
+    print(f"{spice.runs} runs to {1e6 * spice.time:.3f} us, {len(spice.breakpoints)} breakpoints")
+    assert spice.runs == 0
+    instrument.read()
+    assert spice.runs == 1
+    assert spice.time == pytest.approx(instrument.now) and instrument.now > 80e-6
+    assert len(spice.breakpoints) == len(set(spice.breakpoints)) > 8 * 8
+
+
+def test_long_schedule_catches_up_first(monkeypatch, tmp_path):
+    instrument = scripted_instrument(monkeypatch, tmp_path)
+    spice = instrument.spice
+    for _ in range(4):
+        instrument.clock(5)
+        instrument.wait(10e-6)
+    print(f"{spice.runs} runs, phi1 schedule of {len(spice.schedules['vphi1']) // 2} vertices")
+    assert spice.runs >= 1
+    assert len(instrument.sources["vphi1"].command(instrument.simulated)) <= trim_bench.LINE_MAX
+
+
+def test_cut_schedule_fails(monkeypatch, tmp_path):
+    with pytest.raises(trim_bench.SimulationError, match="intact"):
+        scripted_instrument(monkeypatch, tmp_path, cut=-12)
