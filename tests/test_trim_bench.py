@@ -333,7 +333,23 @@ def test_transient_runs_only_to_readings(monkeypatch, tmp_path):
     instrument.read()
     assert spice.runs == 1
     assert spice.time == pytest.approx(instrument.now) and instrument.now > 80e-6
-    assert len(spice.breakpoints) == len(set(spice.breakpoints)) > 8 * 8
+    assert len(spice.breakpoints) == len(set(spice.breakpoints))
+
+
+def test_breakpoints_frame_the_falling_phases(monkeypatch, tmp_path):
+    instrument = scripted_instrument(monkeypatch, tmp_path)
+    spice = instrument.spice
+    instrument.read()
+    spice.breakpoints.clear()
+    start = trim_bench.on_grid(instrument.now)
+    instrument.clock(1)
+    edge, half = trim_bench.EDGE, trim_bench.PERIOD / 2
+    found = sorted(round((when - start) / edge, 6) for when in spice.breakpoints)
+    print(f"breakpoints at {found} edges after the clock starts")
+    assert found == [0, 1, round(half / edge, 6), round(half / edge + 1, 6)]
+    phi1 = instrument.sources["vphi1"]
+    assert phi1.value(start + 2 * edge) == pytest.approx(instrument.high)
+    assert phi1.value(start + half + edge) == pytest.approx(0.0)
 
 
 def test_long_schedule_catches_up_first(monkeypatch, tmp_path):
