@@ -366,3 +366,18 @@ def test_long_schedule_catches_up_first(monkeypatch, tmp_path):
 def test_cut_schedule_fails(monkeypatch, tmp_path):
     with pytest.raises(trim_bench.SimulationError, match="intact"):
         scripted_instrument(monkeypatch, tmp_path, cut=-12)
+
+
+def test_input_step_marks_only_its_start(monkeypatch, tmp_path):
+    instrument = scripted_instrument(monkeypatch, tmp_path)
+    spice = instrument.spice
+    instrument.read()
+    spice.breakpoints.clear()
+    start = trim_bench.on_grid(instrument.now)
+    instrument.set_input(2e-3)
+    print(f"breakpoints {spice.breakpoints}, step starts at {start}")
+    assert spice.breakpoints == [start]
+    assert start - instrument.now > 2e-9 - 1e-15
+    positive, negative = trim_bench.input_levels(2e-3)
+    assert instrument.sources["vinp"].value(start + trim_bench.EDGE) == pytest.approx(positive)
+    assert instrument.sources["vinn"].value(start + trim_bench.EDGE) == pytest.approx(negative)
