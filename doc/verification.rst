@@ -71,8 +71,20 @@ Crossings of the corner ranges
      - 1.031
      - 1.040
      - 1.009
+   * - ``trim`` lowest gain at the held code, 2 samples (at least 50 dB)
+     - 62.63 dB
+     - 63.61 dB
+     - 64.24 dB
+     - 63.41 dB
+     - 63.14 dB
+   * - ``trim`` largest droop over the bound, 2 samples (at most 1 mV)
+     - 0.676 mV
+     - 0.640 mV
+     - 0.625 mV
+     - 0.663 mV
+     - 0.607 mV
 
-The clock generator and the comparator hold their rows at every crossing (schematic with estimated wire loads, before the first OTA was drawn). The OTA, switch and k_eff rows were run on commit d1f5184, with the extracted first OTA (fingers joined, every coupling kept) and the schematic of every other cell. The first OTA misses its phase margin at ff 1.08 V -20 C by 0.6 deg, which is listed in ``signoff/pending`` as ``corners/ota1_margin_ff_cold``. Every other row holds at every crossing. The ``trim`` bench has not been run at the crossings, because it draws 60 samples at each, and is listed with the same key as before.
+The clock generator and the comparator hold their rows at every crossing (schematic with estimated wire loads, before the first OTA was drawn). The OTA, switch and k_eff rows were run on commit d1f5184, with the extracted first OTA (fingers joined, every coupling kept) and the schematic of every other cell. The first OTA misses its phase margin at ff 1.08 V -20 C by 0.6 deg, which is listed in ``signoff/pending`` as ``corners/ota1_margin_ff_cold``. Every other row holds at every crossing. The ``trim`` bench was run once at each crossing with two mismatch samples (``signoff sim ... trim --samples 2 -j 2`` on commit 78d8015, extracted first OTA), because its 60 samples at five crossings would cost about 2.5 core-hours. Both samples held code 4 everywhere, with code 5 the highest without hysteresis, both OTAs monostable and a gain of at least 62.4 dB, also at the gain conditions that ``signoff sim`` added to each crossing. The 60-sample runs at the crossings have not been made.
 
 Tester-length readings
 ----------------------
