@@ -97,7 +97,91 @@ Extracted first OTA doubled the cost of every bench
    Magic writes each finger of a multi-finger device as a transistor of its own and every coupling it finds as a capacitor, so the extracted core had 260 transistors (shorted dummies among them) and 1088 capacitors against 130 and 11 in the schematic. The ``ota1_loop`` bench took 157 s of ngspice CPU against 77 s at tt. ``make extracted`` now passes Magic's netlist through ``tools/reduce_extracted.py``, which joins parallel fingers with the same terminals back into one device with ``ng`` and drops the dummies whose terminals share one net, so every bench evaluates 130 transistors again. Every coupling capacitor is kept. The joined netlist reads 52.22 deg at ff_hot against 50.95 deg from Magic's own (``ota1_loop``, extracted), because the kit divides the gate fringe capacitance of one instance by its finger count (``cfrw = 2e-16/ng``), so ng fingers in one instance carry less fringe than ng instances of one finger. The schematic uses the same multi-finger instances. The drawn block's own configuration, ``signoff/ota1.toml``, keeps Magic's netlist, so its phase margin row is judged on the lower figure.
 
 Phase margin at the top of the held window
-   ``make window-margin`` held each of the 60 samples at its own code. At ss_cold every sample held at code 5 read below 50 deg (lowest 6.1 deg), while the nominal circuit at code 4 reads 52 to 56 deg extracted. As k nears 1 the mirror pole, (1 - k) gm3 / Cx, falls and the gain rises, so the margin collapses within one trim step. The nominal circuit reads 49.4 deg at ff 1.08 V -20 C (extracted), where its k_eff at code 4 is 0.856, among the highest of the crossings; that the same mechanism causes it has not been shown. No repair has been tried. Both are listed in ``signoff/pending``.
+   ``make window-margin`` held each of the 60 samples at its own code. At ss_cold every sample held at code 5 read below 50 deg (lowest 6.1 deg), while the nominal circuit at code 4 reads 52 to 56 deg extracted. The nominal circuit also reads 49.4 deg at ff 1.08 V -20 C (extracted), where its k_eff at code 4 is 0.856. Both are listed in ``signoff/pending``.
+
+   The loop is a two-pole loop. The table gives the loop bench at a fixed code (``python3 -m huitrim.loop_bench ota1 --code N`` through ``signoff sim``, schematic unless the corner says extracted) for the P1 hold configuration, which has the lower margin. The mirror pole is taken from a rational fit of the loop gain.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Code
+        - k_eff
+        - Unity-gain frequency
+        - Phase margin
+        - Mirror pole
+      * - tt
+        - 4
+        - 0.850
+        - 48.4 MHz
+        - 64.3 deg
+        - 98 MHz
+      * - tt
+        - 5
+        - 0.940
+        - 69.1 MHz
+        - 27.9 deg
+        - 40 MHz
+      * - ss_cold
+        - 4
+        - 0.858
+        - 43.8 MHz
+        - 67.0 deg
+        - 100 MHz
+      * - ss_cold
+        - 5
+        - 0.949
+        - 65.9 MHz
+        - 27.1 deg
+        - 36 MHz
+      * - tt, extracted
+        - 4
+        - 0.850
+        - 43.4 MHz
+        - 52.9 deg
+        - 57 MHz
+      * - tt, extracted
+        - 5
+        - 0.940
+        - 54.9 MHz
+        - 19.3 deg
+        - 24 MHz
+
+   Code 6 (k_eff 1.030 at tt, 1.040 at ss_cold) latches, and the loop bench refuses its loop gain at both corners because the phase at 100 kHz shows positive feedback. An AC test signal at the mirror nodes gives 79 fF and 367 uS a side at tt, so G / (2 pi Cx) is 735 MHz and the mirror pole is 110 MHz at code 4 and 42 MHz at code 5, as the fit found. The drawn block gives 130 fF and 448 MHz (extracted). As k rises the crossover f_u rises and the mirror pole p2 falls, while f_u (f_u^2 + p2^2)^1/2 stays between (69 MHz)^2 and (74 MHz)^2 over the schematic runs and near (57 MHz)^2 drawn. A margin of 50 deg needs a mirror pole of at least 0.95 times that figure, so 1 - k must be at least 0.095 on the schematic and 0.12 when drawn. The plan's 50 deg at k = 0.95 would need G / Cx about four times higher.
+
+   Sample 36 shows the other side. The tester holds it at code 5 on the schematic, because code 6 reads linear at tt with a gain near 80 dB and code 7 latches. At code 5 its loop reads 11.0 deg at tt and 6.3 deg at ss_cold (loop bench run alone on the header of seed 36, schematic), with mirror poles of 20 and 12 MHz, which is what k of 0.97 and 0.98 would give. The ``keff`` bench on the same seed reads code 5 at 0.936 and code 6 at 1.020 at tt (0.943 and 1.028 at ss_cold), so the held code comes far closer to latching in the loop than the static ratio and the 0.09 step suggest.
+
+   The collapse below 30 deg therefore comes from a held k near 1, a window fault. The misses between 40 and 50 deg come from the compensation, which holds 50 deg only up to k of about 0.88 once drawn. On the drawn block the present tester holds sample 36 at code 4 instead. Run alone on the header of each seed (``--sample-code`` at ss_cold, extracted), samples 1, 2, 7 and 36 all hold code 4 and read 62.2, 66.4, 43.4 and 52.6 deg, with unity-gain frequencies of 29.9, 27.4, 40.9 and 35.4 MHz.
+
+Trim step and mirror size trials
+   Three changes were tried against this shortfall and none was kept, so ``cells/ota1.spice`` is unchanged. The layout script now takes the unit counts of the mirror and sink rows from the schematic, so each trial was drawn and extracted with LVS matching.
+
+   A diode and sink of 7 units and a fixed cross-coupled pair of 3 units give a step of 0.116 and k_eff of 0.839 at code 4 (mirror admittance at tt, schematic). Code 4 then reads 0.821 at ff 1.08 V 85 C, below the 0.83 of the ``keff_held_gain_conditions`` row. An input pair of 0.4u lowers its conductance and brings code 4 to 0.849 at tt and 0.832 to 0.855 at the gain conditions. With that pair sample 36 holds code 4 and reads 59.4 deg at ss_cold (schematic). Drawn, though, the nominal circuit's code 5 (k_eff 0.966) showed no linear region down to 16.6 uV in the tester, so it was held at code 3 and ``ota1_loop`` read 22.9 MHz at tt and 19.6 MHz at ss_cold against 25 MHz (extracted).
+
+   A diode and sink of 8 units, a fixed pair of 4 units, one CMFB reference tap a side and the 0.4u input pair give a step of 0.102, k_eff of 0.855 and 0.957 at codes 4 and 5 (tt, schematic) and 51.3 and 53.2 fF of mirror wiring. The nominal circuit holds code 4 and ``ota1_loop`` reads 53.3 deg and 36.8 MHz at tt, 56.3 deg and 33.6 MHz at ss_cold and 52.8 deg and 38.4 MHz at ff_hot, at 171.2 uW (extracted). The sampled margin at ss_cold moves as the table shows (``--sample-code``, extracted, samples 1 and 2 through ``signoff sim tools/window_margin.toml ota1_loop_sample --corner ss_cold --samples 2``). The larger step lowers the whole held window, so samples 1 and 2 drop to code 3 and their unity-gain frequency to 21.7 MHz.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sample
+        - Present design
+        - 8-unit mirror
+      * - 1
+        - code 4, 62.2 deg, 29.9 MHz
+        - code 3, 74.2 deg, 21.7 MHz
+      * - 2
+        - code 4, 66.4 deg, 27.4 MHz
+        - code 3, 74.3 deg, 21.7 MHz
+      * - 7
+        - code 4, 43.4 deg, 40.9 MHz
+        - code 4, 59.1 deg, 32.3 MHz
+      * - 36
+        - code 4, 52.6 deg, 35.4 MHz
+        - code 4, 51.5 deg, 36.2 MHz
+
+   Mirror devices of 0.2u instead of 0.3u raise G / (2 pi Cx) from 735 to 925 MHz at code 4 (tt, schematic), but k_eff falls to 0.827 at code 4 and 0.998 at code 6 at ff_hot even with the 0.4u input pair, which breaks the ``keff_held`` and ``keff_latch_code`` rows.
+
+   The trim step only slides the held window between the margin at its top and the unity-gain frequency at its bottom. A repair must raise G / Cx. Sample 7 needs about 1.4 times the present value for 50 deg at its held code, because the mirror pole grows with G / Cx and the crossover only with its square root. That means a drawn mirror node near 92 fF a side instead of 130 fF, and the 51 fF that the wiring adds is the largest part that can go. A mirror row with shared diffusion is the next step.
 
 Production tester
 -----------------

@@ -52,3 +52,18 @@ def test_fingers_never_exceed_five_microns():
     widest = max(device.finger for device in devices.values() if device.model != "cap_cmim")
     print(f"widest finger {widest} um")
     assert widest <= 5.0
+
+
+def test_mirror_rows_follow_the_schematic_counts(tmp_path, monkeypatch):
+    text = ota1_layout.SCHEMATIC.read_text()
+    for name in ("xm3p", "xm3n", "xm5p", "xm5n"):
+        line = next(line for line in text.splitlines() if line.startswith(name + " "))
+        wider = line.replace(" w=5.4u ", " w=6u ").replace(" ng=9 ", " ng=10 ")
+        assert wider != line, name
+        text = text.replace(line, wider)
+    schematic = tmp_path / "ota1.spice"
+    schematic.write_text(text)
+    monkeypatch.setattr(ota1_layout, "SCHEMATIC", schematic)
+    print("drawing the mirror with ten diode and sink units a side")
+    ota1_layout.build(tmp_path / "ota1.gds")
+    assert (tmp_path / "ota1.gds").stat().st_size > 0

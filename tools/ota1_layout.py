@@ -379,12 +379,13 @@ def build(out_path):
     top, _ = drawing.device_row([(name, devices[name].ng) for name in pmos_row], top, near=BIAS, gate_near=BIAS, shield=("vdd",))
 
     # interdigitate the diodes, cross-coupled pair and trim units, with dummies at the ends
-    slots = spread([pair_side("xm3", 9), pair_side("xmc", 5), [[(f"xmt{i}p", 1), (f"xmt{i}n", 1)] for i in range(1, 8)]])
+    units = {kind: devices[f"{kind}p"].ng for kind in ("xm3", "xmc", "xm5", "xm8", "xmref")}
+    slots = spread([pair_side("xm3", units["xm3"]), pair_side("xmc", units["xmc"]), [[(f"xmt{i}p", 1), (f"xmt{i}n", 1)] for i in range(1, 8)]])
     mirror = [("xm3p", 1, "vss")] + [unit for slot in slots for unit in slot] + [("xm3p", 1, "vss")]
     top, _ = drawing.device_row(mirror, top, near=MIRROR)
 
     # interdigitate the output sinks, class-AB taps and CMFB reference taps
-    slots = spread([pair_side("xm5", 9), pair_side("xm8", 2), pair_side("xmref", 2)])
+    slots = spread([pair_side("xm5", units["xm5"]), pair_side("xm8", units["xm8"]), pair_side("xmref", units["xmref"])])
     sinks = [("xm5p", 1, "vss")] + [unit for slot in slots for unit in slot] + [("xm5p", 1, "vss")]
     top, _ = drawing.device_row(sinks, top, near=MIRROR)
 
