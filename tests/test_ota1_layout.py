@@ -1,5 +1,6 @@
 """First OTA layout tests"""
 import importlib.util
+import re
 from pathlib import Path
 
 import gdstk
@@ -55,15 +56,17 @@ def test_fingers_never_exceed_five_microns():
 
 
 def test_mirror_rows_follow_the_schematic_counts(tmp_path, monkeypatch):
+    devices, _ = ota1_layout.read_schematic(ota1_layout.SCHEMATIC)
     text = ota1_layout.SCHEMATIC.read_text()
     for name in ("xm3p", "xm3n", "xm5p", "xm5n"):
+        device = devices[name]
         line = next(line for line in text.splitlines() if line.startswith(name + " "))
-        wider = line.replace(" w=5.4u ", " w=6u ").replace(" ng=9 ", " ng=10 ")
-        assert wider != line, name
+        wider = line.replace(f" ng={device.ng} ", f" ng={device.ng + 1} ")
+        wider = re.sub(r" w=\S+ ", f" w={device.finger * (device.ng + 1):g}u ", wider, count=1)
         text = text.replace(line, wider)
     schematic = tmp_path / "ota1.spice"
     schematic.write_text(text)
     monkeypatch.setattr(ota1_layout, "SCHEMATIC", schematic)
-    print("drawing the mirror with ten diode and sink units a side")
+    print(f"drawing the mirror with {devices['xm3p'].ng + 1} diode and sink units a side")
     ota1_layout.build(tmp_path / "ota1.gds")
     assert (tmp_path / "ota1.gds").stat().st_size > 0
