@@ -147,7 +147,7 @@ Phase margin at the top of the held window
         - 19.3 deg
         - 24 MHz
 
-   Code 6 (k_eff 1.030 at tt, 1.040 at ss_cold) latches, and the loop bench refuses its loop gain at both corners because the phase at 100 kHz shows positive feedback. An AC test signal at the mirror nodes gives 79 fF and 367 uS a side at tt, so G / (2 pi Cx) is 735 MHz and the mirror pole is 110 MHz at code 4 and 42 MHz at code 5, as the fit found. The drawn block gives 130 fF and 448 MHz (extracted). As k rises the crossover f_u rises and the mirror pole p2 falls, while f_u (f_u^2 + p2^2)^1/2 stays between (69 MHz)^2 and (74 MHz)^2 over the schematic runs and near (57 MHz)^2 drawn. A margin of 50 deg needs a mirror pole of at least 0.95 times that figure, so 1 - k must be at least 0.095 on the schematic and 0.12 when drawn. The plan's 50 deg at k = 0.95 would need G / Cx about four times higher.
+   Code 6 (k_eff 1.030 at tt, 1.040 at ss_cold) latches, and the loop bench refuses its loop gain at both corners because the phase at 100 kHz shows positive feedback. An AC test signal at the mirror nodes gives 79 fF and 367 uS a side at tt, so G / (2 pi Cx) is 735 MHz and the mirror pole is 110 MHz at code 4 and 42 MHz at code 5, as the fit found. The drawn block gives 130 fF and 448 MHz (extracted). As k rises the crossover f_u rises and the mirror pole p2 falls, while f_u (f_u^2 + p2^2)^1/2 stays between (69 MHz)^2 and (74 MHz)^2 over the schematic runs and near (57 MHz)^2 drawn. A margin of 50 deg needs a mirror pole of at least 0.95 times that figure, so 1 - k must be at least 0.095 on the schematic and 0.12 when drawn. The miss at ff 1.08 V -20 C has the same cause. There the input pair is faster and the figure rises to (63.5 MHz)^2, so the 49.38 deg at code 4 comes with a crossover of 51.1 MHz and a mirror pole of 60 MHz where 61 MHz is needed (``ota1_loop`` at that crossing, extracted). The plan's 50 deg at k = 0.95 would need G / Cx about four times higher.
 
    Sample 36 shows the other side. The tester holds it at code 5 on the schematic, because code 6 reads linear at tt with a gain near 80 dB and code 7 latches. At code 5 its loop reads 11.0 deg at tt and 6.3 deg at ss_cold (loop bench run alone on the header of seed 36, schematic), with mirror poles of 20 and 12 MHz, which is what k of 0.97 and 0.98 would give. The ``keff`` bench on the same seed reads code 5 at 0.936 and code 6 at 1.020 at tt (0.943 and 1.028 at ss_cold), so the held code comes far closer to latching in the loop than the static ratio and the 0.09 step suggest.
 
