@@ -154,7 +154,7 @@ Phase margin at the top of the held window
    The collapse below 30 deg therefore comes from a held k near 1, a window fault. The misses between 40 and 50 deg come from the compensation, which holds 50 deg only up to k of about 0.88 once drawn. On the drawn block the present tester holds sample 36 at code 4 instead. Run alone on the header of each seed (``--sample-code`` at ss_cold, extracted), samples 1, 2, 7 and 36 all hold code 4 and read 62.2, 66.4, 43.4 and 52.6 deg, with unity-gain frequencies of 29.9, 27.4, 40.9 and 35.4 MHz.
 
 Trim step and mirror size trials
-   Three changes were tried against this shortfall and none was kept, so ``cells/ota1.spice`` is unchanged. The layout script now takes the unit counts of the mirror and sink rows from the schematic, so each trial was drawn and extracted with LVS matching.
+   Four changes were tried against this shortfall and none was kept, so ``cells/ota1.spice`` is unchanged. The layout script now takes the unit counts of the mirror and sink rows from the schematic, so each trial was drawn and extracted with LVS matching.
 
    A diode and sink of 7 units and a fixed cross-coupled pair of 3 units give a step of 0.116 and k_eff of 0.839 at code 4 (mirror admittance at tt, schematic). Code 4 then reads 0.821 at ff 1.08 V 85 C, below the 0.83 of the ``keff_held_gain_conditions`` row. An input pair of 0.4u lowers its conductance and brings code 4 to 0.849 at tt and 0.832 to 0.855 at the gain conditions. With that pair sample 36 holds code 4 and reads 59.4 deg at ss_cold (schematic). Drawn, though, the nominal circuit's code 5 (k_eff 0.966) showed no linear region down to 16.6 uV in the tester, so it was held at code 3 and ``ota1_loop`` read 22.9 MHz at tt and 19.6 MHz at ss_cold against 25 MHz (extracted).
 
@@ -180,6 +180,8 @@ Trim step and mirror size trials
         - code 4, 51.5 deg, 36.2 MHz
 
    Mirror devices of 0.2u instead of 0.3u raise G / (2 pi Cx) from 735 to 925 MHz at code 4 (tt, schematic), but k_eff falls to 0.827 at code 4 and 0.998 at code 6 at ff_hot even with the 0.4u input pair, which breaks the ``keff_held`` and ``keff_latch_code`` rows.
+
+   A free track on each side of the mirror tracks in the mirror and sink channels made the channels taller and the trunks longer. The mirror wiring went from 55.5 and 58.6 fF to 50.9 and 71.1 fF (``mirp`` and ``mirn``, joined extraction), so the change was dropped.
 
    The trim step only slides the held window between the margin at its top and the unity-gain frequency at its bottom. A repair must raise G / Cx. Sample 7 needs about 1.4 times the present value for 50 deg at its held code, because the mirror pole grows with G / Cx and the crossover only with its square root. That means a drawn mirror node near 92 fF a side instead of 130 fF, and the 51 fF that the wiring adds is the largest part that can go. A mirror row with shared diffusion is the next step.
 
