@@ -243,3 +243,6 @@ Breakpoints and halts of the trim transient
    Every breakpoint makes ngspice restart at a tenth of its step and regrow it by doubling. The trim transient had a breakpoint at each of the six clock vertices of a cycle, at both ends of an input step and at every halt, and it halted wherever the tester changed a source or split a stop. The bench now writes the clock, trim and input schedules ahead of the transient and halts only where the tester reads an output. It reads every schedule back from ngspice, because ngspice cuts a command line near 1 kB without an error (a schedule of 1060 characters came back three values short, with its last value wrong). Only the two ends of each falling clock ramp and the start of an input step are breakpoints, and ``missed_edges`` counts those. A 3-cycle refresh then takes 107 points against 123 at the same 0.33 s of CPU, because the points saved are the cheap ones of the regrowth (tt sample 1, code 4, extracted first OTA). On samples 1 and 2 at tt, ss_cold and ff_hot with their gain conditions (``signoff sim`` of the trim bench, commit 988660c against e673fe1, extracted first OTA) a run took 10 % fewer time points and 30 s of CPU on average against 34 s, on a loaded machine. The held code, ``gain_ok`` and ``monostable`` were unchanged, the gain moved by at most 0.01 dB and the droop by at most 0.001 mV. The bench module run on the ff 1.08 V 85 C header of ``signoff sim`` with seeds 9, 14 and 16 agreed to 0.02 dB and 0.004 mV.
 
    Two further cuts moved the printed figures and were not kept. Framing only the start of each falling ramp saved another 27 % of the points of a search but moved the gain at tt sample 1 by 0.06 dB. A 10 us step limit saved 12 % more and finished the three ff 1.08 V 85 C seeds that had stalled at that limit before, but seed 16 then found a longer refresh bound (43.8 against 36.8 us) and its droop moved from 0.58 to 0.67 mV. The refresh cycles that the tester asks for still set the cost. A 3-cycle refresh takes 0.33 s of CPU and a 480 us stop 0.17 s, so a 1 ms reading at a 480 us bound costs about 1.3 s, and a run takes 20 to 43 s against the 10 s target.
+
+Refresh length
+   The plan refreshes the CMFB with at least 10 clock cycles, and the tester uses 3 before a reading and 5 at a code change, a droop reading or a gain point. With 10 cycles for every refresh, samples 1 and 2 at ss_cold held the same code 4, stayed monostable, and read 63.35 and 64.72 dB against 63.36 and 64.73 dB and a droop of 0.641 and 0.648 mV against 0.642 and 0.651 mV (the trim bench module run alone on the ``signoff sim`` headers of both samples, commit 8184bfe with the cycle counts changed, extracted first OTA). Each run took about 46 s of CPU against 32 s, so the tester keeps its shorter refreshes. The comparison covers two samples at one corner only.
