@@ -157,7 +157,7 @@ The first cut was read as netlists and benches, run at ss_cold, and its trim run
      - A trim run took 56 s at tt and 67 s at ss -20 C, because every one of about 90 readings followed a 10-cycle CMFB refresh, and 420 such runs dominated the check.
      - serious
      - The tester refreshes only when the time since the last refresh would pass a bound set from the droop measured in the same run at the temperature of the reading, so the checks at 85 C use a far shorter bound than the search at 27 C.
-     - CPU of the ``trim`` bench in the README, and project row ``trim_droop`` on the droop at the bound (unmet, listed).
+     - CPU of the ``trim`` bench in the README (over its 10 s target, listed as ``cpu/trim``), project row ``trim_droop`` on the droop at the bound, and the comparison of 3 and 10 refresh cycles in the design notes (Refresh length).
    * - 24
      - Five single-line changes to the trim bench's verdicts (linear gain, 10 log10, a 40 dB limit, ota1 alone, a single-sided input) and a worst taken over one loop configuration all passed the tests.
      - serious
