@@ -49,7 +49,7 @@ k_eff bench solved every point by transient
    The first k_eff bench left the CMFB control nodes without a DC path, so each of its 33 operating points a run failed gmin and source stepping and was taken from ngspice's transient fallback, with both OTAs' outputs near 1.1 V. A run took about 200 s. The control nodes are now held by a servo on the output common mode (as in the loop bench), the deck stops if either output common mode is more than 1 mV from 0.3 V, and each code takes one operating point and one AC point at 1 kHz: a test current into mirp gives k_eff = -v(mirn)/v(mirp), and an inductor of 1 GH holds the two nodes together in the operating point and is open at 1 kHz. The k_eff figures moved by at most 2e-4 (tt, extracted first OTA), no point falls back, and a run takes about 21 s (``signoff sim`` of keff at tt, ss_cold and ff_hot with their gain conditions, 146 s of CPU for seven runs).
 
 Cost of a modulator time point
-   A 32-cycle modulator run (tt, 0 V, extracted first OTA, reltol 3e-4) took 12,917 accepted and 4,844 rejected time points and 73,540 Newton iterations in 185 s, of which 162 s went to loading the devices and 15 s to factoring the matrix. With ``itl4`` at 40 the points and iterations were the same, so the rejected points come from the truncation error and not from Newton failures. ``bypass``, ``abstol`` 1e-10 and ``vntol`` 1e-5 each changed the points and iterations by under 2 %. The schematic first OTA took 172 s, so the extracted couplings cost about 8 %. KLU halves the factoring time, and a full run at tt and 0 V took 1304 s with it (106,976 points, density 0.5000). The trapezoidal method took a third fewer points (72,154 points and 1040 s for the full run, density 0.5000, start-up errors within 0.15 mV of the gear run), but with the clock generator's MIM hold delays the ss_cold run at 0 V then stopped with "timestep too small" 3.3 us in, 5 ns after a clock edge, so the benches keep the gear method. These runs were made on decks copied from ``signoff sim`` with the changed option, not through ``signoff``.
+   A 32-cycle modulator run (tt, 0 V, extracted first OTA, reltol 3e-4) took 12,917 accepted and 4,844 rejected time points and 73,540 Newton iterations in 185 s, of which 162 s went to loading the devices and 15 s to factoring the matrix. With ``itl4`` at 40 the points and iterations were the same, so the rejected points come from the truncation error and not from Newton failures. ``bypass``, ``abstol`` 1e-10 and ``vntol`` 1e-5 each changed the points and iterations by under 2 %. The schematic first OTA took 172 s, so the extracted couplings cost about 8 %. KLU halves the factoring time, and a full run at tt and 0 V took 1304 s with it (106,976 points, density 0.5000). The trapezoidal method took a third fewer points (72,154 points and 1040 s for the full run, density 0.5000, start-up errors within 0.15 mV of the gear run), but with the clock generator's MIM hold delays the ss_cold run at 0 V then stopped with "timestep too small" 3.3 us in, 5 ns after a clock edge, so the benches keep the gear method. These runs were made on decks copied from ``signoff sim`` with the changed option, not through ``signoff``. With the inverter-chain delays and trtol 50, KLU took the same time points as the default solver (42,601 at tt and 42,623 at ss_cold, both at 0 V) and no less CPU on a loaded machine (813 and 777 s against 737 and 698 s), and the ss_cold density came out at 0.4961 against 0.5000, so the benches keep the default solver.
 
 Tone run stalls after a clock edge, named at the bias pad
    The tone run at tt stops with "timestep too small" at node ibias_pad 8.304 us in, 4.14 ns after the rising clock edge of cycle 34. With ``set ngdebug`` every retry reports that node as NaN. The pad itself moves by only 1 to 2 uV a cycle, and with pad diodes in front of it the error names the first diode instead, so ngspice names the deck's first free node and not the cause. The last accepted step (0.63 ns) was taken while the slow node of the clock generator's hold delay ``xhold2`` ramped towards its squaring inverter, and the next step had to cover the whole chain that follows (hold output, return inverter, NAND loop, phase 1, the P1 and I1 drivers and the comparator clock). Newton diverged to NaN there and ngspice retried every shorter step from that NaN iterate. Five more full runs stopped the same way 4 to 6 ns after a clock edge, at trtol 50, at trtol 20 and at the default. The benches now feed the bias pin through the kit's analog pad network (primary and secondary diodes and a 584 Ohm rppd), which a real pad has, but the stall is not removed by it. In the whole run of commit ad4ea89, with the extracted first OTA, the tone run completed (0.2028 V) while the ss_cold modulator run at 0 V stopped the same way 34.4 us in, named at node refp. Repeated alone, that run stops at the same instant, so the divergence is deterministic for one deck, but it depends on where the steps fall rather than on one circuit state. The repair left to try is in the clock generator: a hold delay built from active stages, so that the step stays short up to the chain's switching. The ss_cold rows at 0 V stay listed.
