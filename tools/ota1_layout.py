@@ -32,6 +32,7 @@ NWELL_ENCLOSURE = 0.31
 TRACK = 0.28
 PITCH = 0.8
 TRUNK_PITCH = 1.2
+MIRROR_TRUNK_PITCH = 1.0
 CAP_GAP = 5.0
 
 # The mirror nodes set the OTA's second pole, so their tracks lie next to the devices with a
@@ -157,6 +158,53 @@ class Drawing:
             self.box("psd", x - PSD_GATE_ENCLOSURE, y - PSD_GATE_ENCLOSURE, right + PSD_GATE_ENCLOSURE, top + PSD_GATE_ENCLOSURE)
         return right - x, terminals
 
+    def shared_island(self, x, y, fingers):
+        """Fingers on one diffusion, each with its own gate head. Fingers are (device, left net, right net, gate net)."""
+        pitch = max(device.l for device, *_ in fingers) + 2 * CONTACT_TO_GATE + CONTACT
+        strips = [fingers[0][1]] + [finger[2] for finger in fingers]
+        terminals = []
+        for index, (device, left_net, right_net, gate) in enumerate(fingers):
+            self.drawn[device.name] += 0 if left_net == right_net == gate else 1
+            width, length = device.finger, device.l
+            left = x + index * pitch
+            self.box("activ", left, y, left + pitch + 2 * CONTACT_ENCLOSURE + CONTACT, y + width)
+            gate_left = left + CONTACT_ENCLOSURE + CONTACT + CONTACT_TO_GATE
+            centre = snap(gate_left + length / 2)
+            top = y + width
+            self.box("poly", gate_left, y - POLY_ENDCAP, gate_left + length, top + 0.48)
+            self.box("cont", centre - CONTACT / 2, top + 0.25, centre + CONTACT / 2, top + 0.41)
+            self.box("m1", centre - STRIP / 2, top + 0.2, centre + STRIP / 2, top + 0.46)
+            terminals.append(("g", gate, centre, top + 0.46))
+
+        # contact every strip, as tall as the narrower finger beside it allows
+        for index, net in enumerate(strips):
+            beside = [fingers[i][0].finger for i in (index - 1, index) if 0 <= i < len(fingers)]
+            width = min(beside)
+            count = max(1, int((width - 2 * CONTACT_ENCLOSURE + CONTACT_SPACE) / (CONTACT + CONTACT_SPACE) + 1e-6))
+            span = count * CONTACT + (count - 1) * CONTACT_SPACE
+            first = snap(y + (width - span) / 2)
+            left = x + CONTACT_ENCLOSURE + index * pitch
+            for row in range(count):
+                bottom = first + row * (CONTACT + CONTACT_SPACE)
+                self.box("cont", left, bottom, left + CONTACT, bottom + CONTACT)
+            centre = left + CONTACT / 2
+            self.box("m1", centre - STRIP / 2, y, centre + STRIP / 2, first + span + 0.05)
+            terminals.append(("sd", net, centre, y))
+        return len(fingers) * pitch + 2 * CONTACT_ENCLOSURE + CONTACT, terminals
+
+    def shared_row(self, x, y, items):
+        """Unit fingers left to right, neighbours on one net sharing a strip. Items as for row, one finger each."""
+        terminals, fingers = [], []
+        for finger in oriented(self.devices, [item if isinstance(item, list) else [item] for item in items]):
+            if fingers and fingers[-1][2] != finger[1]:
+                width, found = self.shared_island(x, y, fingers)
+                terminals += found
+                x += width + ISLAND_GAP
+                fingers = []
+            fingers.append(finger)
+        width, found = self.shared_island(x, y, fingers)
+        return x + width, terminals + found
+
     def row(self, x, y, items):
         """Islands left to right, bottom edges at y. Items are (device, fingers) or (device, fingers, dummy net)."""
         terminals = []
@@ -210,18 +258,20 @@ class Drawing:
         self.box("m1", x0, y - 0.13, x1, y + 0.13)
         self.taps.append((net, y, x0))
 
-    def device_row(self, items, top, x=0.0, near=(), gate_near=None, shield=()):
+    def device_row(self, items, top, x=0.0, near=(), gate_near=None, shield=(), shared=False):
         """Tie, gate channel, islands and source-drain channel, from top down. Returns (bottom, right)."""
-        pmos = self.devices[items[0][0]].pmos
-        highest = max(self.devices[item[0]].finger for item in items)
+        units = [unit for item in items for unit in (item if isinstance(item, list) else [item])]
+        pmos = self.devices[units[0][0]].pmos
+        highest = max(self.devices[unit[0]].finger for unit in units)
         trial = Drawing(self.devices, self.ports)
-        right, found = trial.row(x, 0, items)
+        draw = trial.shared_row if shared else trial.row
+        right, found = draw(x, 0, items)
         gates = [terminal for terminal in found if terminal[0] == "g"]
         gate_nets = list(dict.fromkeys(net for _, net, _, _ in gates)) + [net for net in shield if net in (gate_near or near)]
         tie = top - 0.3
         channel_top = tie - 0.8
         base = channel_top - len(gate_nets) * PITCH - 0.9 - highest
-        right, terminals = self.row(x, base, items)
+        right, terminals = (self.shared_row if shared else self.row)(x, base, items)
         self.tap_strip(x, right, tie, "vdd" if pmos else "vss", pmos)
         gate_near = near[::-1] if gate_near is None else gate_near
         self.channel([t for t in terminals if t[0] == "g"], channel_top, near=gate_near, above=True, shield=shield)
@@ -292,8 +342,12 @@ class Drawing:
         for net, y, _ in self.taps:
             points[net].append(y)
         wanted = {net: ys for net, ys in points.items() if len(ys) > 1 or net in self.ports}
-        columns, place = [], {}
-        for net in sorted(wanted, key=lambda net: (net not in MIRROR[::2], -max(wanted[net]))):
+        # run the mirror trunks down through the rows, inside the span of every mirror track, so that no track grows
+        spans = [(x0, x1) for net in MIRROR[::2] for _, x0, x1 in self.tracks[net]]
+        middle = snap((max(x0 for x0, _ in spans) + min(x1 for _, x1 in spans)) / 2)
+        place = {MIRROR[0]: middle - MIRROR_TRUNK_PITCH / 2, MIRROR[2]: middle + MIRROR_TRUNK_PITCH / 2}
+        columns = []
+        for net in sorted(set(wanted) - set(place), key=lambda net: -max(wanted[net])):
             high, low = max(wanted[net]) + 0.5, min(wanted[net]) - 0.5
             for index, lowest in enumerate(columns):
                 if lowest > high:
@@ -306,7 +360,7 @@ class Drawing:
         for net, tracks in self.tracks.items():
             for level, x0, x1 in tracks:
                 if net in place:
-                    x0 = min(x0, place[net])
+                    x0, x1 = min(x0, place[net]), max(x1, place[net])
                     self.square("via2", place[net], level, VIA)
                 self.box("m2", x0 - 0.15, level - TRACK / 2, x1 + 0.15, level + TRACK / 2)
         for net, y, x in self.taps:
@@ -320,6 +374,47 @@ class Drawing:
             if net in self.ports:
                 self.cell.add(gdstk.Label(net, (x, snap(max(ys))), layer=M3_LABEL[0], texttype=M3_LABEL[1]))
         return spine - len(columns) * TRUNK_PITCH
+
+
+def oriented(devices, slots):
+    """Order each slot and turn each finger so that as many neighbours as possible share a strip.
+
+    A slot may be reversed, at a small cost so that the given order wins a tie. Returns
+    (device, left net, right net, gate net) a finger, found by dynamic programming along the row.
+    """
+    options = []
+    for slot in slots:
+        found = []
+        for order, units in enumerate((slot, slot[::-1]) if len(slot) > 1 else (slot,)):
+            turns = [[]]
+            for item in units:
+                device = devices[item[0]]
+                drain, gate, source = [item[2]] * 3 if len(item) > 2 else device.nets[:3]
+                turns = [done + [finger] for done in turns for finger in ((device, drain, source, gate), (device, source, drain, gate))]
+            for fingers in turns:
+                inside = sum(left[2] != right[1] for left, right in zip(fingers, fingers[1:]))
+                found.append((inside + 0.01 * order, fingers))
+        options.append(found)
+
+    # cheapest chain of options, left to right
+    costs = [cost for cost, _ in options[0]]
+    picks = [[None] * len(options[0])]
+    for index in range(1, len(options)):
+        row, chosen = [], []
+        for cost, fingers in options[index]:
+            joins = [costs[last] + (options[index - 1][last][1][-1][2] != fingers[0][1]) for last in range(len(costs))]
+            best = joins.index(min(joins))
+            row.append(joins[best] + cost)
+            chosen.append(best)
+        costs, picks = row, picks + [chosen]
+
+    # trace it back from the right end
+    pick = costs.index(min(costs))
+    path = []
+    for index in range(len(options) - 1, -1, -1):
+        path = options[index][pick][1] + path
+        pick = picks[index][pick]
+    return path
 
 
 def spread(groups):
@@ -373,21 +468,21 @@ def build(out_path):
     drawing.taps.append(("vss", outer[1] - 0.18, outer[0] - 0.36))
     top = outer[1] - 0.36 - 1.2
 
+    # interdigitate the diodes, cross-coupled pair and trim units, with dummies at the ends
+    units = {kind: devices[f"{kind}p"].ng for kind in ("xm3", "xmc", "xm5", "xm8", "xmref")}
+    slots = spread([pair_side("xm3", units["xm3"]), pair_side("xmc", units["xmc"]), [[(f"xmt{i}p", 1), (f"xmt{i}n", 1)] for i in range(1, 8)]])
+    mirror = [("xm3p", 1, "vss")] + slots + [("xm3p", 1, "vss")]
+    top, _ = drawing.device_row(mirror, top, near=MIRROR, shared=True)
+
+    # interdigitate the output sinks, class-AB taps and CMFB reference taps
+    slots = spread([pair_side("xm5", units["xm5"]), pair_side("xm8", units["xm8"]), pair_side("xmref", units["xmref"])])
+    sinks = [("xm5p", 1, "vss")] + slots + [("xm5p", 1, "vss")]
+    top, _ = drawing.device_row(sinks, top, near=MIRROR, shared=True)
+
     # place the output sources, class-AB mirrors and bias legs
     pmos_row = ["xm6p", "xm7p", "xm9p", "xm9dp", "xmrefap", "xmbias", "xmbn", "xmtail", "xmcnb", "xmcasd",
                 "xmrefd", "xmrefan", "xm9dn", "xm9n", "xm7n", "xm6n"]
     top, _ = drawing.device_row([(name, devices[name].ng) for name in pmos_row], top, near=BIAS, gate_near=BIAS, shield=("vdd",))
-
-    # interdigitate the diodes, cross-coupled pair and trim units, with dummies at the ends
-    units = {kind: devices[f"{kind}p"].ng for kind in ("xm3", "xmc", "xm5", "xm8", "xmref")}
-    slots = spread([pair_side("xm3", units["xm3"]), pair_side("xmc", units["xmc"]), [[(f"xmt{i}p", 1), (f"xmt{i}n", 1)] for i in range(1, 8)]])
-    mirror = [("xm3p", 1, "vss")] + [unit for slot in slots for unit in slot] + [("xm3p", 1, "vss")]
-    top, _ = drawing.device_row(mirror, top, near=MIRROR)
-
-    # interdigitate the output sinks, class-AB taps and CMFB reference taps
-    slots = spread([pair_side("xm5", units["xm5"]), pair_side("xm8", units["xm8"]), pair_side("xmref", units["xmref"])])
-    sinks = [("xm5p", 1, "vss")] + [unit for slot in slots for unit in slot] + [("xm5p", 1, "vss")]
-    top, _ = drawing.device_row(sinks, top, near=MIRROR)
 
     # place the cascodes and NMOS bias diodes
     cascodes = ["xm4p", "xmrefc", "xmbnd", "xmcasn", "xmcnd", "xm4n"]
