@@ -159,7 +159,7 @@ class Drawing:
         return right - x, terminals
 
     def shared_island(self, x, y, fingers):
-        """Fingers on one diffusion, each with its own gate head. Fingers are (device, left net, right net, gate net)."""
+        """Fingers on one diffusion, a gate head to each run of one gate net. Fingers are (device, left net, right net, gate net)."""
         pitch = max(device.l for device, *_ in fingers) + 2 * CONTACT_TO_GATE + CONTACT
         strips = [fingers[0][1]] + [finger[2] for finger in fingers]
         terminals = []
@@ -169,12 +169,25 @@ class Drawing:
             left = x + index * pitch
             self.box("activ", left, y, left + pitch + 2 * CONTACT_ENCLOSURE + CONTACT, y + width)
             gate_left = left + CONTACT_ENCLOSURE + CONTACT + CONTACT_TO_GATE
-            centre = snap(gate_left + length / 2)
-            top = y + width
-            self.box("poly", gate_left, y - POLY_ENDCAP, gate_left + length, top + 0.48)
+            self.box("poly", gate_left, y - POLY_ENDCAP, gate_left + length, y + width + 0.18)
+
+        # join neighbouring gates of one net with a bar and one contact, so that a run takes a single stub
+        top = y + max(device.finger for device, *_ in fingers)
+        start = 0
+        for index in range(1, len(fingers) + 1):
+            if index < len(fingers) and fingers[index][3] == fingers[start][3]:
+                continue
+            first = x + CONTACT_ENCLOSURE + CONTACT + CONTACT_TO_GATE + start * pitch
+            last = first + (index - 1 - start) * pitch + fingers[index - 1][0].l
+            centre = snap((first + last) / 2)
+            self.box("poly", first, top + 0.18, last, top + 0.48)
+            for finger in range(start, index):
+                gate_left = first + (finger - start) * pitch
+                self.box("poly", gate_left, top, gate_left + fingers[finger][0].l, top + 0.18)
             self.box("cont", centre - CONTACT / 2, top + 0.25, centre + CONTACT / 2, top + 0.41)
             self.box("m1", centre - STRIP / 2, top + 0.2, centre + STRIP / 2, top + 0.46)
-            terminals.append(("g", gate, centre, top + 0.46))
+            terminals.append(("g", fingers[start][3], centre, top + 0.46))
+            start = index
 
         # contact every strip, as tall as the narrower finger beside it allows
         for index, net in enumerate(strips):
@@ -268,14 +281,16 @@ class Drawing:
         right, found = draw(x, 0, items)
         gates = [terminal for terminal in found if terminal[0] == "g"]
         gate_nets = list(dict.fromkeys(net for _, net, _, _ in gates)) + [net for net in shield if net in (gate_near or near)]
+        # The shared rows carry the mirror nodes, so their tracks sit right against the devices and the tie to keep the stubs short.
+        gap = (0.4, 0.2, 0.1) if shared else (0.8, 0.9, -0.6)
         tie = top - 0.3
-        channel_top = tie - 0.8
-        base = channel_top - len(gate_nets) * PITCH - 0.9 - highest
+        channel_top = tie - gap[0]
+        base = channel_top - len(gate_nets) * PITCH - gap[1] - highest
         right, terminals = (self.shared_row if shared else self.row)(x, base, items)
         self.tap_strip(x, right, tie, "vdd" if pmos else "vss", pmos)
         gate_near = near[::-1] if gate_near is None else gate_near
         self.channel([t for t in terminals if t[0] == "g"], channel_top, near=gate_near, above=True, shield=shield)
-        bottom = self.channel([t for t in terminals if t[0] == "sd"], base - 0.6, near=near)
+        bottom = self.channel([t for t in terminals if t[0] == "sd"], base + gap[2], near=near)
         if pmos:
             self.box("nwell", x - NWELL_ENCLOSURE - 0.1, base - NWELL_ENCLOSURE - 0.1, right + NWELL_ENCLOSURE + 0.1, tie + 0.5)
         return bottom - 0.8, right
