@@ -17,8 +17,8 @@ xmcnd casn casn vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1
 * through a cascode like the output ones, so cmref follows the sinks over code and corner.
 * The refresh capacitors charge from this leg rather than from ibias, so their kicks never
 * reach the tail mirror gate. The MIM capacitor holds cmref through each refresh.
-xmrefp refsink mirp vss vss sg13_lv_nmos w=1.2u l=0.3u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u ; 2 units on each mirror node, 4/9 of one sink
-xmrefn refsink mirn vss vss sg13_lv_nmos w=1.2u l=0.3u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u
+xmrefp refsink mirp vss vss sg13_lv_nmos w=1.2u l=0.3u ng=2 as=0.228p ad=0.408p ps=1.96u pd=3.76u ; 2 units on each mirror node, 4/9 of one sink
+xmrefn refsink mirn vss vss sg13_lv_nmos w=1.2u l=0.3u ng=2 as=0.228p ad=0.408p ps=1.96u pd=3.76u
 xmrefc cmref casn refsink vss sg13_lv_nmos w=5.32u l=0.3u ng=4 as=1.4098p ad=1.0108p ps=10.1u pd=6.84u ; cascode at the output cascode's density
 xmrefd cmref cmref vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; diode of the output sources, 4/9 of xm6
 * The class-AB pull-up carries part of the output current, so its copy is taken off the leg.
@@ -32,43 +32,44 @@ xm1n mirn inn tail tail sg13_lv_pmos w=32u l=0.3u ng=8 as=7.28p ad=6.08p ps=43.6
 
 * mirror diodes
 * Diode, cross-coupled, trim and sink devices are all 0.6u/0.3u unit fingers, so the
-* trim step and the mirror ratio are finger counts.
-xm3p mirp mirp vss vss sg13_lv_nmos w=5.4u l=0.3u ng=9 as=1.116p ad=1.116p ps=9.72u pd=9.72u ; 9 units, gm/ID 16 at 22 uA
+* trim step and the mirror ratio are finger counts. The junction sizes of every unit-finger
+* device are those of the drawn rows, where neighbouring fingers share their diffusion.
+xm3p mirp mirp vss vss sg13_lv_nmos w=5.4u l=0.3u ng=9 as=1.026p ad=1.116p ps=8.82u pd=9.72u ; 9 units, gm/ID 16 at 22 uA
 xm3n mirn mirn vss vss sg13_lv_nmos w=5.4u l=0.3u ng=9 as=1.116p ad=1.116p ps=9.72u pd=9.72u ; matched to xm3p
 
 * cross-coupled load, fixed part
-xmcp mirp mirn vss vss sg13_lv_nmos w=3u l=0.3u ng=5 as=0.66p ad=0.66p ps=5.8u pd=5.8u ; 5 units, k about 0.45 at code 0
-xmcn mirn mirp vss vss sg13_lv_nmos w=3u l=0.3u ng=5 as=0.66p ad=0.66p ps=5.8u pd=5.8u ; matched to xmcp
+xmcp mirp mirn vss vss sg13_lv_nmos w=3u l=0.3u ng=5 as=0.57p ad=0.57p ps=4.9u pd=4.9u ; 5 units, k about 0.45 at code 0
+xmcn mirn mirp vss vss sg13_lv_nmos w=3u l=0.3u ng=5 as=0.57p ad=0.57p ps=4.9u pd=4.9u ; matched to xmcp
 
 * trim array, seven equal units a side
 * Each unit has its own source switch, so its junctions stay off the mirror node.
-xmt1p mirp mirn trim1p vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; one unit, 0.18 um2 of gate for about 9 % current sigma, 0.1 of k
+xmt1p mirp mirn trim1p vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.114p ps=1.88u pd=0.98u ; one unit, 0.18 um2 of gate for about 9 % current sigma, 0.1 of k
 xms1p trim1p therm1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch, 2u so that its drop stays under 2 % of the unit Vgs
-xmt1n mirn mirp trim1n vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmt1n mirn mirp trim1n vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.114p ps=1.88u pd=0.98u
 xms1n trim1n therm1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmt2p mirp mirn trim2p vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmt2p mirp mirn trim2p vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.114p ps=1.88u pd=0.98u
 xms2p trim2p therm2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmt2n mirn mirp trim2n vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmt2n mirn mirp trim2n vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.114p ps=1.88u pd=0.98u
 xms2n trim2n therm2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmt3p mirp mirn trim3p vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmt3p mirp mirn trim3p vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.114p ps=1.88u pd=0.98u
 xms3p trim3p therm3 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmt3n mirn mirp trim3n vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmt3n mirn mirp trim3n vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.114p ps=1.88u pd=0.98u
 xms3n trim3n therm3 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmt4p mirp mirn trim4p vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmt4p mirp mirn trim4p vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.114p ps=1.88u pd=0.98u
 xms4p trim4p therm4 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmt4n mirn mirp trim4n vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmt4n mirn mirp trim4n vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.114p ps=1.88u pd=0.98u
 xms4n trim4n therm4 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmt5p mirp mirn trim5p vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmt5p mirp mirn trim5p vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.114p ps=1.88u pd=0.98u
 xms5p trim5p therm5 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmt5n mirn mirp trim5n vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmt5n mirn mirp trim5n vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.114p ps=1.88u pd=0.98u
 xms5n trim5n therm5 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmt6p mirp mirn trim6p vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmt6p mirp mirn trim6p vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.114p ps=1.88u pd=0.98u
 xms6p trim6p therm6 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmt6n mirn mirp trim6n vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmt6n mirn mirp trim6n vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.114p ps=1.88u pd=0.98u
 xms6n trim6n therm6 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmt7p mirp mirn trim7p vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmt7p mirp mirn trim7p vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.114p ps=1.88u pd=0.98u
 xms7p trim7p therm7 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmt7n mirn mirp trim7n vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmt7n mirn mirp trim7n vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.114p ps=1.88u pd=0.98u
 xms7n trim7n therm7 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * thermometer decoder
@@ -129,18 +130,18 @@ xmd7in therm7 nand7 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.6
 xmd7ip therm7 nand7 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * cascoded output sinks
-xm5p sinkp mirp vss vss sg13_lv_nmos w=5.4u l=0.3u ng=9 as=1.116p ad=1.116p ps=9.72u pd=9.72u ; B = 1, 9 units as the diode
+xm5p sinkp mirp vss vss sg13_lv_nmos w=5.4u l=0.3u ng=9 as=1.116p ad=1.296p ps=9.72u pd=11.52u ; B = 1, 9 units as the diode
 xm4p outp casn sinkp vss sg13_lv_nmos w=11.97u l=0.3u ng=9 as=2.4738p ad=2.4738p ps=17.02u pd=17.02u ; gm/ID 20, holds the sink drain at 0.08 to 0.14 V over the corners
-xm5n sinkn mirn vss vss sg13_lv_nmos w=5.4u l=0.3u ng=9 as=1.116p ad=1.116p ps=9.72u pd=9.72u ; matched to xm5p
+xm5n sinkn mirn vss vss sg13_lv_nmos w=5.4u l=0.3u ng=9 as=1.026p ad=1.296p ps=8.82u pd=11.52u ; matched to xm5p
 xm4n outn casn sinkn vss sg13_lv_nmos w=11.97u l=0.3u ng=9 as=2.4738p ad=2.4738p ps=17.02u pd=17.02u
 
 * class-AB pull-up
 * Two units on the opposite mirror node drive a PMOS mirror into the source cascode, so
 * each output pulls up with the current that the other side's sink pulls down.
-xm8p abp mirn vss vss sg13_lv_nmos w=1.2u l=0.3u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u ; 2 units, 2/9 of the sink
+xm8p abp mirn vss vss sg13_lv_nmos w=1.2u l=0.3u ng=2 as=0.228p ad=0.408p ps=1.96u pd=3.76u ; 2 units, 2/9 of the sink
 xm9dp abp abp vdd vdd sg13_lv_pmos w=2.66u l=0.3u ng=2 as=0.9044p ad=0.5054p ps=6.68u pd=3.42u ; PMOS diode, gm/ID 12 at 6 uA, L 0.3u for a mirror pole near 1 GHz
 xm9p srcp abp vdd vdd sg13_lv_pmos w=3.99u l=0.3u ng=3 as=0.9576p ad=0.9576p ps=6.76u pd=6.76u ; 1.5 times the diode
-xm8n abn mirp vss vss sg13_lv_nmos w=1.2u l=0.3u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u
+xm8n abn mirp vss vss sg13_lv_nmos w=1.2u l=0.3u ng=2 as=0.228p ad=0.408p ps=1.96u pd=3.76u
 xm9dn abn abn vdd vdd sg13_lv_pmos w=2.66u l=0.3u ng=2 as=0.9044p ad=0.5054p ps=6.68u pd=3.42u
 xm9n srcn abn vdd vdd sg13_lv_pmos w=3.99u l=0.3u ng=3 as=0.9576p ad=0.9576p ps=6.76u pd=6.76u
 

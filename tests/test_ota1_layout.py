@@ -70,3 +70,36 @@ def test_mirror_rows_follow_the_schematic_counts(tmp_path, monkeypatch):
     print(f"drawing the mirror with {devices['xm3p'].ng + 1} diode and sink units a side")
     ota1_layout.build(tmp_path / "ota1.gds")
     assert (tmp_path / "ota1.gds").stat().st_size > 0
+
+
+def shared_row_fingers():
+    devices, _ = ota1_layout.read_schematic(ota1_layout.SCHEMATIC)
+    mirror, sinks = ota1_layout.shared_rows(devices)
+    return [ota1_layout.oriented(devices, ota1_layout.slotted(row)) for row in (mirror, sinks)]
+
+
+def test_shared_rows_end_in_dummies():
+    for fingers in shared_row_fingers():
+        for device, left, right, gate in (fingers[0], fingers[-1]):
+            print(f"{device.name} at a row end, on {left} {right} {gate}")
+            assert left == right == gate == "vss"
+
+
+def test_trim_sources_keep_their_own_strips():
+    fingers = shared_row_fingers()[0]
+    for index, (device, left, right, _) in enumerate(fingers):
+        if not device.name.startswith("xmt"):
+            continue
+        source = device.nets[2]
+        neighbours = [fingers[index - 1][2] if index > 0 else None, fingers[index + 1][1] if index + 1 < len(fingers) else None]
+        assert source in (left, right)
+        assert source not in neighbours, device.name
+
+
+def test_shared_rows_break_only_at_trim_sources_and_dummies():
+    for fingers in shared_row_fingers():
+        breaks = sum(left[2] != right[1] for left, right in zip(fingers, fingers[1:]))
+        trims = sum(device.name.startswith("xmt") for device, *_ in fingers)
+        taps = sum(device.name.startswith(("xm8", "xmref")) for device, *_ in fingers)
+        print(f"{len(fingers)} fingers, {breaks} diffusion breaks")
+        assert breaks <= trims // 2 + taps + 2

@@ -26,6 +26,10 @@ STRIP = 0.26
 VIA = 0.19
 ISLAND_GAP = 0.4
 PSD_GATE_ENCLOSURE = 0.3
+
+# A finger's own diffusion in a shared row reaches past its gate by more than Act.c (0.23) and
+# stops more than Gat.d (0.07) short of the next gate, so one finger of another width stays legal.
+OVERHANG = 0.27
 NWELL_ENCLOSURE = 0.31
 
 # routing pitches (um)
@@ -167,8 +171,10 @@ class Drawing:
             self.drawn[device.name] += 0 if left_net == right_net == gate else 1
             width, length = device.finger, device.l
             left = x + index * pitch
-            self.box("activ", left, y, left + pitch + 2 * CONTACT_ENCLOSURE + CONTACT, y + width)
             gate_left = left + CONTACT_ENCLOSURE + CONTACT + CONTACT_TO_GATE
+            low = x if index == 0 else gate_left - OVERHANG
+            high = left + pitch + 2 * CONTACT_ENCLOSURE + CONTACT if index == len(fingers) - 1 else gate_left + length + OVERHANG
+            self.box("activ", low, y, high, y + width)
             self.box("poly", gate_left, y - POLY_ENDCAP, gate_left + length, y + width + 0.18)
 
         # join neighbouring gates of one net with a bar and one contact, so that a run takes a single stub
@@ -208,7 +214,7 @@ class Drawing:
     def shared_row(self, x, y, items):
         """Unit fingers left to right, neighbours on one net sharing a strip. Items as for row, one finger each."""
         terminals, fingers = [], []
-        for finger in oriented(self.devices, [item if isinstance(item, list) else [item] for item in items]):
+        for finger in oriented(self.devices, slotted(items)):
             if fingers and fingers[-1][2] != finger[1]:
                 width, found = self.shared_island(x, y, fingers)
                 terminals += found
@@ -273,7 +279,7 @@ class Drawing:
 
     def device_row(self, items, top, x=0.0, near=(), gate_near=None, shield=(), shared=False):
         """Tie, gate channel, islands and source-drain channel, from top down. Returns (bottom, right)."""
-        units = [unit for item in items for unit in (item if isinstance(item, list) else [item])]
+        units = [unit for slot in slotted(items) for unit in slot]
         pmos = self.devices[units[0][0]].pmos
         highest = max(self.devices[unit[0]].finger for unit in units)
         trial = Drawing(self.devices, self.ports)
@@ -391,6 +397,11 @@ class Drawing:
         return spine - len(columns) * TRUNK_PITCH
 
 
+def slotted(items):
+    """Items of a row as slots, a bare unit making a slot of its own."""
+    return [item if isinstance(item, list) else [item] for item in items]
+
+
 def oriented(devices, slots):
     """Order each slot and turn each finger so that as many neighbours as possible share a strip.
 
@@ -450,6 +461,16 @@ def pair_side(kind, count):
     return out
 
 
+def shared_rows(devices):
+    """Slots of the mirror row (diodes, cross-coupled pair, trim units) and the sink row (sinks, class-AB and
+    CMFB reference taps), each kind spread evenly and a dummy at both ends."""
+    units = {kind: devices[f"{kind}p"].ng for kind in ("xm3", "xmc", "xm5", "xm8", "xmref")}
+    trims = [[(f"xmt{index}p", 1), (f"xmt{index}n", 1)] for index in range(1, 8)]
+    mirror = spread([pair_side("xm3", units["xm3"]), pair_side("xmc", units["xmc"]), trims])
+    sinks = spread([pair_side("xm5", units["xm5"]), pair_side("xm8", units["xm8"]), pair_side("xmref", units["xmref"])])
+    return [("xm3p", 1, "vss")] + mirror + [("xm3p", 1, "vss")], [("xm5p", 1, "vss")] + sinks + [("xm5p", 1, "vss")]
+
+
 def build(out_path):
     devices, ports = read_schematic(SCHEMATIC)
     drawing = Drawing(devices, ports)
@@ -483,15 +504,9 @@ def build(out_path):
     drawing.taps.append(("vss", outer[1] - 0.18, outer[0] - 0.36))
     top = outer[1] - 0.36 - 1.2
 
-    # interdigitate the diodes, cross-coupled pair and trim units, with dummies at the ends
-    units = {kind: devices[f"{kind}p"].ng for kind in ("xm3", "xmc", "xm5", "xm8", "xmref")}
-    slots = spread([pair_side("xm3", units["xm3"]), pair_side("xmc", units["xmc"]), [[(f"xmt{i}p", 1), (f"xmt{i}n", 1)] for i in range(1, 8)]])
-    mirror = [("xm3p", 1, "vss")] + slots + [("xm3p", 1, "vss")]
+    # interdigitate the mirror and sink rows
+    mirror, sinks = shared_rows(devices)
     top, _ = drawing.device_row(mirror, top, near=MIRROR, shared=True)
-
-    # interdigitate the output sinks, class-AB taps and CMFB reference taps
-    slots = spread([pair_side("xm5", units["xm5"]), pair_side("xm8", units["xm8"]), pair_side("xmref", units["xmref"])])
-    sinks = [("xm5p", 1, "vss")] + slots + [("xm5p", 1, "vss")]
     top, _ = drawing.device_row(sinks, top, near=MIRROR, shared=True)
 
     # place the output sources, class-AB mirrors and bias legs
