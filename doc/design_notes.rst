@@ -191,6 +191,79 @@ Trim step and mirror size trials
 
    The trim step only slides the held window between the margin at its top and the unity-gain frequency at its bottom. A repair must raise G / Cx. Sample 7 needs about 1.4 times the present value for 50 deg at its held code, because the mirror pole grows with G / Cx and the crossover only with its square root. That means a drawn mirror node near 92 fF a side instead of 130 fF, and the 51 fF that the wiring adds is the largest part that can go. A mirror row with shared diffusion is the next step.
 
+Shared-diffusion mirror and sink rows
+   The mirror and sink rows are now drawn with shared diffusion. Neighbouring unit fingers share a strip wherever their facing terminals are on one net, and neighbouring gates on one net share a poly bar and a single stub. ``tools/ota1_layout.py`` picks the order within each slot and the direction of each finger by dynamic programming, so the mirror row breaks only at the seven trim sources, which must stay off every other device, and beside the end dummies. The sink row breaks only beside its class-AB and reference taps. The mirror row shrank from 57 to 34 um. The channels of both rows now lie against their devices and their tie, the PMOS row moves below the sink row, and the mirror trunks run down through the rows inside the span of every mirror track. Each trunk is then 36 um long instead of 62 um, and no mirror track reaches out to the trunk column at the left edge.
+
+   ``tools/mirror_capacitance.py`` sums every extracted capacitor on a net and adds the zero-bias drain and source junctions of the kit's lv models from each device's as, ad, ps and pd. The junctions are an estimate at zero bias, and gate capacitance is left to the models. The table gives the joined extraction (``make extracted``) of commit 4d4b4dc and of the shared rows.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Commit 4d4b4dc
+        - Shared rows
+      * - Wiring of ``mirp``
+        - 55.5 fF
+        - 35.2 fF
+      * - Wiring of ``mirn``
+        - 58.6 fF
+        - 35.2 fF
+      * - Of it between ``mirp`` and ``mirn``
+        - 7.8 fF
+        - 7.4 fF
+      * - Of it from ``mirp`` and ``mirn`` to ``tail``
+        - 7.1 fF, 7.9 fF
+        - 5.1 fF, 5.6 fF
+      * - Junctions of each node
+        - 12.8 fF
+        - 10.6 fF
+
+   A node therefore carries 22 to 26 fF less, which takes the drawn mirror node from about 130 fF to about 106 fF, or G / Cx up by about 1.2 times. The schematic's junction sizes of the unit-finger devices were set to those that Magic reports for the shared rows. The tracks were also tried on a 0.6 um and a 1.0 um pitch in the shared rows, which gave 38.7 and 34.8 fF, so the 0.8 um pitch stays.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench and corner
+        - Commit 4d4b4dc
+        - Shared rows
+        - CPU, shared rows
+      * - ``ota1_loop`` tt
+        - 52.89 deg, 37.23 MHz
+        - 56.37 deg, 38.54 MHz
+        - 85 s
+      * - ``ota1_loop`` ss_cold
+        - 55.73 deg, 34.13 MHz
+        - 59.18 deg, 35.25 MHz
+        - 84 s
+      * - ``ota1_loop`` ff_hot
+        - 52.22 deg, 38.88 MHz
+        - 55.66 deg, 40.29 MHz
+        - 99 s
+      * - ``ota1_loop`` ff 1.08 V -20 C
+        - 49.38 deg, 44.29 MHz
+        - 52.74 deg, 46.08 MHz
+        - 97 s
+      * - ``ota1_loop`` tt, Magic's own netlist (``signoff/ota1.toml``)
+        - BASE_OTA1
+        - 54.85 deg, 37.98 MHz
+        - 163 s
+      * - ``ota1_loop`` tt, code 5 forced
+        - 19.35 deg, 49.51 MHz
+        - 20.95 deg, 53.98 MHz
+        - 78 s
+      * - ``ota1_loop`` ss_cold, code 5 forced
+        - BASE_SS5
+        - 20.11 deg, 52.03 MHz
+        - 81 s
+      * - ``keff`` tt, k_eff of ota1 at codes 4 and 6
+        - 0.850, 1.030
+        - 0.850094, 1.0297
+        - 61 s
+
+   Each ``ota1_loop`` figure is the phase margin of P1 hold, the worse configuration, and the lower unity-gain frequency, which is that of P2 integrate (``signoff sim signoff/huitrim.toml ota1_loop --corner CORNER``, joined extraction unless the row says otherwise, CPU from ``/usr/bin/time``). The nominal search holds code 4 at every corner. The forced codes come from the loop bench module with ``--code 5`` on the header of the same run. Both layouts are the drawing of the named commit and of the shared rows, each with its own extraction. The shared rows gain about 3.4 deg at code 4 and hold 50 deg at ff 1.08 V -20 C, which was the nominal circuit's miss. At code 5 they gain only 1 to 2 deg, because there the mirror pole is set mostly by 1 - k. k_eff does not move, and the ``keff_held`` (0.83 to 0.87) and ``keff_latch_code`` (above 1) rows still hold at tt.
+
+   Sample 7 cannot be compared sample for sample. The kit's mismatch draws follow the order of the instances in the netlist, and Magic writes the redrawn core in another order, so seed 7 is another circuit on the new netlist (its code 4 balances at 4.56 mV instead of 2.34 mV). Run alone on the header of seed 7 at ss_cold (``--sample-code``, joined extraction), the old netlist still holds code 4 at 43.44 deg and 40.85 MHz. The new netlist latches at code 6, shows no linear region at code 5 and holds code 3 at 73.69 deg and 25.38 MHz. The gain in G / Cx falls short of the 1.4 times that sample 7 needs, so the ss_cold misses of ``signoff/pending`` cannot be taken as cleared without a new ``make window-margin`` run.
+
 Production tester
 -----------------
 

@@ -20,12 +20,12 @@ The rows are placed from top to bottom in this order:
      - Devices
    * - Input pair
      - ``xm1p`` and ``xm1n`` in their own n-well (the pair's body is ``tail``), inside an n+ ring on ``tail`` and a p+ substrate ring on ``vss``
-   * - PMOS
-     - output sources and cascodes, class-AB mirrors, bias legs, tail source, CMFB reference diode
    * - Mirror
      - diodes ``xm3p``/``xm3n``, cross-coupled pair ``xmcp``/``xmcn`` and the fourteen trim units
    * - Sink
      - output sinks ``xm5p``/``xm5n``, class-AB taps ``xm8p``/``xm8n``, CMFB reference taps ``xmrefp``/``xmrefn``
+   * - PMOS
+     - output sources and cascodes, class-AB mirrors, bias legs, tail source, CMFB reference diode
    * - Cascode
      - output cascodes ``xm4p``/``xm4n``, reference cascode ``xmrefc``, NMOS bias diodes
    * - Switch
@@ -37,7 +37,7 @@ The rows are placed from top to bottom in this order:
    * - Loads
      - the four 57.7 um MIM load capacitors in two by two
 
-Every row has its well or substrate tie along its top, a Metal2 channel for the gates above the devices and one for the sources and drains below. A Metal1 stub runs straight from each terminal to its net's track. Nets that leave a channel run on vertical Metal3 trunks in a column at the left edge, where trunks that do not overlap in height share a place. The capacitors connect through Metal4 stubs to channels of their own. The ports are labelled on their trunks.
+Every row has its well or substrate tie along its top, a Metal2 channel for the gates above the devices and one for the sources and drains below. A Metal1 stub runs straight from each terminal to its net's track. Nets that leave a channel run on vertical Metal3 trunks in a column at the left edge, where trunks that do not overlap in height share a place. The mirror nodes are the exception, as described under Wiring. The capacitors connect through Metal4 stubs to channels of their own. The ports are labelled on their trunks.
 
 Ports
 -----
@@ -69,14 +69,14 @@ Matching
 
 The input pair is drawn as eight two-finger units (source, drain, source) in two rows, ``A B B A`` above ``B A A B``, with a dummy unit at each end of both rows. Its centroids coincide in both directions.
 
-The diode, cross-coupled and trim devices all use the 0.6u/0.3u unit finger, so the mirror ratio and the trim step are finger counts. The 42 fingers of both sides lie in one row, one finger a diffusion, with the p and n fingers of each kind alternating and each kind spread evenly along the row. A dummy finger on ``vss`` ends the row on both sides, so every active finger has the same neighbours. The sink row is built the same way from its 26 unit fingers.
+The diode, cross-coupled and trim devices all use the 0.6u/0.3u unit finger, so the mirror ratio and the trim step are finger counts. The 42 fingers of both sides lie in one row, with the p and n fingers of each kind alternating and each kind spread evenly along the row. A dummy finger on ``vss`` ends the row on both sides. Neighbouring fingers share a diffusion strip wherever their facing terminals are on one net, and neighbouring gates on one net share one poly bar and one contact. The script chooses the order within each p and n slot and the direction of each finger so that the row breaks as seldom as possible. Every trim unit keeps its source strip to itself, so the mirror row breaks only at the seven trim sources and beside the dummies. The sink row is built the same way from its 26 unit fingers and breaks only beside its class-AB and reference taps.
 
 The loads are placed in common centroid (``xclp0`` and ``xclp1`` on one diagonal, ``xcln0`` and ``xcln1`` on the other). The CMFB capacitors are mirrored about the middle of their row (``xcrpa xcrpb xcsp xcref xcsn xcrnb xcrna``).
 
 Wiring
 ------
 
-The mirror nodes set the second pole of the OTA. Their tracks therefore take the places next to the devices in every channel, with ``vss`` (``tail`` in the pair's channel) between them, and the gate channels take them in the opposite order from the source-drain channels, so that ``mirp`` and ``mirn`` see about the same wiring. Their trunks take the columns nearest the rows.
+The mirror nodes set the second pole of the OTA. Their tracks therefore take the places next to the devices in every channel, with ``vss`` (``tail`` in the pair's channel) between them, and the gate channels take them in the opposite order from the source-drain channels, so that ``mirp`` and ``mirn`` see about the same wiring. The mirror and sink rows lie directly below the input pair, their channels sit close against the devices and the tie, and the two mirror trunks run down through the rows, 1 um apart, inside the span of every mirror track. No mirror track therefore reaches out to the trunk column. ``python3 tools/mirror_capacitance.py build/layout/ota1_extracted.spice`` prints the extracted wiring and the zero-bias junction capacitance of both mirror nodes.
 
 The CMFB reference leg exists to keep the refresh kicks on ``cmref`` off the bias pin. In the PMOS row ``ibias`` therefore takes the tracks next to the devices with ``vdd`` beside it, on a shield track in the gate channel. The control node ``cmfb`` lies between ``cmref`` and ``vdd`` in the capacitor channel and next to the supply in the logic rows, away from the refresh nets. The trunks are 1.2 um apart because ``cmfb`` and ``outp`` share a long stretch of the column.
 
@@ -128,7 +128,7 @@ The figures below come from ``signoff run signoff/ota1.toml`` on commit 39e078f 
    * - Planted fault ``wide_trim_unit``
      - caught by LVS (``xmt4n`` W=0.6 in the schematic, W=0.7 in the layout)
 
-The phase margin limit is 50 deg, so the drawn core holds it with about 1 deg to spare at tt and ff_hot. In commit 39e078f the loop bench searched a fixed hold level for the CMFB control node, and at ss_cold the operating point of the extracted core fell back to a transient operating point, which is no DC solution. The bench now holds that node with a DC servo on the output common mode and refuses any fallback, and the extracted core then reads 54.47 deg at ss_cold. Its ``signoff run`` ends ``SIGNOFF PASS``.
+The phase margin limit is 50 deg, so the drawn core holds it with about 1 deg to spare at tt and ff_hot. The shared-diffusion mirror and sink rows drawn later cut the mirror wiring to 35.2 fF a node, and their figures are in the design notes. In commit 39e078f the loop bench searched a fixed hold level for the CMFB control node, and at ss_cold the operating point of the extracted core fell back to a transient operating point, which is no DC solution. The bench now holds that node with a DC servo on the output common mode and refuses any fallback, and the extracted core then reads 54.47 deg at ss_cold. Its ``signoff run`` ends ``SIGNOFF PASS``.
 
 In the modulator's configuration
 --------------------------------
@@ -162,4 +162,4 @@ The extracted wiring costs 12.7 deg of phase margin and 4 MHz of UGF at tt, and 
 Changes to the schematic
 ------------------------
 
-The estimated wire loads of ``cells/ota1.spice`` were removed, because the extraction replaces them, and LVS refuses ideal elements. No device or size was changed, and no device was added for LVS. The dummies of the layout have all their terminals on one net, so LVS drops them and they carry no current in the extracted netlist.
+The estimated wire loads of ``cells/ota1.spice`` were removed, because the extraction replaces them, and LVS refuses ideal elements. No device or size was changed, and no device was added for LVS. With the shared rows, the junction areas and perimeters of the unit-finger devices were set to those that Magic extracts. The dummies of the layout have all their terminals on one net, so LVS drops them and they carry no current in the extracted netlist.

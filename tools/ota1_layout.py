@@ -26,11 +26,11 @@ STRIP = 0.26
 VIA = 0.19
 ISLAND_GAP = 0.4
 PSD_GATE_ENCLOSURE = 0.3
+NWELL_ENCLOSURE = 0.31
 
 # A finger's own diffusion in a shared row reaches past its gate by more than Act.c (0.23) and
 # stops more than Gat.d (0.07) short of the next gate, so one finger of another width stays legal.
 OVERHANG = 0.27
-NWELL_ENCLOSURE = 0.31
 
 # routing pitches (um)
 TRACK = 0.28
@@ -287,16 +287,17 @@ class Drawing:
         right, found = draw(x, 0, items)
         gates = [terminal for terminal in found if terminal[0] == "g"]
         gate_nets = list(dict.fromkeys(net for _, net, _, _ in gates)) + [net for net in shield if net in (gate_near or near)]
-        # The shared rows carry the mirror nodes, so their tracks sit right against the devices and the tie to keep the stubs short.
-        gap = (0.4, 0.2, 0.1) if shared else (0.8, 0.9, -0.6)
+        # The shared rows carry the mirror nodes, so their channels sit right against the devices and
+        # the tie, which keeps the stubs short.
+        tie_gap, gate_gap, drain_gap = (0.4, 0.2, -0.1) if shared else (0.8, 0.9, 0.6)
         tie = top - 0.3
-        channel_top = tie - gap[0]
-        base = channel_top - len(gate_nets) * PITCH - gap[1] - highest
+        channel_top = tie - tie_gap
+        base = channel_top - len(gate_nets) * PITCH - gate_gap - highest
         right, terminals = (self.shared_row if shared else self.row)(x, base, items)
         self.tap_strip(x, right, tie, "vdd" if pmos else "vss", pmos)
         gate_near = near[::-1] if gate_near is None else gate_near
         self.channel([t for t in terminals if t[0] == "g"], channel_top, near=gate_near, above=True, shield=shield)
-        bottom = self.channel([t for t in terminals if t[0] == "sd"], base + gap[2], near=near)
+        bottom = self.channel([t for t in terminals if t[0] == "sd"], base - drain_gap, near=near)
         if pmos:
             self.box("nwell", x - NWELL_ENCLOSURE - 0.1, base - NWELL_ENCLOSURE - 0.1, right + NWELL_ENCLOSURE + 0.1, tie + 0.5)
         return bottom - 0.8, right
