@@ -244,7 +244,7 @@ Shared-diffusion mirror and sink rows
         - 52.74 deg, 46.08 MHz
         - 97 s
       * - ``ota1_loop`` tt, Magic's own netlist (``signoff/ota1.toml``)
-        - BASE_OTA1
+        - 51.61 deg, 36.69 MHz
         - 54.85 deg, 37.98 MHz
         - 163 s
       * - ``ota1_loop`` tt, code 5 forced
@@ -252,11 +252,11 @@ Shared-diffusion mirror and sink rows
         - 20.95 deg, 53.98 MHz
         - 78 s
       * - ``ota1_loop`` ss_cold, code 5 forced
-        - BASE_SS5
+        - 18.63 deg, 47.51 MHz
         - 20.11 deg, 52.03 MHz
         - 81 s
       * - ``keff`` tt, k_eff of ota1 at codes 4 and 6
-        - 0.850, 1.030
+        - 0.850094, 1.0297
         - 0.850094, 1.0297
         - 61 s
 
