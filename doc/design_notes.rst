@@ -264,6 +264,8 @@ Shared-diffusion mirror and sink rows
 
    Sample 7 cannot be compared sample for sample. The kit's mismatch draws follow the order of the instances in the netlist, and Magic writes the redrawn core in another order, so seed 7 is another circuit on the new netlist (its code 4 balances at 4.56 mV instead of 2.34 mV). Run alone on the header of seed 7 at ss_cold (``--sample-code``, joined extraction), the old netlist still holds code 4 at 43.44 deg and 40.85 MHz. The new netlist latches at code 6, shows no linear region at code 5 and holds code 3 at 73.69 deg and 25.38 MHz. The gain in G / Cx falls short of the 1.4 times that sample 7 needs, so the ss_cold misses of ``signoff/pending`` cannot be taken as cleared without a new ``make window-margin`` run.
 
+   Magic run on clipped windows of the shared-row drawing puts about 7 fF of the ``mirp`` wiring in the input pair's channels, 11 fF in the mirror row's gate channel with its poly bars, 9 fF in the mirror row's source-drain channel and 7 fF in the sink row's gate channel. Most of it goes to the substrate and ``vss``, so what is left scales with the length of the rows. A further cut of that size needs shorter rows, for example the mirror row folded into two half rows about one gate channel.
+
 Production tester
 -----------------
 
