@@ -357,7 +357,7 @@ class Drawing:
     # trunks
 
     def trunks(self, spine):
-        """One Metal3 trunk a net left of spine, sharing columns where the nets do not overlap in height."""
+        """One Metal3 trunk a net, left of spine except the two mirror trunks, sharing columns where the nets do not overlap in height."""
         points = defaultdict(list)
         for net, tracks in self.tracks.items():
             points[net] += [level for level, _, _ in tracks]
