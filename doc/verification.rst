@@ -30,17 +30,17 @@ Crossings of the corner ranges
      - 5.65 ns
      - 4.28 ns
    * - ``ota1_loop`` phase margin (at least 50 deg)
-     - 59.17 deg
-     - 49.38 deg, missed
-     - 52.15 deg
-     - 51.23 deg
-     - 56.68 deg
+     - 62.62 deg
+     - 52.74 deg
+     - 55.61 deg
+     - 54.70 deg
+     - 60.09 deg
    * - ``ota1_loop`` unity-gain frequency (at least 25 MHz)
-     - 28.2 MHz
-     - 44.3 MHz
-     - 38.5 MHz
-     - 39.8 MHz
-     - 33.2 MHz
+     - 29.0 MHz
+     - 46.1 MHz
+     - 39.9 MHz
+     - 41.3 MHz
+     - 34.2 MHz
    * - ``ota2_loop`` phase margin (at least 45 deg)
      - 69.33 deg
      - 62.66 deg
@@ -84,7 +84,7 @@ Crossings of the corner ranges
      - 0.663 mV
      - 0.607 mV
 
-The clock generator and the comparator hold their rows at every crossing (schematic with estimated wire loads, before the first OTA was drawn). The OTA, switch and k_eff rows were run on commit d1f5184, with the extracted first OTA (fingers joined, every coupling kept) and the schematic of every other cell. The first OTA misses its phase margin at ff 1.08 V -20 C by 0.6 deg, which is listed in ``signoff/pending`` as ``corners/ota1_margin_ff_cold``. Every other row holds at every crossing. The ``trim`` bench was run once at each crossing with two mismatch samples (``signoff sim ... trim --samples 2 -j 2`` on commit 78d8015, extracted first OTA), because its 60 samples at five crossings would cost about 2.5 core-hours. Both samples held code 4 everywhere, with code 5 the highest without hysteresis, both OTAs monostable and a gain of at least 62.4 dB, also at the gain conditions that ``signoff sim`` added to each crossing. The 60-sample runs at the crossings have not been made.
+The clock generator and the comparator hold their rows at every crossing (schematic with estimated wire loads, before the first OTA was drawn). The ``ota1_loop`` rows were run on commit 6e4b9ac, whose drawn first OTA has the shared-diffusion mirror and sink rows, and the ``ota2_loop``, switch and k_eff rows on commit d1f5184, with the earlier drawing. Both use the extracted first OTA (fingers joined, every coupling kept) and the schematic of every other cell. With the earlier drawing the first OTA read 49.38 deg at ff 1.08 V -20 C. Every row now holds at every crossing. The ``trim`` bench was run once at each crossing with two mismatch samples (``signoff sim ... trim --samples 2 -j 2`` on commit 78d8015, extracted first OTA), because its 60 samples at five crossings would cost about 2.5 core-hours. Both samples held code 4 everywhere, with code 5 the highest without hysteresis, both OTAs monostable and a gain of at least 62.4 dB, also at the gain conditions that ``signoff sim`` added to each crossing. The 60-sample runs at the crossings have not been made.
 
 Tester-length readings
 ----------------------
