@@ -22,14 +22,6 @@ xmpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.3u} ad={wp*0.3u} ps={2*(wp
 xmpc y c vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.3u} ad={wp*0.3u} ps={2*(wp+0.3u)} pd={2*(wp+0.3u)}
 .ends
 
-* Non-inverting delay. A long-channel inverter charges a MIM capacitor and
-* a short one squares the edge up.
-.subckt clockgen_delay vdd vss a y wn=0.3u wp=0.6u l=0.5u cw=5u
-xslow vdd vss a slow clockgen_inv wn={wn} wp={wp} l={l} $ sets the delay
-xcap slow vss cap_cmim w={cw} l=5u $ 5u is the shortest side
-xsharp vdd vss slow y clockgen_inv wn=1u wp=2u $ squares up the slow edge
-.ends
-
 .subckt clockgen vdd vss clk test d db p1 p1d p2 p2d i1 i1d i2 i2d dacp dacn
 
 * input buffers
@@ -43,17 +35,36 @@ xphase1 vdd vss phase1_n phase1 clockgen_inv wn=1u wp=2u $ fans out to two NANDs
 xloop2 vdd vss clock_n return1 phase2_n clockgen_nand2 wn=1u wp=1u $ drives one inverter
 xphase2 vdd vss phase2_n phase2 clockgen_inv wn=1u wp=2u $ fans out to two NANDs and a delay cell
 
-* delayed phases
-xlate1 vdd vss phase1 phase1_late clockgen_delay wn=0.3u wp=2.2u l=1u cw=5u $ fall 0.7 ns at ff_hot to 1.3 ns at ss_cold, L 1u narrows the corner spread
-xlate2 vdd vss phase2 phase2_late clockgen_delay wn=0.3u wp=2.2u l=1u cw=5u $ as xlate1
+* Delayed phases. Each delay is a chain of long-channel inverters that
+* load one another, so every edge stays under about 0.6 ns and no slow ramp
+* drives a fast stage. A MIM capacitor ramp here let ngspice step over the
+* squaring threshold and the whole chain behind it, and Newton diverged.
+xlate1a vdd vss phase1 late1a clockgen_inv wn=0.3u wp=0.6u l=0.8u $ L 0.8u gives about 0.3 ns a stage with edges near 0.5 ns
+xlate1b vdd vss late1a late1b clockgen_inv wn=0.3u wp=0.6u l=0.8u $ as xlate1a
+xlate1c vdd vss late1b late1c clockgen_inv wn=0.3u wp=0.6u l=0.8u $ as xlate1a
+xlate1d vdd vss late1c phase1_late clockgen_inv wn=1u wp=2u $ drives four gates and the hold chain
+xlate2a vdd vss phase2 late2a clockgen_inv wn=0.3u wp=0.6u l=0.8u $ as xlate1a
+xlate2b vdd vss late2a late2b clockgen_inv wn=0.3u wp=0.6u l=0.8u $ as xlate1a
+xlate2c vdd vss late2b late2c clockgen_inv wn=0.3u wp=0.6u l=0.8u $ as xlate1a
+xlate2d vdd vss late2c phase2_late clockgen_inv wn=1u wp=2u $ as xlate1d
 
-* Close the loop a hold delay after the delayed phase falls. The DAC select
-* gates then turn off more than 1 ns before the next phase turns on at
+* Close the loop a hold time after the delayed phase falls, so the DAC
+* select gates turn off more than 1 ns before the next phase turns on at
 * ff_hot, counted at 10% of the supply.
-xhold1 vdd vss phase1_late hold1 clockgen_delay wn=0.3u wp=0.6u l=1u cw=10u $ L 1u into 75 fF, about 2.5 ns at ff_hot
-xreturn1 vdd vss hold1 return1 clockgen_inv wn=0.5u wp=1u $ restores the slow edge
-xhold2 vdd vss phase2_late hold2 clockgen_delay wn=0.3u wp=0.6u l=1u cw=10u $ as xhold1
-xreturn2 vdd vss hold2 return2 clockgen_inv wn=0.5u wp=1u $ restores the slow edge
+xhold1a vdd vss phase1_late hold1a clockgen_inv wn=0.3u wp=0.6u l=0.8u $ as xlate1a, seven stages give about 2.1 ns at ff_hot
+xhold1b vdd vss hold1a hold1b clockgen_inv wn=0.3u wp=0.6u l=0.8u $ as xlate1a
+xhold1c vdd vss hold1b hold1c clockgen_inv wn=0.3u wp=0.6u l=0.8u $ as xlate1a
+xhold1d vdd vss hold1c hold1d clockgen_inv wn=0.3u wp=0.6u l=0.8u $ as xlate1a
+xhold1e vdd vss hold1d hold1e clockgen_inv wn=0.3u wp=0.6u l=0.8u $ as xlate1a
+xhold1f vdd vss hold1e hold1f clockgen_inv wn=0.3u wp=0.6u l=0.8u $ as xlate1a
+xhold1g vdd vss hold1f return1 clockgen_inv wn=0.3u wp=0.6u l=0.8u $ as xlate1a, drives one NAND input
+xhold2a vdd vss phase2_late hold2a clockgen_inv wn=0.3u wp=0.6u l=0.8u $ as xhold1a
+xhold2b vdd vss hold2a hold2b clockgen_inv wn=0.3u wp=0.6u l=0.8u $ as xlate1a
+xhold2c vdd vss hold2b hold2c clockgen_inv wn=0.3u wp=0.6u l=0.8u $ as xlate1a
+xhold2d vdd vss hold2c hold2d clockgen_inv wn=0.3u wp=0.6u l=0.8u $ as xlate1a
+xhold2e vdd vss hold2d hold2e clockgen_inv wn=0.3u wp=0.6u l=0.8u $ as xlate1a
+xhold2f vdd vss hold2e hold2f clockgen_inv wn=0.3u wp=0.6u l=0.8u $ as xlate1a
+xhold2g vdd vss hold2f return2 clockgen_inv wn=0.3u wp=0.6u l=0.8u $ as xhold1g
 
 * Ungated phases, 0.2 pF each. A NAND with one input tied high keeps their
 * delay equal to that of the gated copies.
