@@ -31,22 +31,22 @@ xtest vdd vss test test_n clockgen_inv wn=0.3u wp=0.6u $ static input
 
 * non-overlap loop on the delayed phases
 xloop1 vdd vss clock return2 phase1_n clockgen_nand2 wn=1u wp=1u $ drives one inverter
-xphase1 vdd vss phase1_n phase1 clockgen_inv wn=1u wp=2u $ fans out to two NANDs and a delay cell
+xphase1 vdd vss phase1_n phase1 clockgen_inv wn=1u wp=2u $ fans out to two NANDs and a delay chain
 xloop2 vdd vss clock_n return1 phase2_n clockgen_nand2 wn=1u wp=1u $ drives one inverter
-xphase2 vdd vss phase2_n phase2 clockgen_inv wn=1u wp=2u $ fans out to two NANDs and a delay cell
+xphase2 vdd vss phase2_n phase2 clockgen_inv wn=1u wp=2u $ fans out to two NANDs and a delay chain
 
 * Delayed phases. Each delay is a chain of long-channel inverters that
 * load one another, so every edge stays under about 0.6 ns and no slow ramp
 * drives a fast stage. A MIM capacitor ramp here let ngspice step over the
 * squaring threshold and the whole chain behind it, and Newton diverged.
-xlate1a vdd vss phase1 late1a clockgen_inv wn=0.3u wp=0.6u l=0.8u $ L 0.8u gives about 0.3 ns a stage with edges near 0.5 ns
+xlate1a vdd vss phase1 late1a clockgen_inv wn=0.3u wp=0.6u l=0.8u $ L 0.8u gives about 0.3 ns a stage with edges near 0.5 ns at every corner
 xlate1b vdd vss late1a late1b clockgen_inv wn=0.3u wp=0.6u l=0.8u $ as xlate1a
 xlate1c vdd vss late1b late1c clockgen_inv wn=0.3u wp=0.6u l=0.8u $ as xlate1a
-xlate1d vdd vss late1c phase1_late clockgen_inv wn=1u wp=2u $ drives four gates and the hold chain
+xlate1d vdd vss late1c phase1_late clockgen_inv wn=1u wp=2u $ drives two NANDs and the hold chain
 xlate2a vdd vss phase2 late2a clockgen_inv wn=0.3u wp=0.6u l=0.8u $ as xlate1a
 xlate2b vdd vss late2a late2b clockgen_inv wn=0.3u wp=0.6u l=0.8u $ as xlate1a
 xlate2c vdd vss late2b late2c clockgen_inv wn=0.3u wp=0.6u l=0.8u $ as xlate1a
-xlate2d vdd vss late2c phase2_late clockgen_inv wn=1u wp=2u $ as xlate1d
+xlate2d vdd vss late2c phase2_late clockgen_inv wn=1u wp=2u $ drives four NANDs and the hold chain, P2D 0.1 ns after P1D
 
 * Close the loop a hold time after the delayed phase falls, so the DAC
 * select gates turn off more than 1 ns before the next phase turns on at

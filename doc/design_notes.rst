@@ -21,6 +21,88 @@ P1D and P2D fell up to 2.1 ns late at ss_cold
 Delayed phases overlapped the next phase at ff_hot
    With the loop closed directly on the delayed phases, the gap at ff_hot was -0.2 ns at the 10 % points, because the output drivers of P2D and the DAC select lag the internal nodes that close the loop. A hold delay in the loop return gives 2.3 ns at ff_hot.
 
+Transient runs stalled after a clock edge, named at the bias pad
+   Full modulator and tone runs stopped with "timestep too small" 4 to 6 ns after a clock edge, at trtol 50, at trtol 20 and at the default. The tone run at tt stopped 8.304 us in, and in the whole run of commit ad4ea89 the ss_cold modulator run at 0 V stopped 34.4 us in, at the same instant when it was repeated alone. With ``set ngdebug`` every retry reported NaN at the deck's first free node (``ibias_pad``, the first pad diode or ``refp``), which moves by only 1 to 2 uV a cycle, so the named node was not the cause. Feeding the bias pin through the kit's analog pad network did not remove the stall either.
+
+   The cause was the hold delay. Its long-channel inverter charged 75 fF of MIM, and the last accepted step (0.63 ns in the tone run) was taken while that ramp approached the squaring inverter. The next step then had to cover the hold output, the return inverter, the NAND loop, the next phase, its drivers and the comparator clock at once. Newton diverged to NaN there, and every shorter retry started from that iterate. The late-phase delay had the same kind of ramp (37.5 fF) in front of the P1D, I1D and DAC select drivers.
+
+   Both delays are now chains of long-channel inverters (0.3u/0.6u, L 0.8u) that load one another, so every edge inside them lasts 0.3 to 0.6 ns and no slow ramp drives a fast stage. The late-phase delay is three such stages and a 1u/2u output inverter. The hold delay is seven stages, which also take the place of the return inverter. The MIM capacitors are gone, so the delays no longer follow the capacitor corner. The ss_cold run at 0 V now completes, and the figures below come from ``signoff sim signoff/huitrim.toml modulator --at vin=0`` on commit 7294e64 (extracted first OTA, default trtol).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Density
+        - Power
+        - cm1 error
+        - cm2 error
+        - cm1 dip
+        - ota2 input CM
+        - Points a cycle
+        - ngspice CPU
+      * - tt
+        - 0.5000
+        - 250.39 uW
+        - 1.96 mV
+        - 0.92 mV
+        - 1.20 mV
+        - 0.2015 V
+        - 392.9
+        - 1578.5 s
+      * - ss_cold
+        - 0.5000
+        - 200.79 uW
+        - 2.42 mV
+        - 1.43 mV
+        - 3.11 mV
+        - 0.1997 V
+        - 392.1
+        - 1631.5 s
+
+   The ``clockgen`` bench gives the following on the same commit (schematic). The non-overlap is about 1 ns shorter than with the capacitor delays (2.90 ns at tt before), because the hold chain is shorter, and the delayed phases spread less over the corners.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Condition
+        - Non-overlap
+        - P1D and P2D fall delay
+        - Power
+      * - tt
+        - 1.894 ns
+        - 1.097 to 1.158 ns
+        - 30.7 uW
+      * - ss_cold
+        - 2.079 ns
+        - 1.313 to 1.402 ns
+        - 24.7 uW
+      * - ff_hot
+        - 1.853 ns
+        - 1.015 to 1.061 ns
+        - 38.2 uW
+      * - ss 1.08 V 85 C
+        - 2.758 ns
+        - 1.619 to 1.712 ns
+        - 24.7 uW
+      * - ff 1.08 V -20 C
+        - 1.735 ns
+        - 1.040 to 1.104 ns
+        - 24.9 uW
+      * - tt 1.32 V
+        - 1.684 ns
+        - 0.961 to 1.012 ns
+        - 37.2 uW
+      * - ss, bcs passives
+        - 2.079 ns
+        - 1.313 to 1.402 ns
+        - 24.7 uW
+      * - ff, wcs passives
+        - 1.853 ns
+        - 1.015 to 1.061 ns
+        - 38.2 uW
+
+   On the same commit the ``switches`` bench reads 47.98 ppm with a common-mode lag of 88.9 ppm at ss_cold, and the ``comparator`` bench 4.52 ns at tt. With trtol 50 in the decks, all nine modulator runs and the tone run at tt complete as well (see the cost note under Benches).
+
 Integrators
 -----------
 
@@ -39,14 +121,97 @@ Settling read during the switch edge
 ngspice stalled on the bias pin
    With the 10 uA bias source tied straight to the bias diode, the modulator runs stopped with "timestep too small" at node ibias about 6 ns after a falling clock edge, when P2 closes. The benches feed the pin as a pad does, through 1 pF and 1 kOhm, but the ss_cold runs at -0.16 and +0.16 V still stopped 26 and 51 us in. The cause was the CMFB refresh, whose capacitors were charged from the tail mirror's gate and kicked it at every phase. The CMFB now charges from a reference leg of its own, decoupled by 0.5 pF of MIM, and both ss_cold runs complete (0.2969 and 0.7031, schematic). Looser transient tolerances (trtol 50, chgtol 3e-13) still stalled there in full runs of the first-cut cells, so the modulator stays at reltol 3e-4.
 
+Cost of the modulator and tone runs
+   The inverter-chain delays of the clock generator did not make a run cheaper by themselves. At the default trtol a modulator run at 0 V took 392 time points a cycle against 361 with the capacitor delays, 87 to 89 % of them within 10 ns of a clock edge, and 1579 s (tt) and 1632 s (ss_cold) of ngspice CPU. About 170 points follow each clock edge, in bursts at the phase edges, at the delayed phase edges and at the next phase 4 to 5 ns later.
+
+   With the stall removed, the modulator and tone decks were run at trtol 50 (``signoff sim`` of each corner and input on commit 7294e64 with trtol 50 set in both decks, extracted first OTA). Every run completed with 145 to 147 points a cycle and about half the CPU, and the densities agree with the default runs within one decision in 256. At ss_cold 0 V the idle pattern sits two decisions out of phase against the default. The decks now take trtol 50. A run still takes 12 to 14 minutes of CPU on a loaded machine, against the 8-minute target.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Input
+        - trtol
+        - Density
+        - Points a cycle
+        - ngspice CPU
+      * - tt
+        - 0 V
+        - default
+        - 0.5000
+        - 392.9
+        - 1578.5 s
+      * - ss_cold
+        - 0 V
+        - default
+        - 0.5000
+        - 392.1
+        - 1631.5 s
+      * - tt
+        - -0.16 V
+        - 50
+        - 0.2969
+        - 144.8
+        - 795.7 s
+      * - tt
+        - 0 V
+        - 50
+        - 0.5000
+        - 146.8
+        - 736.8 s
+      * - tt
+        - +0.16 V
+        - 50
+        - 0.7031
+        - 145.3
+        - 841.7 s
+      * - ss_cold
+        - -0.16 V
+        - 50
+        - 0.2930
+        - 145.1
+        - 701.3 s
+      * - ss_cold
+        - 0 V
+        - 50
+        - 0.5000
+        - 146.9
+        - 697.5 s
+      * - ss_cold
+        - +0.16 V
+        - 50
+        - 0.7031
+        - 145.4
+        - 787.9 s
+      * - ff_hot
+        - -0.16 V
+        - 50
+        - 0.2969
+        - 145.5
+        - 808.7 s
+      * - ff_hot
+        - 0 V
+        - 50
+        - 0.5000
+        - 146.9
+        - 841.4 s
+      * - ff_hot
+        - +0.16 V
+        - 50
+        - 0.6992
+        - 145.5
+        - 813.4 s
+
+   The tone run at tt and trtol 50 reads 0.2029 V with 145.5 points a cycle in 933.8 s, against 0.2028 V in 1844 s at the default with the capacitor delays (whole run of commit ad4ea89).
+
+Switch bench stalls in the supply ramp at tt
+   ``signoff sim signoff/huitrim.toml switches --corner tt`` stops with "timestep too small" 117.5 ns into the supply ramp, where the supply stands at 0.14 V (node ``vdd#branch`` or ``viovdd#branch``). It stops at the same instant on commit e673fe1 with the capacitor delays, so the clock generator is not the cause. The deck tightens reltol to 1e-5 and vntol to 1e-8. The switch rows are judged at ss_cold, where the bench completes. The cause has not been found.
+
 Loop bench hold search diverged
    With cascoded sinks and sources the output common mode moves about 2000 times as far as the held control node, so the secant step of a 1 mV probe railed both outputs and then jumped far outside the supply. The bench now brackets the hold level, widening from 20 mV up to six times, and bisects up to 24 times to 1 mV, and it fails if either search ends without an answer.
 
 Operating point of ota2 at ss_cold
    With the control node held at a fixed level, gmin and source stepping failed at ss_cold and ngspice fell back on a transient operating point, which is no DC solution (summing nodes at 0.33 V against their 0.2 V holds, outputs near 0.55 V whatever the hold). The bisection of the hold level chased that jump and ended 124 mV off. A DC sweep of the hold shows a smooth curve with the settled output common mode at about 0.663 V, so the circuit has one solution there and only the fixed-hold operating point is ill-conditioned, because the output common mode moves about 200 mV per mV of hold. The loop bench now drives the hold from a DC servo on the output common mode (gain 1000, behind a 1 F capacitor so that the AC loop stays broken at the control node), refuses any deck whose log shows the transient fallback, and checks the operating point against the settled output common mode to 1 mV. The servo and a swept fixed hold give the same margin (53.41 and 53.43 deg, ota2 P1 hold at ss_cold, schematic). ``ota2_loop`` now reads 53.43 deg at ss_cold, 48.76 deg at tt and 45.37 deg at ff_hot (``signoff sim`` of each corner, schematic).
-
-Tone run stalls after a clock edge, named at the bias pad
-   The tone run at tt stops with "timestep too small" at node ibias_pad 8.304 us in, 4.14 ns after the rising clock edge of cycle 34. With ``set ngdebug`` every retry reports that node as NaN. The pad itself moves by only 1 to 2 uV a cycle, and with pad diodes in front of it the error names the first diode instead, so ngspice names the deck's first free node and not the cause. The last accepted step (0.63 ns) was taken while the slow node of the clock generator's hold delay ``xhold2`` ramped towards its squaring inverter, and the next step had to cover the whole chain that follows (hold output, return inverter, NAND loop, phase 1, the P1 and I1 drivers and the comparator clock). Newton diverged to NaN there and ngspice retried every shorter step from that NaN iterate. Five more full runs stopped the same way 4 to 6 ns after a clock edge, at trtol 50, at trtol 20 and at the default. The benches now feed the bias pin through the kit's analog pad network (primary and secondary diodes and a 584 Ohm rppd), which a real pad has, but the stall is not removed by it. In the whole run of commit ad4ea89, with the extracted first OTA, the tone run completed (0.2028 V) while the ss_cold modulator run at 0 V stopped the same way 34.4 us in, named at node refp. Repeated alone, that run stops at the same instant, so the divergence is deterministic for one deck, but it depends on where the steps fall rather than on one circuit state. The repair left to try is in the clock generator: a hold delay built from active stages, so that the step stays short up to the chain's switching. The ss_cold rows at 0 V stay listed.
 
 First OTA
 ---------
