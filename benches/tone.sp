@@ -12,10 +12,11 @@ Huitrim modulator, band-edge tone
 .param period=200n
 
 * relaxed tolerance
-* trtol 50 cuts the time points a cycle by more than half and leaves the densities where the
-* default puts them. Keep slow ramps out of the clock generator's fast stages, because a step
+* trtol 50 cuts the time points a cycle by more than half and moves a density by at most one
+* decision in 256. Keep slow ramps out of the clock generator's fast stages, because a step
 * over one let Newton diverge to NaN, and ngspice then stopped with "timestep too small" at the
-* bias pad, the deck's first free node.
+* bias pad, the deck's first free node. trtol 20 still stopped once on a clock edge, so run
+* every corner again after a change to the circuit or this deck.
 .option reltol=3e-4 trtol=50
 
 * supply and bias

@@ -24,7 +24,7 @@ Delayed phases overlapped the next phase at ff_hot
 Transient runs stalled after a clock edge, named at the bias pad
    Full modulator and tone runs stopped with "timestep too small" 4 to 6 ns after a clock edge, at trtol 50, at trtol 20 and at the default. The tone run at tt stopped 8.304 us in, and in the whole run of commit ad4ea89 the ss_cold modulator run at 0 V stopped 34.4 us in, at the same instant when it was repeated alone. With ``set ngdebug`` every retry reported NaN at the deck's first free node (``ibias_pad``, the first pad diode or ``refp``), which moves by only 1 to 2 uV a cycle, so the named node was not the cause. Feeding the bias pin through the kit's analog pad network did not remove the stall either.
 
-   The cause was the hold delay. Its long-channel inverter charged 75 fF of MIM, and the last accepted step (0.63 ns in the tone run) was taken while that ramp approached the squaring inverter. The next step then had to cover the hold output, the return inverter, the NAND loop, the next phase, its drivers and the comparator clock at once. Newton diverged to NaN there, and every shorter retry started from that iterate. The late-phase delay had the same kind of ramp (37.5 fF) in front of the P1D, I1D and DAC select drivers.
+   The cause was the hold delay. Its long-channel inverter charged 75 fF of MIM, and the last accepted step (0.63 ns in the tone run) was taken while that ramp approached the squaring inverter. The next step then had to cover the hold output, the return inverter, the NAND loop, the next phase, its drivers and the comparator clock at once. Newton diverged to NaN there, and every shorter retry started from that iterate. The late-phase delay had the same kind of ramp (37.5 fF) in front of the delayed-phase and DAC select drivers.
 
    Both delays are now chains of long-channel inverters (0.3u/0.6u, L 0.8u) that load one another, so every edge inside them lasts 0.3 to 0.6 ns and no slow ramp drives a fast stage. The late-phase delay is three such stages and a 1u/2u output inverter. The hold delay is seven stages, which also take the place of the return inverter. The MIM capacitors are gone, so the delays no longer follow the capacitor corner. The ss_cold run at 0 V now completes, and the figures below come from ``signoff sim signoff/huitrim.toml modulator --at vin=0`` on commit 7294e64 (extracted first OTA, default trtol).
 
@@ -124,7 +124,7 @@ ngspice stalled on the bias pin
 Cost of the modulator and tone runs
    The inverter-chain delays of the clock generator did not make a run cheaper by themselves. At the default trtol a modulator run at 0 V took 392 time points a cycle against 361 with the capacitor delays, 87 to 89 % of them within 10 ns of a clock edge, and 1579 s (tt) and 1632 s (ss_cold) of ngspice CPU. About 170 points follow each clock edge, in bursts at the phase edges, at the delayed phase edges and at the next phase 4 to 5 ns later.
 
-   With the stall removed, the modulator and tone decks were run at trtol 50 (``signoff sim`` of each corner and input on commit 7294e64 with trtol 50 set in both decks, extracted first OTA). Every run completed with 145 to 147 points a cycle and about half the CPU, and the densities agree with the default runs within one decision in 256. At ss_cold 0 V the idle pattern sits two decisions out of phase against the default. The decks now take trtol 50. A run still takes 12 to 14 minutes of CPU on a loaded machine, against the 8-minute target.
+   With the stall removed, the modulator and tone decks were run at trtol 50 (``signoff sim`` of each corner and input on commit 7294e64 with trtol 50 set in both decks, extracted first OTA). Every run completed with 145 to 147 points a cycle and about half the CPU. Against the default runs the densities at 0 V are unchanged and the one at ss_cold -0.16 V is one decision in 256 lower (0.2930 against 0.2969), well inside its row. At ss_cold 0 V the idle pattern sits two decisions out of phase, and the x1 common-mode dip at ss_cold -0.16 V reads 7.79 mV against 5.67 mV. The decks now take trtol 50. A run still takes 12 to 14 minutes of CPU on a loaded machine, against the 8-minute target.
 
    .. list-table::
       :header-rows: 1
@@ -147,6 +147,12 @@ Cost of the modulator and tone runs
         - 0.5000
         - 392.1
         - 1631.5 s
+      * - ss_cold
+        - -0.16 V
+        - default
+        - 0.2969
+        - 383.0
+        - 1675.2 s
       * - tt
         - -0.16 V
         - 50
@@ -201,6 +207,8 @@ Cost of the modulator and tone runs
         - 0.6992
         - 145.5
         - 813.4 s
+
+   A run at trtol 20 (ss_cold, -0.16 V, same commit) stopped with "timestep too small" at node ``refp`` at 1.9 us, exactly on the rising clock edge of the third cycle. A stall at a clock edge is therefore still possible at some trtol, and the trtol 50 runs complete because of where their steps fall, which any change to the circuit or the deck can move. Rerun all nine modulator runs and the tone run after such a change.
 
    The tone run at tt and trtol 50 reads 0.2029 V with 145.5 points a cycle in 933.8 s, against 0.2028 V in 1844 s at the default with the capacitor delays (whole run of commit ad4ea89).
 
