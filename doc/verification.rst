@@ -18,11 +18,11 @@ Crossings of the corner ranges
      - ss, bcs passives
      - ff, wcs passives
    * - ``clockgen`` non-overlap (at least 1 ns)
-     - 4.75 ns
-     - 2.50 ns
-     - 2.49 ns
-     - 3.36 ns
-     - 2.77 ns
+     - 2.76 ns
+     - 1.74 ns
+     - 1.68 ns
+     - 2.08 ns
+     - 1.85 ns
    * - ``comparator`` decision for 1 mV (at most 20 ns)
      - 6.53 ns
      - 4.29 ns
@@ -84,7 +84,7 @@ Crossings of the corner ranges
      - 0.663 mV
      - 0.607 mV
 
-The clock generator and the comparator hold their rows at every crossing (schematic with estimated wire loads, before the first OTA was drawn). The ``ota1_loop`` rows were run on commit 6e4b9ac, whose drawn first OTA has the shared-diffusion mirror and sink rows, and the ``ota2_loop``, switch and k_eff rows on commit d1f5184, with the earlier drawing. Both use the extracted first OTA (fingers joined, every coupling kept) and the schematic of every other cell. With the earlier drawing the first OTA read 49.38 deg at ff 1.08 V -20 C. Every row now holds at every crossing. The ``trim`` bench was run once at each crossing with two mismatch samples (``signoff sim ... trim --samples 2 -j 2`` on commit 78d8015, extracted first OTA), because its 60 samples at five crossings would cost about 2.5 core-hours. Both samples held code 4 everywhere, with code 5 the highest without hysteresis, both OTAs monostable and a gain of at least 62.4 dB, also at the gain conditions that ``signoff sim`` added to each crossing. The 60-sample runs at the crossings have not been made.
+The clock generator holds its row at every crossing with its inverter-chain delays (commit 7294e64, schematic), and the comparator holds its row there too (schematic with estimated wire loads, before the first OTA was drawn). The ``ota1_loop`` rows were run on commit 6e4b9ac, whose drawn first OTA has the shared-diffusion mirror and sink rows, and the ``ota2_loop``, switch and k_eff rows on commit d1f5184, with the earlier drawing. Both use the extracted first OTA (fingers joined, every coupling kept) and the schematic of every other cell. With the earlier drawing the first OTA read 49.38 deg at ff 1.08 V -20 C. Every row now holds at every crossing. The ``trim`` bench was run once at each crossing with two mismatch samples (``signoff sim ... trim --samples 2 -j 2`` on commit 78d8015, extracted first OTA), because its 60 samples at five crossings would cost about 2.5 core-hours. Both samples held code 4 everywhere, with code 5 the highest without hysteresis, both OTAs monostable and a gain of at least 62.4 dB, also at the gain conditions that ``signoff sim`` added to each crossing. The 60-sample runs at the crossings have not been made.
 
 Tester-length readings
 ----------------------
