@@ -133,17 +133,9 @@ class Drawing:
         right = x + fingers * pitch + 2 * CONTACT_ENCLOSURE + CONTACT
         top = y + width
         self.box("activ", x, y, right, top)
-        count = max(1, int((width - 2 * CONTACT_ENCLOSURE + CONTACT_SPACE) / (CONTACT + CONTACT_SPACE) + 1e-6))
-        span = count * CONTACT + (count - 1) * CONTACT_SPACE
-        first = snap(y + (width - span) / 2)
         terminals = []
         for strip in range(fingers + 1):
-            left = x + CONTACT_ENCLOSURE + strip * pitch
-            for index in range(count):
-                bottom = first + index * (CONTACT + CONTACT_SPACE)
-                self.box("cont", left, bottom, left + CONTACT, bottom + CONTACT)
-            centre = left + CONTACT / 2
-            self.box("m1", centre - STRIP / 2, y, centre + STRIP / 2, first + span + 0.05)
+            centre = self.contact_strip(x + CONTACT_ENCLOSURE + strip * pitch, y, width)
             terminals.append(("sd", source if strip % 2 == 0 else drain, centre, y))
         for finger in range(fingers):
             left = x + CONTACT_ENCLOSURE + CONTACT + CONTACT_TO_GATE + finger * pitch
@@ -198,18 +190,21 @@ class Drawing:
         # contact every strip, as tall as the narrower finger beside it allows
         for index, net in enumerate(strips):
             beside = [fingers[i][0].finger for i in (index - 1, index) if 0 <= i < len(fingers)]
-            width = min(beside)
-            count = max(1, int((width - 2 * CONTACT_ENCLOSURE + CONTACT_SPACE) / (CONTACT + CONTACT_SPACE) + 1e-6))
-            span = count * CONTACT + (count - 1) * CONTACT_SPACE
-            first = snap(y + (width - span) / 2)
-            left = x + CONTACT_ENCLOSURE + index * pitch
-            for row in range(count):
-                bottom = first + row * (CONTACT + CONTACT_SPACE)
-                self.box("cont", left, bottom, left + CONTACT, bottom + CONTACT)
-            centre = left + CONTACT / 2
-            self.box("m1", centre - STRIP / 2, y, centre + STRIP / 2, first + span + 0.05)
+            centre = self.contact_strip(x + CONTACT_ENCLOSURE + index * pitch, y, min(beside))
             terminals.append(("sd", net, centre, y))
         return len(fingers) * pitch + 2 * CONTACT_ENCLOSURE + CONTACT, terminals
+
+    def contact_strip(self, left, y, width):
+        """Contacts and a metal 1 strip across a diffusion of the given width; returns the strip's centre."""
+        count = max(1, int((width - 2 * CONTACT_ENCLOSURE + CONTACT_SPACE) / (CONTACT + CONTACT_SPACE) + 1e-6))
+        span = count * CONTACT + (count - 1) * CONTACT_SPACE
+        first = snap(y + (width - span) / 2)
+        for row in range(count):
+            bottom = first + row * (CONTACT + CONTACT_SPACE)
+            self.box("cont", left, bottom, left + CONTACT, bottom + CONTACT)
+        centre = left + CONTACT / 2
+        self.box("m1", centre - STRIP / 2, y, centre + STRIP / 2, first + span + 0.05)
+        return centre
 
     def shared_row(self, x, y, items):
         """Unit fingers left to right, neighbours on one net sharing a strip. Items as for row, one finger each."""
