@@ -121,3 +121,31 @@ Phase margin over mismatch
      - 7
 
 Every sample held at code 5 misses 50 deg at ss_cold. The nominal circuit's code 5 has k_eff 0.94 and 26.7 deg at tt, and the margin falls as k approaches 1 because the mirror pole, (1 - k) gm3 / Cx, falls towards the unity-gain frequency while the gain rises. The other 25 samples settled with one output railed by their offset, so their figures are not valid. The bench now resets the n-side summing node to a level that follows the differential output. Rerun that way, sample 41 (code 4) reads 49.1 deg and sample 7 (code 5) 30.4 deg. The ff_hot half of the run failed in every sample on the balance check of the P2 operating point, a fault of the bench's summing-node servo (behind 1 GOhm) that has since been fixed. The whole run has not been repeated with these fixes. The shortfall is listed in ``signoff/pending`` as ``review/window_top_margin``.
+
+The run was repeated at ss_cold on commit 6e4b9ac, with the drawn first OTA (shared-diffusion mirror and sink rows, extracted, fingers joined). It took 5,993 s of CPU. Every sample's settle stayed balanced and gave a figure. Note that a redrawn core draws different mismatch for the same seed, because Magic writes the devices in another order, so sample numbers do not match those of the schematic run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Held code
+     - Samples
+     - Lowest margin
+     - Below 50 deg
+     - Lowest unity-gain frequency
+   * - 3
+     - 9
+     - 72.9 deg
+     - 0
+     - 21.1 MHz (sample 35)
+   * - 4
+     - 50
+     - 24.3 deg (sample 34)
+     - 11
+     - 21.9 MHz (sample 5)
+   * - 5
+     - 1
+     - 31.7 deg (sample 18)
+     - 1
+     - 46.7 MHz
+
+Twelve of the 60 samples miss 50 deg at their held code, and ten read a unity-gain frequency below 25 MHz, seven of them held at code 3 and three at code 4. The held window is therefore too wide for this compensation at both of its ends: the top costs margin and the bottom costs bandwidth. Both are listed in ``signoff/pending`` as ``review/window_top_margin``. The ff_hot half has not been repeated.
