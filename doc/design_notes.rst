@@ -210,6 +210,8 @@ Cost of the modulator and tone runs
 
    A run at trtol 20 (ss_cold, -0.16 V, same commit) stopped with "timestep too small" at node ``refp`` at 1.9 us, exactly on the rising clock edge of the third cycle. A stall at a clock edge is therefore still possible at some trtol, and the trtol 50 runs complete because of where their steps fall, which any change to the circuit or the deck can move. Rerun all nine modulator runs and the tone run after such a change.
 
+   The whole run of commit 08f0423, whose first OTA has the shared-diffusion drawing, showed the same risk at trtol 50. The tt run at -0.16 V stopped with "timestep too small" at 10.7 us, on the breakpoint that starts a rising clock edge, after 1313 Newton iterations at that time point, and with ``set ngdebug`` ngspice reports node ``ibias_pad`` as NaN. Repeated alone on the same deck it stops at the same instant, while the same deck at the default trtol runs past it to 12 us. The other eight runs of that check completed. The repair left to try is at the device that first turns NaN, which ngspice does not name. Its rows stay listed.
+
    The tone run at tt and trtol 50 reads 0.2029 V with 145.5 points a cycle in 933.8 s, against 0.2028 V in 1844 s at the default with the capacitor delays (whole run of commit ad4ea89).
 
 Switch bench stalls in the supply ramp at tt
