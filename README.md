@@ -38,6 +38,7 @@ Every sampling switch is an NMOS device, because the input, the references and t
 | Sizing tables | `tools/gmid_sweep.py` (writes `build/gmid/`) |
 | First OTA layout (gdstk script, picture, user guide) | `tools/ota1_layout.py` (writes `build/layout/ota1.gds`), `doc/ota1_layout.png`, `doc/layout.rst` |
 | Extracted first OTA for the benches | `tools/reduce_extracted.py` (joins Magic's parallel fingers, writes `build/layout/ota1_extracted.spice`) |
+| Mirror-node capacitance of an extracted netlist | `tools/mirror_capacitance.py` |
 | Sign-off configuration | `signoff/huitrim.toml`, with the locked `signoff/huitrim.limits.toml`, and `signoff/ota1.toml` for the drawn first OTA, with the locked `signoff/ota1.limits.toml` |
 | Open items | `signoff/pending` |
 | Design review and design notes | `doc/design_review.rst`, `doc/design_notes.rst` |
@@ -59,23 +60,23 @@ Every sampling switch is an NMOS device, because the input, the references and t
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit ad4ea89, in which every bench simulated the extracted first OTA (Magic's capacitance extraction of the drawn core with its fingers joined, `make extracted`) and the schematics of the other cells. Later commits change the documents and `signoff/pending`, and one (ad36422) merges the nominal and the per-sample held-code searches into one function of `huitrim/trim_bench.py` and adds tests; that commit was checked by pytest and one `ota2_loop` run at tt (65.4 deg, as before), not by a whole run. `signoff run signoff/huitrim.toml` ended `SIGNOFF FAIL`, because the rows of the ss_cold modulator run at 0 V were not yet listed. That run stopped in ngspice with "timestep too small" 34.4 us in, and its rows are now listed in `signoff/pending`. `signoff run signoff/ota1.toml` ended `SIGNOFF PASS`. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
+Every figure below comes from one whole `.ci/run` on a clean clone of commit 08f0423, in which every bench simulated the extracted first OTA (Magic's capacitance extraction of the drawn core with shared-diffusion mirror rows, fingers joined, `make extracted`) and the schematics of the other cells. Later commits change documents, `signoff/pending` and one refactoring of the layout script that draws the same geometry. `signoff run signoff/huitrim.toml` ended `SIGNOFF FAIL`, because three kinds of failure were not yet listed: the tt modulator run at -0.16 V stopped in ngspice with "timestep too small" 10.7 us in, and two of the 180 trim runs of the monostable row gave no figure (a solver stop at tt sample 36, and ff_hot sample 1, whose ota1 gain at held code 3 could not be read). Those rows are now listed in `signoff/pending`. `signoff run signoff/ota1.toml` ended `SIGNOFF PASS`. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Ones-density at -0.16 V | 0.28 to 0.32 | 0.2969 | tt and ss_cold | met at every corner |
-| Ones-density at 0 V | 0.48 to 0.52 | 0.5000 | tt and ff_hot | ss_cold not measured, listed |
-| Ones-density at +0.16 V | 0.68 to 0.72 | 0.7031 | every corner | met at every corner |
-| Supply power | at most 500 uW | 251.9 uW | tt | met |
-| ota1 output common-mode error after power-up | at most 15 mV | 1.92 mV | tt | ss_cold not measured, listed |
-| ota2 output common-mode error after power-up | at most 15 mV | 1.68 mV | ff_hot | ss_cold not measured, listed |
-| Band-edge tone amplitude | 0.19 to 0.21 V | 0.2028 V | tt | met |
+| Ones-density at -0.16 V | 0.28 to 0.32 | 0.2969 | ss_cold and ff_hot | tt not measured, listed |
+| Ones-density at 0 V | 0.48 to 0.52 | 0.5000 | every corner | met |
+| Ones-density at +0.16 V | 0.68 to 0.72 | 0.6992 and 0.7070 | tt and ss_cold | met |
+| Supply power | at most 500 uW | 250.0 uW | tt | met |
+| ota1 output common-mode error after power-up | at most 15 mV | 4.83 mV | ff_hot | met |
+| ota2 output common-mode error after power-up | at most 15 mV | 2.40 mV | tt | met |
+| Band-edge tone amplitude | 0.19 to 0.21 V | 0.2029 V | tt | met |
 | First-OTA gain yield at the held code | at least 0.95 | 1.0 | all four gain conditions | met |
-| Monostable at the held code, both OTAs | every sample | 180 of 180 | tt, ss_cold, ff_hot | met |
-| First-OTA unity-gain frequency | at least 25 MHz | 34.1 MHz | ss_cold | met |
-| First-OTA phase margin | at least 50 deg | 52.2 deg | ff_hot | met |
+| Monostable at the held code, both OTAs | every sample | | | two runs gave no figure, listed |
+| First-OTA unity-gain frequency | at least 25 MHz | 35.2 MHz | ss_cold | met |
+| First-OTA phase margin | at least 50 deg | 55.7 deg | ff_hot | met |
 | Second-OTA phase margin | at least 45 deg | 61.2 deg | ff_hot | met |
-| Switch settling | at most 100 ppm | 47.0 ppm | ss_cold | met |
+| Switch settling | at most 100 ppm | 47.9 ppm | ss_cold | met |
 | Model against transistors | at most 0.01 | | | not built, listed |
 | SNDR, 2^16 samples | at least 76 dB | | | not built, listed |
 
@@ -83,21 +84,21 @@ The planted fault `narrow_refp_switch` was caught (the faults check passed). The
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Clock non-overlap through the DAC select | at least 1 ns | 2.31 ns | ff_hot | met |
+| Clock non-overlap through the DAC select | at least 1 ns | 1.85 ns | ff_hot | met |
 | Comparator decision for 1 mV | at most 20 ns | 5.65 ns | ss_cold | met |
-| ota2 input common mode in the modulator (0 V input) | 0.17 to 0.23 V | 0.2016 to 0.2049 V | tt, ff_hot | ss_cold not measured, listed |
+| ota2 input common mode in the modulator (0 V input) | 0.17 to 0.23 V | 0.2001 to 0.2041 V | every corner | met |
 | k_eff of ota1 at code 4 | 0.83 to 0.87 | 0.834 | ff_hot | met |
 | k_eff of ota1 at code 4, gain conditions | 0.83 to 0.87 | 0.833 | ff 1.08 V 85 C | met |
 | k_eff of ota1 at code 6 | at least 1 | 1.0087 | ff_hot | met |
-| Switch common-mode lag | at most 400 ppm | 91.1 ppm | ss_cold | met |
-| x1 common-mode dip | at most 15 mV | 5.80 mV | ss_cold, -0.16 V | met in the eight runs that completed |
-| Tester droop over the refresh bound | at most 1 mV | 0.875 mV | ff_hot sample 44 | met in all 180 sample runs |
+| Switch common-mode lag | at most 400 ppm | 70.2 ppm | ss_cold | met |
+| x1 common-mode dip | at most 15 mV | 7.68 mV | ss_cold, +0.16 V | tt at -0.16 V not measured, listed |
+| Tester droop over the refresh bound | at most 1 mV | 0.699 mV | tt sample 54 | two runs gave no figure, listed |
 
-The drawn first OTA's own configuration, `signoff/ota1.toml`, simulates Magic's netlist as it is: zero KLayout DRC errors, an LVS match of 141 devices, the planted layout fault `wide_trim_unit` caught by LVS, and a phase margin of 50.95 deg at ff_hot, 51.61 deg at tt and 54.46 deg at ss_cold (see `doc/layout.rst`). The joined netlist reads about 1.3 deg more, because the kit's gate fringe capacitance is divided by the finger count of one instance.
+The drawn first OTA's own configuration, `signoff/ota1.toml`, simulates Magic's netlist as it is: zero KLayout DRC errors, an LVS match, the planted layout fault `wide_trim_unit` caught by LVS, and a phase margin of 54.14 deg at ff_hot and up to 57.7 deg elsewhere (see `doc/layout.rst`).
 
-Runs outside CI are in `doc/verification.rst`. The first OTA misses 50 deg at ff 1.08 V -20 C (49.4 deg), and every mismatch sample held at code 5 misses it at ss_cold (lowest 6.1 deg). Both are listed.
+Runs outside CI are in `doc/verification.rst`. The first OTA now holds 50 deg at every crossing of the corner ranges (lowest 52.7 deg at ff 1.08 V -20 C). Over the 60 mismatch samples at their own held codes at ss_cold, 12 miss 50 deg (lowest 24.3 deg) and 10 fall below 25 MHz (lowest 21.1 MHz), so the held window is too wide for the compensation. This is listed.
 
-The ideal loop (`make loop-model`, numpy) gives x1 within 0.082 V and x2 within 0.103 V a side for the 0.2 V tone, densities of 0.3008, 0.5000 and 0.6992, and an SQNR of 88.8 dB. The nominal sample is held at code 4 (k_eff 0.850 at tt) by the trim search at the start of every modulator, switch and loop run. The same seed draws the same mismatch at every corner, shown by the threshold shift of one T-switch device that the trim bench prints from both headers (seed 1: -2.8644 mV).
+The ideal loop (`make loop-model`, numpy) gives x1 within 0.082 V and x2 within 0.103 V a side for the 0.2 V tone, densities of 0.3008, 0.5000 and 0.6992, and an SQNR of 88.8 dB. The nominal sample is held at code 4 (k_eff 0.850 at tt) by the trim search at the start of every modulator, switch and loop run. The same seed draws the same mismatch at every corner, shown by the threshold shift of one T-switch device that the trim bench prints from both headers (seed 1: -2.8644 mV). A redrawn core changes the draw of a seed, because Magic writes its devices in another order.
 
 ## Using it
 
@@ -145,17 +146,17 @@ The trim bench prints the droop over the bound at the held code, the bound itsel
 
 ## CPU time
 
-The whole `.ci/run` of commit ad4ea89 took 28,779 s of user and 149 s of system CPU (482 core-minutes) and 70.1 minutes on 8 cores, measured with `/usr/bin/time -v`. The check is over its 180 core-minute budget, so a 2-core machine cannot finish it in 120 minutes. This is listed in `signoff/pending`. CPU of one run of each bench kind in that run, on one thread of a fully loaded machine, with the extracted first OTA:
+The whole `.ci/run` of commit 08f0423 took 21,502 s of user and 142 s of system CPU (361 core-minutes) and 59.4 minutes on 8 cores, measured with `/usr/bin/time -v`, with one to three other simulations sharing the machine for about 30 of those minutes. The check is over its 180 core-minute budget, so a 2-core machine cannot finish it in 120 minutes. This is listed in `signoff/pending`. CPU of one run of each bench kind in that run, on one thread of a loaded machine, with the extracted first OTA:
 
 | Bench | Runs in CI | CPU a run | Target |
 |---|---|---|---|
-| modulator (59.3 us, reltol 3e-4, with its trim search) | 9 | 1419 to 1527 s of ngspice (about 24 minutes) | 8 minutes, missed |
-| tone (72.2 us) | 1 | 1844 s of ngspice | 12 minutes, missed |
-| trim (tester at tt, then checks at its own corner) | 420 | 27.6 s on average, 49.7 s at most | 10 s, missed |
-| ota1_loop (nominal trim, then AC) | 3, and 3 in `signoff/ota1.toml` | 70 to 92 s | 1 minute, missed |
-| ota2_loop (nominal trim, then AC) | 3 | 47 to 64 s | 1 minute |
-| switches (4.7 us, with its trim search), also rerun by the planted fault | 2 | 220 s | 2 minutes, missed |
-| keff (operating points of every code, both OTAs) | 7 | 188 to 207 s of wall time each | |
-| clockgen, comparator | 3, 3 | 25 to 27 s and 10 s of wall time each | |
+| modulator (59.3 us, reltol 3e-4, trtol 50, with its trim search) | 9 | 822 to 897 s of ngspice (about 14 minutes) | 8 minutes, missed |
+| tone (72.2 us, trtol 50) | 1 | 1107 s of ngspice | 12 minutes, missed |
+| trim (tester at tt, then checks at its own corner) | 420 | 27.2 s on average, 51.8 s at most | 10 s, missed |
+| ota1_loop (nominal trim, then AC) | 3, and 3 in `signoff/ota1.toml` | 88 to 93 s of ngspice | 1 minute, missed |
+| ota2_loop (nominal trim, then AC) | 3 | 60 to 62 s of ngspice | 1 minute |
+| switches (4.7 us, with its trim search), also rerun by the planted fault | 2 | 309 s of ngspice | 2 minutes, missed |
+| keff (one operating point and one AC point a code, both OTAs) | 7 | about 21 s | |
+| clockgen, comparator | 3, 3 | under 30 s each | |
 
-A trim run's cost is its time points, most of which follow the clock edges of the CMFB refreshes. In the modulator 87 % of the 361 time points a cycle fall near the clock edges, limited by the clock generator's nodes. Magic writes every finger as a transistor of its own, which doubled the cost of the extracted first OTA until `tools/reduce_extracted.py` joined them again.
+The trim runs took 190 core-minutes and the modulator and tone runs 141, counting the stopped run. A trim run's cost is its time points, most of which follow the clock edges of the CMFB refreshes, and each sample's seven runs repeat its search at tt. In the modulator about 145 time points a cycle remain at trtol 50, most of them at the clock generator's edges.
