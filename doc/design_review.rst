@@ -19,7 +19,7 @@ First review
      - At k = 0.91 with B = 2 and 2.8 pF of load the transconductance reaches 6.5 mS while the mirror pole falls to 30 to 60 MHz, leaving 10 to 25 degrees of phase margin.
      - serious
      - Two-pole model in the budget, short mirror devices, explicit load CL1 of about 10 pF, margin sized at the top of the held window.
-     - Rows ``ota1_phase_margin`` and ``ota2_phase_margin`` (``ota1_loop`` and ``ota2_loop`` benches) at the nominal held code. The margin at the code above it (26.7 deg at tt, schematic) is short and listed as ``review/window_top_margin``.
+     - Rows ``ota1_phase_margin`` and ``ota2_phase_margin`` (``ota1_loop`` and ``ota2_loop`` benches) at the nominal held code. The margin at the code above it (20.9 deg at tt, extracted) is short and listed as ``review/window_top_margin``.
    * - 2
      - In P1 the feedback factor of ota1 is near 1 and C2s loads it, so the crossover is about twice the P2 figure, and ota2 sees the comparator instead of C2s.
      - serious
@@ -97,7 +97,7 @@ Second review
      - The phase margin was taken only at the nominal sample's held k, while a mismatch sample can be held at the top of the window (k = 0.9), where the margin is about 3 times worse in ratio.
      - serious
      - The margin is judged at the top of the held window.
-     - ``ota1_loop`` takes its code from a trim search of the nominal sample at tt, which now holds it at code 4 (k_eff 0.85). The top of the window (code 5) reads 26.7 deg and is listed as ``review/window_top_margin``.
+     - ``ota1_loop`` takes its code from a trim search of the nominal sample at tt, which now holds it at code 4 (k_eff 0.85). The top of the window (code 5) reads 20.9 deg (extracted) and is listed as ``review/window_top_margin``.
    * - 15
      - The CMFB was refreshed only after a code change, so with a real tester's 1 ms readings its control node drifts about 100 mV a code through leakage.
      - serious
@@ -190,7 +190,7 @@ Review of the revised plan
      - With gm3 of about 200 uS, larger trim units, a class-AB tap and a longer input pair put 50 to 90 fF on the mirror node, which leaves 24 to 39 degrees of phase margin at k = 0.9.
      - serious
      - Every gate and junction on the node is counted in Cx, the mirror devices stay at L 0.3u, and the gain comes from a cascode on the sink.
-     - Rows ``ota1_phase_margin`` and ``ota2_phase_margin`` at the held code, and ``make window-margin``, which runs the loop bench for each of the 60 samples at its own held code at ss_cold and ff_hot. The margin at code 5 (k_eff 0.94) is 26.7 deg at tt, every sample held at code 5 reads below 50 deg at ss_cold (lowest 6.1 deg), and this is listed as ``review/window_top_margin``.
+     - Rows ``ota1_phase_margin`` and ``ota2_phase_margin`` at the held code, and ``make window-margin``, which runs the loop bench for each of the 60 samples at its own held code at ss_cold and ff_hot. The margin at code 5 (k_eff 0.94) is 20.9 deg at tt (extracted, shared-diffusion drawing). Over the 60 samples at ss_cold on the drawn block 12 read below 50 deg (lowest 24.3 deg) and 10 below 25 MHz, and this is listed as ``review/window_top_margin``.
    * - 28
      - A drift budget of half a step lets the latching and gain failures back in (held k 0.8 less 0.05 and a 3-sigma step error of 0.03 gives about 48 dB).
      - serious
