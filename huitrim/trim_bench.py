@@ -56,20 +56,20 @@ class Pwl:
             previous = point
         return previous[1]
 
+    def kept(self, now):
+        """The vertex in force at now and every later one."""
+        past = [p for p in self.points if p[0] <= now]
+        return past[-1:] + [p for p in self.points if p[0] > now]
+
     def command(self, now):
         """The alter line for the schedule from the vertex in force at now onwards."""
-        past = [p for p in self.points if p[0] <= now]
-        future = [p for p in self.points if p[0] > now]
-        points = " ".join(f"{t:.12g} {v:.12g}" for t, v in past[-1:] + future)
-        return f"alter @{self.name}[pwl] = [ {points} ]"
+        return f"alter @{self.name}[pwl] = [ {self.spice(self.kept(now))} ]"
 
     def trim(self, now):
-        past = [p for p in self.points if p[0] <= now]
-        future = [p for p in self.points if p[0] > now]
-        self.points = past[-1:] + future
+        self.points = self.kept(now)
 
-    def spice(self):
-        return " ".join(f"{t:.12g} {v:.12g}" for t, v in self.points)
+    def spice(self, points=None):
+        return " ".join(f"{t:.12g} {v:.12g}" for t, v in (self.points if points is None else points))
 
 
 def on_grid(when):

@@ -1,22 +1,14 @@
 #!/usr/bin/env python3
 """Mirror-node capacitance of an extracted netlist"""
 import argparse
-import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+from reduce_extracted import number
 
 # zero-bias junction capacitance of the kit's lv models (bottom F/m2, STI edge F/m, gate edge F/m)
 JUNCTION = {"sg13_lv_nmos": (0.97636e-3, 2.5279e-11, 3e-11), "sg13_lv_pmos": (0.86306e-3, 3.1915e-11, 2.7474e-11)}
-
-
-def number(text):
-    found = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text.lower())
-    if not found:
-        raise ValueError(f"cannot read the value {text}")
-    return float(found.group(1)) * UNIT[found.group(2)]
 
 
 def measure(lines, nets):

@@ -60,7 +60,7 @@ Every sampling switch is an NMOS device, because the input, the references and t
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit 08f0423, in which every bench simulated the extracted first OTA (Magic's capacitance extraction of the drawn core with shared-diffusion mirror rows, fingers joined, `make extracted`) and the schematics of the other cells. Later commits change documents, `signoff/pending` and one refactoring of the layout script that draws the same geometry. `signoff run signoff/huitrim.toml` ended `SIGNOFF FAIL`, because three kinds of failure were not yet listed: the tt modulator run at -0.16 V stopped in ngspice with "timestep too small" 10.7 us in, and two of the 180 trim runs of the monostable row gave no figure (a solver stop at tt sample 36, and ff_hot sample 1, whose ota1 gain at held code 3 could not be read). Those rows are now listed in `signoff/pending`. `signoff run signoff/ota1.toml` ended `SIGNOFF PASS`. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
+Every figure below comes from one whole `.ci/run` on a clean clone of commit 08f0423, in which every bench simulated the extracted first OTA (Magic's capacitance extraction of the drawn core with shared-diffusion mirror rows, fingers joined, `make extracted`) and the schematics of the other cells. Later commits change documents and `signoff/pending`, and make three refactorings that change no result: the layout script draws every source-drain strip through one method (the same geometry, compared shape by shape), `tools/mirror_capacitance.py` reads values through the parser of `tools/reduce_extracted.py` (the same 35.2 fF a mirror node), and the trim bench's PWL source keeps one split of its schedule (pytest). `signoff run signoff/huitrim.toml` ended `SIGNOFF FAIL`, because three kinds of failure were not yet listed: the tt modulator run at -0.16 V stopped in ngspice with "timestep too small" 10.7 us in, and two of the 180 trim runs of the monostable row gave no figure (a solver stop at tt sample 36, and ff_hot sample 1, whose ota1 gain at held code 3 could not be read). Those rows are now listed in `signoff/pending`. `signoff run signoff/ota1.toml` ended `SIGNOFF PASS`. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
