@@ -489,6 +489,9 @@ Cost of a trim run
 Trim deck stalled at the bias pin
    In the trim rerun the ota2 deck of ss_cold sample 28 stopped with a timestep too small at node ibias 0.39 us into the supply ramp, where the bare 10 uA source drove the bias diode before it conducted. The trim deck now feeds the pin through 1 kOhm with 1 pF at the pad, as the modulator bench does, and the sample then runs to the end (gain 67.13 dB, monostable, 0.66 mV of droop).
 
+Two trim samples without a figure on the redrawn core
+   The redrawn first OTA draws new mismatch for each seed, because Magic writes its devices in another order. In the whole run of commit 08f0423 two of the 180 runs of the monostable and droop rows gave no figure. At tt the trim transient of sample 36 stopped with "timestep too small" at 672.8 us in ota2's corner check (node ``ibias_pad``). At ff_hot sample 1 was held at code 3, and no two-point gain of ota1 kept both outputs in the window (gains of 137 to 255 from steps of 118 uV), so the sample printed monostable 0. The cause of either has not been found, and both rows are listed.
+
 Breakpoints and halts of the trim transient
    Every breakpoint makes ngspice restart at a tenth of its step and regrow it by doubling. The trim transient had a breakpoint at each of the six clock vertices of a cycle, at both ends of an input step and at every halt, and it halted wherever the tester changed a source or split a stop. The bench now writes the clock, trim and input schedules ahead of the transient and halts only where the tester reads an output. It reads every schedule back from ngspice, because ngspice cuts a command line near 1 kB without an error (a schedule of 1060 characters came back three values short, with its last value wrong). Only the two ends of each falling clock ramp and the start of an input step are breakpoints, and ``missed_edges`` counts those. A 3-cycle refresh then takes 107 points against 123 at the same 0.33 s of CPU, because the points saved are the cheap ones of the regrowth (tt sample 1, code 4, extracted first OTA). On samples 1 and 2 at tt, ss_cold and ff_hot with their gain conditions (``signoff sim`` of the trim bench, commit 988660c against e673fe1, extracted first OTA) a run took 10 % fewer time points and 30 s of CPU on average against 34 s, on a loaded machine. The held code, ``gain_ok`` and ``monostable`` were unchanged, the gain moved by at most 0.01 dB and the droop by at most 0.001 mV. The bench module run on the ff 1.08 V 85 C header of ``signoff sim`` with seeds 9, 14 and 16 agreed to 0.02 dB and 0.004 mV.
 

@@ -136,8 +136,8 @@ The first cut was read as netlists and benches, run at ss_cold, and its trim run
    * - 19
      - The CMFB refresh capacitors were charged from the tail mirror's gate, so every phase kicked that node, and the ss_cold modulator runs at -0.16 and +0.16 V stopped with "timestep too small" at the bias pad.
      - serious
-     - The CMFB has its own reference leg, a copy of the sink current into a diode of the output sources, decoupled by a MIM capacitor.
-     - Rows ``density_low`` and ``density_high`` at ss_cold, which must complete.
+     - The CMFB has its own reference leg, a copy of the sink current into a diode of the output sources, decoupled by a MIM capacitor. A later stall 4 to 6 ns after a clock edge came from the clock generator's capacitor-ramp delays, which are now inverter chains.
+     - Rows ``density_low``, ``density_mid`` and ``density_high`` at every corner, which must complete. In the whole run of commit 08f0423 the ss_cold runs completed, and the tt run at -0.16 V stopped on a clock edge at trtol 50 (listed).
    * - 20
      - On a +84 mV step the ota1 sink of one side turned off for about 50 ns while its output slewed on an 18.6 uA source, and the x1 common mode dipped 11 to 13 mV and was still moving when the phase ended.
      - serious

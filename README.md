@@ -60,39 +60,39 @@ Every sampling switch is an NMOS device, because the input, the references and t
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit 08f0423, in which every bench simulated the extracted first OTA (Magic's capacitance extraction of the drawn core with shared-diffusion mirror rows, fingers joined, `make extracted`) and the schematics of the other cells. Later commits change documents and `signoff/pending`, and make three refactorings that change no result: the layout script draws every source-drain strip through one method (the same geometry, compared shape by shape), `tools/mirror_capacitance.py` reads values through the parser of `tools/reduce_extracted.py` (the same 35.2 fF a mirror node), and the trim bench's PWL source keeps one split of its schedule (pytest). `signoff run signoff/huitrim.toml` ended `SIGNOFF FAIL`, because three kinds of failure were not yet listed: the tt modulator run at -0.16 V stopped in ngspice with "timestep too small" 10.7 us in, and two of the 180 trim runs of the monostable row gave no figure (a solver stop at tt sample 36, and ff_hot sample 1, whose ota1 gain at held code 3 could not be read). Those rows are now listed in `signoff/pending`. `signoff run signoff/ota1.toml` ended `SIGNOFF PASS`. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
+Every figure below comes from one whole `.ci/run` on a clean clone of commit 08f0423, in which every bench simulated the extracted first OTA (Magic's capacitance extraction of the drawn core with shared-diffusion mirror rows, fingers joined, `make extracted`) and the schematics of the other cells. Later commits change documents and `signoff/pending`, and make three refactorings that change no result: the layout script draws every source-drain strip through one method (the same geometry, compared shape by shape), `tools/mirror_capacitance.py` reads values through the parser of `tools/reduce_extracted.py` (the same 35.2 fF a mirror node), and the trim bench's PWL source keeps one split of its schedule (pytest). `signoff run signoff/huitrim.toml` ended `SIGNOFF FAIL`, because three kinds of failure were not yet listed: the tt modulator run at -0.16 V stopped in ngspice with "timestep too small" 10.7 us in, and two of the 180 trim runs of the monostable row gave no figure (a solver stop at tt sample 36, and ff_hot sample 1, whose ota1 gain at held code 3 could not be read). Those rows are now listed in `signoff/pending`. `signoff run signoff/ota1.toml` ended `SIGNOFF PASS`. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). In the From column, "extracted ota1" means transistors with the extracted first OTA and the schematics of the other cells, and "schematic" means a bench of schematic cells alone.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Ones-density at -0.16 V | 0.28 to 0.32 | 0.2969 | ss_cold and ff_hot | tt not measured, listed |
-| Ones-density at 0 V | 0.48 to 0.52 | 0.5000 | every corner | met |
-| Ones-density at +0.16 V | 0.68 to 0.72 | 0.6992 and 0.7070 | tt and ss_cold | met |
-| Supply power | at most 500 uW | 250.0 uW | tt | met |
-| ota1 output common-mode error after power-up | at most 15 mV | 4.83 mV | ff_hot | met |
-| ota2 output common-mode error after power-up | at most 15 mV | 2.40 mV | tt | met |
-| Band-edge tone amplitude | 0.19 to 0.21 V | 0.2029 V | tt | met |
-| First-OTA gain yield at the held code | at least 0.95 | 1.0 | all four gain conditions | met |
-| Monostable at the held code, both OTAs | every sample | | | two runs gave no figure, listed |
-| First-OTA unity-gain frequency | at least 25 MHz | 35.2 MHz | ss_cold | met |
-| First-OTA phase margin | at least 50 deg | 55.7 deg | ff_hot | met |
-| Second-OTA phase margin | at least 45 deg | 61.2 deg | ff_hot | met |
-| Switch settling | at most 100 ppm | 47.9 ppm | ss_cold | met |
-| Model against transistors | at most 0.01 | | | not built, listed |
-| SNDR, 2^16 samples | at least 76 dB | | | not built, listed |
+| Row | Limit | Worst | Where | From | Status |
+|---|---|---|---|---|---|
+| Ones-density at -0.16 V | 0.28 to 0.32 | 0.2969 | ss_cold and ff_hot | extracted ota1 | tt not measured, listed |
+| Ones-density at 0 V | 0.48 to 0.52 | 0.5000 | every corner | extracted ota1 | met |
+| Ones-density at +0.16 V | 0.68 to 0.72 | 0.6992 and 0.7070 | tt and ss_cold | extracted ota1 | met |
+| Supply power | at most 500 uW | 250.0 uW | tt | extracted ota1 | met |
+| ota1 output common-mode error after power-up | at most 15 mV | 4.83 mV | ff_hot | extracted ota1 | met |
+| ota2 output common-mode error after power-up | at most 15 mV | 2.40 mV | tt | extracted ota1 | met |
+| Band-edge tone amplitude | 0.19 to 0.21 V | 0.2029 V | tt | extracted ota1 | met |
+| First-OTA gain yield at the held code | at least 0.95 | 1.0 | all four gain conditions | extracted ota1 | met |
+| Monostable at the held code, both OTAs | every sample | | | extracted ota1 | two runs gave no figure, listed |
+| First-OTA unity-gain frequency | at least 25 MHz | 35.2 MHz | ss_cold | extracted ota1 | met |
+| First-OTA phase margin | at least 50 deg | 55.7 deg | ff_hot | extracted ota1 | met |
+| Second-OTA phase margin | at least 45 deg | 61.2 deg | ff_hot | extracted ota1 | met |
+| Switch settling | at most 100 ppm | 47.9 ppm | ss_cold | extracted ota1 | met |
+| Model against transistors | at most 0.01 | | | model | not built, listed |
+| SNDR, 2^16 samples | at least 76 dB | | | model | not built, listed |
 
 The planted fault `narrow_refp_switch` was caught (the faults check passed). The project's own rows in the same run:
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Clock non-overlap through the DAC select | at least 1 ns | 1.85 ns | ff_hot | met |
-| Comparator decision for 1 mV | at most 20 ns | 5.65 ns | ss_cold | met |
-| ota2 input common mode in the modulator (0 V input) | 0.17 to 0.23 V | 0.2001 to 0.2041 V | every corner | met |
-| k_eff of ota1 at code 4 | 0.83 to 0.87 | 0.834 | ff_hot | met |
-| k_eff of ota1 at code 4, gain conditions | 0.83 to 0.87 | 0.833 | ff 1.08 V 85 C | met |
-| k_eff of ota1 at code 6 | at least 1 | 1.0087 | ff_hot | met |
-| Switch common-mode lag | at most 400 ppm | 70.2 ppm | ss_cold | met |
-| x1 common-mode dip | at most 15 mV | 7.68 mV | ss_cold, +0.16 V | tt at -0.16 V not measured, listed |
-| Tester droop over the refresh bound | at most 1 mV | 0.699 mV | tt sample 54 | two runs gave no figure, listed |
+| Row | Limit | Worst | Where | From | Status |
+|---|---|---|---|---|---|
+| Clock non-overlap through the DAC select | at least 1 ns | 1.85 ns | ff_hot | schematic | met |
+| Comparator decision for 1 mV | at most 20 ns | 5.65 ns | ss_cold | schematic | met |
+| ota2 input common mode in the modulator (0 V input) | 0.17 to 0.23 V | 0.2001 to 0.2041 V | every corner | extracted ota1 | met |
+| k_eff of ota1 at code 4 | 0.83 to 0.87 | 0.834 | ff_hot | extracted ota1 | met |
+| k_eff of ota1 at code 4, gain conditions | 0.83 to 0.87 | 0.833 | ff 1.08 V 85 C | extracted ota1 | met |
+| k_eff of ota1 at code 6 | at least 1 | 1.0087 | ff_hot | extracted ota1 | met |
+| Switch common-mode lag | at most 400 ppm | 70.2 ppm | ss_cold | extracted ota1 | met |
+| x1 common-mode dip | at most 15 mV | 7.68 mV | ss_cold, +0.16 V | extracted ota1 | tt at -0.16 V not measured, listed |
+| Tester droop over the refresh bound | at most 1 mV | 0.699 mV | tt sample 54 | extracted ota1 | two runs gave no figure, listed |
 
 The drawn first OTA's own configuration, `signoff/ota1.toml`, simulates Magic's netlist as it is: zero KLayout DRC errors, an LVS match, the planted layout fault `wide_trim_unit` caught by LVS, and a phase margin of 54.14 deg at ff_hot and up to 57.7 deg elsewhere (see `doc/layout.rst`).
 
