@@ -149,3 +149,5 @@ The run was repeated at ss_cold on commit 6e4b9ac, with the drawn first OTA (sha
      - 46.7 MHz
 
 Twelve of the 60 samples miss 50 deg at their held code, and ten read a unity-gain frequency below 25 MHz, seven of them held at code 3 and three at code 4. The held window is therefore too wide for this compensation at both of its ends: the top costs margin and the bottom costs bandwidth. Both are listed in ``signoff/pending`` as ``review/window_top_margin``. The ff_hot half has not been repeated.
+
+Note that these figures are not those of the searched samples themselves. The kit draws mismatch in the order of the instances of the flattened circuit, and the loop bench's deck holds the first OTA with the integrator networks and ota2, while the trim bench's test deck holds it with the test gate alone. The held code is therefore found on one draw of a seed and the margin read on another draw of the same seed. Each row shows what a part held at that code does, and the bench prints this with its result. Only the trim bench keeps one draw throughout a sample, as the threshold shift that it prints from both of its headers shows.

@@ -429,6 +429,11 @@ def main(argv=None):
         except (ngspice.SimulationError, tester.TesterError) as error:
             sys.exit(f"loop bench failed in the trim search: {error}")
         print(f"code = {code}")
+    if arguments.sample_code:
+        # Warn that the search deck and this deck order their instances differently
+        print("note: the code comes from the trim bench's test deck, whose instances come in another order, "
+              "so this deck draws other mismatch from the same seed and shows a part held at that code, "
+              "not the searched sample itself", flush=True)
     print(f"loop bench {arguments.ota} code {code} corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}", flush=True)
     started = time.monotonic()
     try:
