@@ -501,4 +501,4 @@ Refresh length
    The plan refreshes the CMFB with at least 10 clock cycles, and the tester uses 3 before a reading and 5 at a code change, a droop reading or a gain point. With 10 cycles for every refresh, samples 1 and 2 at ss_cold held the same code 4, stayed monostable, and read 63.35 and 64.72 dB against 63.36 and 64.73 dB and a droop of 0.641 and 0.648 mV against 0.642 and 0.651 mV (the trim bench module run alone on the ``signoff sim`` headers of both samples, commit 8184bfe with the cycle counts changed, extracted first OTA). Each run took about 46 s of CPU against 32 s, so the tester keeps its shorter refreshes. The comparison covers two samples at one corner only.
 
 Modulator stall traced to the bias pad's ESD diodes
-   The modulator deck at ss, 1.08 V, 85 C and -0.16 V stops with "timestep too small" at 1.9 us, in the first step after the breakpoint of a rising clock edge, after 1313 Newton iterations at a step of 1.25e-20 s (commit c404996, extracted first OTA, copies of the deck that ``signoff sim`` wrote, run alone in ngspice to 10 us). The last accepted point has every node inside its physical range (``ibias_pad`` 0.514 V, ``ibias`` 0.508 V, no NaN), so the failure starts from a converged state. Replacing the pad's rppd by a plain 637.7 Ohm resistor stops at the same instant and then names the diode ``d.xpaddn1.d1``. Removing the four primary pad diodes, or only the two secondary ones, or all six, lets the deck run past 10 us (about 6,240 accepted and 2,150 rejected points, 104 to 111 s). The cause is therefore the kit's antenna diode models in the bench's pad network (``dantenna`` and ``dpantenna``), which the kit characterises for reverse bias only and which carry a 700 ns transit time, and neither rppd nor a MOS device of the modulator. The repair, a pad network whose reverse-biased junctions are represented by their capacitance and leakage, has not been made yet, and the 9 modulator runs and the tone run have not been repeated with it. Without the diodes 10 us took about 11 s of CPU a microsecond, about 650 s for the whole deck, still over the 5-minute target.
+   The modulator deck at ss, 1.08 V, 85 C and -0.16 V stops with "timestep too small" at 1.9 us, in the first step after the breakpoint of a rising clock edge, after 1313 Newton iterations at a step of 1.25e-20 s (commit c404996, extracted first OTA, copies of the deck that ``signoff sim`` wrote, run alone in ngspice to 10 us). The last accepted point has every node inside its physical range (``ibias_pad`` 0.514 V, ``ibias`` 0.508 V, no NaN), so the failure starts from a converged state. Replacing the pad's rppd by a plain 637.7 Ohm resistor stops at the same instant and then names the diode ``d.xpaddn1.d1``. Removing the four primary pad diodes, or only the two secondary ones, or all six, lets the deck run past 10 us (about 6,240 accepted and 2,150 rejected points, 104 to 111 s). This points at the kit's antenna diode models in the bench's pad network (``dantenna`` and ``dpantenna``), which the kit characterises for reverse bias only and which carry a 700 ns transit time, rather than at rppd. Only this deck was tried, and only to 10 us, so the tt run that stops at 10.7 us has not been shown to share the cause. The repair, a pad network whose reverse-biased junctions are represented by their capacitance and leakage, has not been made yet, and the 9 modulator runs and the tone run have not been repeated with it. Without the diodes 10 us took about 11 s of CPU a microsecond, about 650 s for the whole deck, still over the 5-minute target.
