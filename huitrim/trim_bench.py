@@ -387,7 +387,7 @@ def stage(bench, task, start_balance, start_gain, code, log, reading_wait=None, 
             trim = procedure.run(gain=(task == "search"), droop=droop)
             result["trim"] = {"code": trim.code, "gain": trim.gain, "balance": trim.balance,
                               "highest": trim.highest_monostable, "border_seen": trim.border_seen,
-                              "two_point": task == "search",
+                              "two_point": task == "search", "gain_failure": trim.gain_failure,
                               "codes": {c: asdict(r) for c, r in trim.codes.items()}}
         else:
             if start_gain and math.isfinite(start_gain):
@@ -500,6 +500,11 @@ def monostable_verdict(ota1, ota2):
     return tester.monostability(checks)
 
 
+def gain_failure(ota1):
+    """The reason why the gain of a monostable held code could not be read, or an empty string."""
+    return ota1.get("check", {}).get("gain_failure", "")
+
+
 def figures(search, ota1, ota2):
     """The bench's printed lines for one sample, from the results of its three stages."""
     lines = []
@@ -519,12 +524,17 @@ def figures(search, ota1, ota2):
         lines.append(f"mismatch_corner_mv = {1e3 * ota1['draw']:.4f}")
 
     # Gain of ota1 at the held code
+    # A gain that could not be read prints no verdict, so that the run fails with its reason.
+    failed_reading = gain_failure(ota1)
     gain_db, gain_ok = gain_verdict(ota1.get("check", {}).get("gain", math.nan))
-    if math.isfinite(gain_db):
+    if failed_reading:
+        lines.append(f"ota1 gain reading failed: {failed_reading}".replace("=", " "))
+    elif math.isfinite(gain_db):
         lines.append(f"gain_db = {gain_db:.2f}")
     else:
         lines.append("ota1 gain at the held code could not be measured")
-    lines.append(f"gain_ok = {1 if gain_ok else 0}")
+    if not failed_reading:
+        lines.append(f"gain_ok = {1 if gain_ok else 0}")
 
     # Monostability of both OTAs
     monostable, largest = monostable_verdict(ota1, ota2)
@@ -592,7 +602,8 @@ def main(argv=None):
 
             # Check ota1 at its own corner, or take the typical results when this is that corner
             if same_corner:
-                ota1 = {"check": dict(trim["codes"][code], gain=trim["gain"], balance=trim["balance"]),
+                ota1 = {"check": dict(trim["codes"][code], gain=trim["gain"], balance=trim["balance"],
+                                      gain_failure=trim.get("gain_failure", "")),
                         "draw": search["draw"], "bound_s": search["bound_s"]}
                 if "droop" in search:
                     ota1["droop"] = search["droop"]
@@ -614,6 +625,10 @@ def main(argv=None):
                   f"{result['points']} points, {result['cpu_s']:.1f} s")
     print(f"missed_edges = {sum(result.get('missed_edges', 0) for result in stages)}")
     print(f"cpu_s = {sum(result.get('cpu_s', 0.0) for result in stages) + time.process_time():.2f}")
+    if gain_failure(ota1):
+        print(f"trim bench failed: ota1 gain at held code {search['trim']['code']}: {gain_failure(ota1)}",
+              file=sys.stderr)
+        return 1
     return 0
 
 

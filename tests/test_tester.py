@@ -138,10 +138,10 @@ def test_first_wait_is_short_of_slow_settling():
     procedure.set_code(5)
     procedure.gain = gains[4]
     instrument.output = -RAIL
-    procedure.apply(instrument.balance(5))
-    first = procedure.reading(procedure.settle_wait())
-    second = procedure.reading(procedure.settle_wait())
-    print(f"first wait {1e6 * procedure.settle_wait():.1f} us, moved {1e3 * (second.differential - first.differential):.1f} mV")
+    procedure.meter.apply(instrument.balance(5))
+    first = procedure.meter.reading(procedure.meter.settle_wait())
+    second = procedure.meter.reading(procedure.meter.settle_wait())
+    print(f"first wait {1e6 * procedure.meter.settle_wait():.1f} us, moved {1e3 * (second.differential - first.differential):.1f} mV")
     assert abs(second.differential - first.differential) > 10 * procedure.settings.reading_step
 
 
@@ -264,8 +264,8 @@ def test_refresh_bound_follows_the_measured_droop(cm_droop):
 
     # Keep every stop within the bound from here on
     instrument.stopped_max = procedure.bound
-    droop = procedure.droop_at(result.balance)
-    start = min(procedure.settle_wait(), procedure.bound / 2)
+    droop = procedure.bounds.droop_at(result.balance)
+    start = min(procedure.meter.settle_wait(), procedure.bound / 2)
     assert droop.over == pytest.approx(procedure.bound - start, rel=1e-9)
     assert droop.differential == pytest.approx(1e-3 * cm_droop * droop.over, rel=1e-3)
     assert droop.common_mode == pytest.approx(-cm_droop * droop.over, rel=1e-6)
@@ -338,11 +338,11 @@ def test_worst_hysteresis_either_order(first, second, worst):
 def test_long_waits_refresh_on_time():
     instrument = SyntheticOta(loop_gains())
     procedure = tester.Tester(instrument, log=quiet)
-    procedure.refresh()
+    procedure.meter.refresh()
     for _ in range(7):
-        procedure.wait(0.1e-3 + 1e-17)
-    procedure.wait(2.5e-3)
-    procedure.wait(1e-3)
+        procedure.meter.wait(0.1e-3 + 1e-17)
+    procedure.meter.wait(2.5e-3)
+    procedure.meter.wait(1e-3)
     print(f"{instrument.refreshes} refreshes over {1e3 * instrument.time:.3f} ms")
     assert instrument.refreshes == 5
 
@@ -367,7 +367,7 @@ def test_droop_probe_skips_the_settling_after_a_refresh(bump):
     instrument = SettlingOta(loop_gains(), bump, cm_droop=droop)
     procedure = tester.Tester(instrument, log=quiet)
     procedure.set_code(4)
-    probe = procedure.measure_droop(instrument.balance(4))
+    probe = procedure.bounds.measure_droop(instrument.balance(4))
     expected = procedure.settings.droop_budget / droop
     print(f"bump {1e3 * bump:.1f} mV: rate {probe.rate:.1f} V/s, bound {1e6 * procedure.bound:.1f} us")
     assert probe.common_mode < 0
@@ -379,10 +379,10 @@ def hold(differential_droop, cm_droop=72.0):
     instrument = SyntheticOta(loop_gains(), cm_droop=cm_droop, differential_droop=differential_droop)
     procedure = tester.Tester(instrument, log=quiet)
     procedure.set_code(4)
-    procedure.measure_droop(instrument.balance(4))
+    procedure.bounds.measure_droop(instrument.balance(4))
     before = procedure.bound
     instrument.stopped_max = before
-    droop = procedure.hold_droop(instrument.balance(4))
+    droop = procedure.bounds.hold_droop(instrument.balance(4))
     print(f"differential {differential_droop} V/s: bound {1e6 * before:.1f} to {1e6 * procedure.bound:.1f} us, "
           f"droop {1e3 * droop.differential:.3f} mV, {1e3 * droop.common_mode:.3f} mV common mode")
     return procedure, droop, before
@@ -442,3 +442,50 @@ def test_held_code_is_not_read_again_for_the_code_alone():
     assert code_only.highest_monostable == 6
     assert 5 not in code_only.codes
     assert code_only.balance == pytest.approx(instrument.balance(6), abs=2e-6)
+
+
+def carried_gain_check(tester_module, droop=True):
+    # Code 3 checked with the balance and ten times the gain of code 4, as a corner check starts
+    # from the typical search, while the refresh sawtooth moves the output by up to 5 mV a stop
+    gains = loop_gains()
+    instrument = SyntheticOta(gains, cm_droop=72.0, differential_droop=20.0)
+    procedure = tester_module.Tester(instrument, log=quiet)
+    procedure.gain = 10 * gains[3]
+    return gains, instrument, procedure.check_code(3, start=instrument.balance(4), droop=droop)
+
+
+def test_gain_carried_from_another_code_is_measured_again():
+    gains, instrument, result = carried_gain_check(tester)
+    print(f"code 3: {result.verdict}, gain {result.gain:.1f} against {gains[3]:.1f}, {result.gain_failure}")
+    assert result.free
+    assert not result.gain_failure
+    assert result.gain == pytest.approx(gains[3], rel=0.03)
+    assert result.balance == pytest.approx(instrument.balance(3), abs=5e-6)
+
+
+class UnsteadyGainOta(SyntheticOta):
+    """Output that jumps by 150 mV either way in the first reading after a full refresh near balance."""
+
+    def clock(self, cycles):
+        super().clock(cycles)
+        self.fresh = cycles >= 5
+
+    def read(self):
+        outp, outn = super().read()
+        fresh, self.fresh = getattr(self, "fresh", False), False
+        if fresh and 1e-6 < abs(self.input - self.balance(self.code)) < 1e-3:
+            jump = 0.15 if self.refreshes % 2 else -0.15
+            return outp + jump / 2, outn - jump / 2
+        return outp, outn
+
+
+def test_failed_gain_reading_keeps_the_hysteresis_verdict():
+    instrument = UnsteadyGainOta(loop_gains())
+    procedure = tester.Tester(instrument, log=quiet)
+    result = procedure.check_code(4, start=instrument.balance(4))
+    print(f"code 4: {result.verdict}, gain {result.gain}, {result.gain_failure}")
+    assert result.free and result.verdict == "monostable"
+    assert math.isnan(result.gain)
+    assert "common mode" in result.gain_failure and "refresh bound" in result.gain_failure
+    monostable, _ = tester.monostability([result, tester.CodeResult(4, 0.0, False)])
+    assert monostable
