@@ -326,7 +326,9 @@ class Tester:
         """Two-point gain at balance +- delta, both outputs within the window of the common mode.
 
         After a pair with an output outside the window, the balance point is moved by the pair's
-        mean output and the step is cut to what the steeper of the two gains seen allows.
+        mean output and the step is cut to what the steeper of the two gains seen allows. A pair
+        that rises by less than slope_span is not taken, because the refresh sawtooth is then a
+        large part of the rise.
         """
         meter = self.meter
         gain = max(slope, 1.0)
@@ -340,7 +342,7 @@ class Tester:
             mean = (high.differential + low.differential) / 2
             self.log(f"code {self.code}: gain {measured:.1f} from +-{1e6 * delta:.2f} uV, mean output "
                      f"{1e3 * mean:.2f} mV, outputs {'inside' if inside else 'outside'} the window")
-            if inside and measured > 0:
+            if inside and high.differential - low.differential >= self.settings.slope_span:
                 return measured, balance - mean / measured
             if measured > 0:
                 balance -= mean / measured

@@ -464,7 +464,7 @@ def test_gain_carried_from_another_code_is_measured_again():
 
 
 class UnsteadyGainOta(SyntheticOta):
-    """Output that jumps by 150 mV either way in the first reading after a full refresh near balance."""
+    """Output that jumps 150 mV against the input in the first reading after a full refresh near balance."""
 
     def clock(self, cycles):
         super().clock(cycles)
@@ -474,7 +474,7 @@ class UnsteadyGainOta(SyntheticOta):
         outp, outn = super().read()
         fresh, self.fresh = getattr(self, "fresh", False), False
         if fresh and 1e-6 < abs(self.input - self.balance(self.code)) < 1e-3:
-            jump = 0.15 if self.refreshes % 2 else -0.15
+            jump = math.copysign(0.15, self.balance(self.code) - self.input)
             return outp + jump / 2, outn - jump / 2
         return outp, outn
 

@@ -54,7 +54,7 @@ def test_header_without_supply_fails():
         trim_bench.header_value(CORNER_HEADER.replace(".param vdd=1.08", ""), "vdd")
 
 
-def fake_stages(monkeypatch, calls, code=4):
+def fake_stages(monkeypatch, calls, code=4, gain_failure=""):
     """Replace the simulation stages by canned results, keeping the benches they were given."""
     def run_stage(bench, task, start_balance=0.0, start_gain=None, check_code=None, log=None,
                   reading_wait=None, droop=False):
@@ -69,7 +69,8 @@ def fake_stages(monkeypatch, calls, code=4):
                 result["droop"] = {"common_mode": -20e-3, "differential": 5e-5, "over": 150e-6}
         else:
             result["check"] = {"code": check_code, "hysteresis": 2e-5, "hysteretic": False,
-                               "gain": 400.0, "balance": 3e-3}
+                               "gain": math.nan if gain_failure else 400.0, "balance": 3e-3,
+                               "gain_failure": gain_failure if bench.kind == "ota1" else ""}
             if droop:
                 result["droop"] = {"common_mode": -20e-3, "differential": 8e-5, "over": 150e-6}
         return result
@@ -101,13 +102,13 @@ def test_sample_search_keeps_the_draw(monkeypatch, tmp_path):
     check_typical(text, MISMATCH_SECTIONS)
 
 
-def run_main(monkeypatch, tmp_path, capsys, header_text):
+def run_main(monkeypatch, tmp_path, capsys, header_text, status=0):
     header = tmp_path / "header.spice"
     header.write_text(header_text)
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    assert trim_bench.main([]) == 0
+    assert trim_bench.main([]) == status
     printed = capsys.readouterr().out
     print(printed)
     return printed
@@ -135,6 +136,15 @@ def test_bench_at_the_typical_corner_measures_gain_in_the_search(monkeypatch, tm
     assert "the typical corner itself" in printed
     assert "gain_db = 53.98" in printed and "typical_gain_db = 53.98" in printed
     assert "droop_mv = 0.050000" in printed
+
+
+def test_failed_gain_reading_fails_the_run_and_keeps_monostable(monkeypatch, tmp_path, capsys):
+    reason = "no two-point gain at code 4, output common mode 301.2 mV, refresh bound 30.0 us"
+    fake_stages(monkeypatch, [], gain_failure=reason)
+    printed = run_main(monkeypatch, tmp_path, capsys, CORNER_HEADER, status=1)
+    assert "monostable = 1" in printed.splitlines()
+    assert "ota1 gain reading failed: " + reason in printed
+    assert "gain_ok" not in printed and "gain_db" not in printed
 
 
 def test_bench_without_environment_fails(monkeypatch):
@@ -213,6 +223,16 @@ def test_figures_of_a_failed_sample():
     lines = trim_bench.figures(search_result(failure="code 0 reads hysteresis"), {}, {})
     assert "gain_ok = 0" in lines and "monostable = 0" in lines
     assert not any(line.startswith("code =") for line in lines)
+
+
+def test_figures_of_an_unread_gain():
+    ota1 = corner_result(gain=math.nan)
+    ota1["check"]["gain_failure"] = "no two-point gain, output common mode 290.4 mV, refresh bound 30.0 us"
+    lines = trim_bench.figures(search_result(), ota1, corner_result())
+    print("\n".join(lines))
+    assert "monostable = 1" in lines
+    assert not any(line.startswith("gain_ok") for line in lines)
+    assert any("gain reading failed" in line and "common mode 290.4 mV" in line for line in lines)
 
 
 def test_figures_of_a_latching_ota2():
