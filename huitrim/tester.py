@@ -258,8 +258,11 @@ class Tester:
             bracketed = below is not None and above is not None and below < above
 
             # Stop at the tester resolution, where the output jumps across the whole window
+            # Two bracket ends inside the window are a linear region, only too close for a slope,
+            # so they are widened below and never end the search here.
             resolution = 2 * self.settings.output_window / self.settings.gain_cap
-            if bracketed and above - below < resolution:
+            ends_inside = bracketed and all(meter.in_window(r) for x, r in points if x in (below, above))
+            if bracketed and above - below < resolution and not ends_inside:
                 bound = 2 * self.settings.output_window / (above - below)
                 self.log(f"code {self.code}: no linear region down to {1e6 * (above - below):.2f} uV")
                 return Balance((below + above) / 2, bound, False, None, below, above)

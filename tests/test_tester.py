@@ -489,3 +489,17 @@ def test_failed_gain_reading_keeps_the_hysteresis_verdict():
     assert "common mode" in result.gain_failure and "refresh bound" in result.gain_failure
     monostable, _ = tester.monostability([result, tester.CodeResult(4, 0.0, False)])
     assert monostable
+
+
+@pytest.mark.parametrize("start_offset", [-12e-6, 12e-6])
+def test_close_bracket_inside_the_window_is_linear(start_offset):
+    # A carried gain of 1400 against 1500 oversteps the balance, so the first two points bracket it
+    # within 13 uV, under the resolution, with both outputs inside the window and 19 mV apart
+    gains = [1500.0] * 8
+    instrument = SyntheticOta(gains)
+    procedure = tester.Tester(instrument, log=quiet)
+    procedure.gain = 1400.0
+    result = procedure.check_code(4, start=instrument.balance(4) + start_offset, gain=True)
+    print(f"code 4 from {1e6 * start_offset:+.0f} uV: {result.verdict}, gain {result.gain:.1f}")
+    assert result.verdict == "monostable" and result.linear
+    assert result.gain == pytest.approx(1500.0, rel=0.03)
