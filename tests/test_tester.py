@@ -503,3 +503,14 @@ def test_close_bracket_inside_the_window_is_linear(start_offset):
     print(f"code 4 from {1e6 * start_offset:+.0f} uV: {result.verdict}, gain {result.gain:.1f}")
     assert result.verdict == "monostable" and result.linear
     assert result.gain == pytest.approx(1500.0, rel=0.03)
+
+
+def test_failed_gain_reading_in_the_search_keeps_the_held_code():
+    # The typical-corner search takes the gain itself, so its failure must leave the code standing
+    instrument = UnsteadyGainOta(loop_gains())
+    result = tester.Tester(instrument, log=quiet).run(droop=True)
+    print(f"held {result.code}, gain {result.gain}, {result.gain_failure}")
+    assert result.code == 4 and result.highest_monostable == 5
+    assert result.codes[4].free
+    assert math.isnan(result.gain)
+    assert "common mode" in result.gain_failure and "refresh bound" in result.gain_failure
