@@ -1,8 +1,10 @@
 """Trim bench tests"""
 import math
+from dataclasses import asdict
 from pathlib import Path
 
 import pytest
+from test_tester import UnsteadyGainOta, loop_gains, quiet
 
 from huitrim import tester, trim_bench
 
@@ -401,3 +403,18 @@ def test_input_step_marks_only_its_start(monkeypatch, tmp_path):
     positive, negative = trim_bench.input_levels(2e-3)
     assert instrument.sources["vinp"].value(start + trim_bench.EDGE) == pytest.approx(positive)
     assert instrument.sources["vinn"].value(start + trim_bench.EDGE) == pytest.approx(negative)
+
+
+def test_figures_of_a_synthetic_gain_reading_that_fails():
+    # Run the tester's own corner check on an output that jumps after every full refresh near balance
+    instrument = UnsteadyGainOta(loop_gains())
+    procedure = tester.Tester(instrument, log=quiet)
+    check = procedure.check_code(4, start=instrument.balance(4), droop=True)
+    ota1 = {"draw": -2.8644e-3, "bound_s": procedure.bound, "check": asdict(check), "droop": asdict(procedure.droop)}
+    lines = trim_bench.figures(search_result(), ota1, corner_result())
+    print("\n".join(lines))
+    failed = [line for line in lines if line.startswith("ota1 gain reading failed")]
+    assert len(failed) == 1
+    assert "output common mode 300.0 mV" in failed[0] and "refresh bound" in failed[0]
+    assert "monostable = 1" in lines
+    assert not any(line.startswith(("gain_ok", "gain_db")) for line in lines)
