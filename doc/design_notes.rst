@@ -502,3 +502,63 @@ Refresh length
 
 Modulator stall traced to the bias pad's ESD diodes
    The modulator deck at ss, 1.08 V, 85 C and -0.16 V stops with "timestep too small" at 1.9 us, in the first step after the breakpoint of a rising clock edge, after 1313 Newton iterations at a step of 1.25e-20 s (commit c404996, extracted first OTA, copies of the deck that ``signoff sim`` wrote, run alone in ngspice to 10 us). The last accepted point has every node inside its physical range (``ibias_pad`` 0.514 V, ``ibias`` 0.508 V, no NaN), so the failure starts from a converged state. Replacing the pad's rppd by a plain 637.7 Ohm resistor stops at the same instant and then names the diode ``d.xpaddn1.d1``. Removing the four primary pad diodes, or only the two secondary ones, or all six, lets the deck run past 10 us (about 6,240 accepted and 2,150 rejected points, 104 to 111 s). This points at the kit's antenna diode models in the bench's pad network (``dantenna`` and ``dpantenna``), which the kit characterises for reverse bias only and which carry a 700 ns transit time, rather than at rppd. Only this deck was tried, and only to 10 us, so the tt run that stops at 10.7 us has not been shown to share the cause. The repair, a pad network whose reverse-biased junctions are represented by their capacitance and leakage, has not been made yet, and the 9 modulator runs and the tone run have not been repeated with it. Without the diodes 10 us took about 11 s of CPU a microsecond, about 650 s for the whole deck, still over the 5-minute target.
+
+Trim bench solver settings
+--------------------------
+
+ota2 deck stopped on an input step
+   In the whole run of commit 08f0423 the ota2 deck of tt sample 36 stopped with "timestep too small" at 672.768 us. The trim bench module of that commit, run alone on the sample's header with the extracted first OTA, stops at the same instant. The stop falls on the breakpoint that starts an input step of the approach test. Saved with every node, the deck shows no node outside its physical range and no NaN over its last 40 accepted points, and the last step before the breakpoint was 3.55 us long, so the failure starts from a converged state. With ngspice's debug output on, the first Newton solve after the breakpoint already returns NaN at every node, and after the stop every capacitor current is NaN. The device that first turned NaN therefore cannot be named from node data, and ``ibias_pad`` is only the deck's first free node. Nothing in the deck points at a cell. The same deck completes at the default tolerances (2286 points), with trtol 50 alone (1342 points) and with chgtol 3e-13 alone (1270 points), and the last two read the balance point within 0.1 uV and the approach difference within 0.03 mV of the default run. With trap at both loose tolerances it completes too, but its approach difference changes sign (+1.27 against -1.05 mV). The trim decks now run gear at reltol 1e-4 with chgtol 3e-13 and the default trtol (commit 6361d59). The tester of commit 77b5d57 takes another path through this sample and did not stop at trtol 50 either, so the sample alone cannot show the repair. The 55 runs of this setting recorded under "Trim bench at the default truncation tolerance" in the runs outside CI all complete.
+
+Close bracket read as no linear region
+   With the tester of commit 77b5d57, ss_cold samples 1 and 4 and three tt runs at 1.08 V read ota1 undecided at their held code in the corner check and printed monostable 0 (``signoff sim`` with 6 samples, extracted first OTA). Two search points had bracketed the balance point 9 to 18 uV apart, both inside the output window, with less than the 20 mV of output rise that a slope needs. The bracket was narrower than the tester resolution of 20 uV, so the search stopped as if the code had no linear region. Two bracket ends inside the window are a linear region, so the search now widens them like any close pair (commit 45ed526). In the rerun on commit 6361d59 each of those runs reads a gain and is monostable.
+
+Cost of the default truncation tolerance
+   At the default trtol a refresh cycle takes about 54 points against 37 at trtol 50, an input step 24 against 15, and 17 % of the points of a search are rejected (846 of 4906 in the code search of tt sample 2). The table gives the trim bench module run on the ``signoff sim`` header of tt sample 2 with only the option line changed (commit 6361d59, extracted first OTA, loaded machine).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Options
+        - Search points
+        - ota2 points
+        - Gain
+        - ota2 approach difference
+        - Droop
+        - CPU
+      * - gear, defaults
+        - 12,533
+        - 2,708
+        - 63.03 dB
+        - 0.698 mV
+        - 0.4447 mV
+        - 58.9 s
+      * - gear, chgtol 3e-13 (kept)
+        - 6,293
+        - 1,470
+        - 63.03 dB
+        - 0.707 mV
+        - 0.4426 mV
+        - 26.8 s
+      * - gear, trtol 15, chgtol 3e-13
+        - 5,139
+        - 1,201
+        - 63.03 dB
+        - 0.528 mV
+        - 0.4428 mV
+        - 21.7 s
+      * - trap, chgtol 3e-13
+        - 5,482
+        - 1,347
+        - 63.05 dB
+        - 0.770 mV
+        - 0.4423 mV
+        - 21.9 s
+      * - gear, trtol 50, chgtol 3e-13 (commit 77b5d57)
+        - 4,697
+        - 1,193
+        - 63.04 dB
+        - 0.677 mV
+        - 0.4444 mV
+        - 18.6 s
+
+   On a tester that walked the codes upward from code 5, the same sample read a droop of 0.5295 mV at the defaults, 0.5331 mV with chgtol alone and 0.6043 mV at trtol 50. That walk read two codes where the bisection reads three, but the two it skips are the cheap ones, so a code search took 3,431 points against 3,688, and the typical search with its gain took more. It was not kept. Clock edges of 1, 3 and 6 ns gave 157, 153 and 150 points over three refresh cycles, so the edge rate does not set the cost. The points follow the circuit's response in the 15 ns after each phase change.

@@ -151,3 +151,94 @@ The run was repeated at ss_cold on commit 6e4b9ac, with the drawn first OTA (sha
 Twelve of the 60 samples miss 50 deg at their held code, and ten read a unity-gain frequency below 25 MHz, seven of them held at code 3 and three at code 4. The held window is therefore too wide for this compensation at both of its ends: the top costs margin and the bottom costs bandwidth. Both are listed in ``signoff/pending`` as ``review/window_top_margin``. The ff_hot half has not been repeated.
 
 Note that these figures are not those of the searched samples themselves. The kit draws mismatch in the order of the instances of the flattened circuit, and the loop bench's deck holds the first OTA with the integrator networks and ota2, while the trim bench's test deck holds it with the test gate alone. The held code is therefore found on one draw of a seed and the margin read on another draw of the same seed. Each row shows what a part held at that code does, and the bench prints this with its result. Only the trim bench keeps one draw throughout a sample, as the threshold shift that it prints from both of its headers shows.
+
+Trim bench at the default truncation tolerance
+----------------------------------------------
+
+The trim decks run gear at reltol 1e-4 with chgtol 3e-13 and the default trtol since commit 6361d59. Samples 1 to 6 were run with ``signoff sim signoff/huitrim.toml trim --corner CORNER --samples 6 -j 2`` at tt, ss_cold and ff_hot, which also runs each corner at 1.08 V and -20 C and 85 C (54 runs, extracted first OTA). Every run completed and every sample is monostable. The table compares each sample with the bench of commit 77b5d57 at trtol 50. At tt those figures come from the same command on that commit. At ss_cold they come from its run at 1.08 V and -20 C, which is the ss_cold condition. At ff_hot samples 1 and 2 come from ``signoff sim ... --corner ff_hot --samples 2`` and samples 3 to 6 from the bench module of that commit run alone on the ff_hot headers of the same seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sample
+     - Commit 77b5d57, trtol 50
+     - Commit 6361d59
+   * - tt
+     - 1
+     - code 3, 62.52 dB, 0.643 mV
+     - code 3, 62.50 dB, 0.643 mV
+   * - tt
+     - 2
+     - code 4, 63.04 dB, 0.444 mV
+     - code 4, 63.03 dB, 0.443 mV
+   * - tt
+     - 3
+     - code 4, 66.05 dB, 0.599 mV
+     - code 4, 66.04 dB, 0.583 mV
+   * - tt
+     - 4
+     - code 4, 62.09 dB, 0.648 mV
+     - code 4, 62.08 dB, 0.648 mV
+   * - tt
+     - 5
+     - code 4, 66.02 dB, 0.508 mV
+     - code 4, 66.01 dB, 0.525 mV
+   * - tt
+     - 6
+     - code 3, 60.65 dB, 0.629 mV
+     - code 3, 60.63 dB, 0.614 mV
+   * - ss_cold
+     - 1
+     - code 3, gain unread, monostable 0
+     - code 3, 62.58 dB, 0.678 mV
+   * - ss_cold
+     - 2
+     - code 4, 62.76 dB, 0.518 mV
+     - code 4, 62.76 dB, 0.519 mV
+   * - ss_cold
+     - 3
+     - code 4, 65.97 dB, 0.324 mV
+     - code 4, 65.97 dB, 0.323 mV
+   * - ss_cold
+     - 4
+     - code 4, gain unread, monostable 0
+     - code 4, 61.53 dB, 0.694 mV
+   * - ss_cold
+     - 5
+     - code 4, 66.06 dB, 0.575 mV
+     - code 4, 66.06 dB, 0.575 mV
+   * - ss_cold
+     - 6
+     - code 3, 60.73 dB, 0.569 mV
+     - code 3, 60.73 dB, 0.575 mV
+   * - ff_hot
+     - 1
+     - code 3, 61.16 dB, 0.641 mV
+     - code 3, 61.12 dB, 0.653 mV
+   * - ff_hot
+     - 2
+     - code 4, 61.27 dB, 0.440 mV
+     - code 4, 61.16 dB, 0.082 mV
+   * - ff_hot
+     - 3
+     - code 4, 64.96 dB, 0.551 mV
+     - code 4, 64.92 dB, 0.546 mV
+   * - ff_hot
+     - 4
+     - code 4, 61.26 dB, 0.680 mV
+     - code 4, 61.31 dB, 0.682 mV
+   * - ff_hot
+     - 5
+     - code 4, 64.33 dB, 0.279 mV
+     - code 4, 64.46 dB, 0.285 mV
+   * - ff_hot
+     - 6
+     - code 3, 58.75 dB, 0.326 mV
+     - code 3, 58.62 dB, 0.297 mV
+
+Every sample holds the same code. The gain agrees within 0.13 dB and the droop within 0.03 mV, except in three cases. At ss_cold samples 1 and 4 the older tester read ota1 undecided, because two close bracket ends inside the output window stopped its search, which commit 45ed526 repaired (see the design notes). At ff_hot sample 2 both runs hold the same 134.5 us bound and read 12.4 and 13.1 mV of common-mode droop, but the corner check found the balance point 3.2 uV apart (3.7 mV of output at a gain of 1150), and the differential droop, read at that input, moved from 0.440 to 0.082 mV. The twelve tt runs at 1.08 V and the 24 runs at the gain conditions hold the same codes as their samples, are monostable and read gains from 58.07 to 66.19 dB.
+
+The tt sample 36 that stopped in the whole run of commit 08f0423 completes on commit 6361d59 (the bench module run alone on its tt header, extracted first OTA): code 4, 66.62 dB, monostable, 0.672 mV of droop over a 266 us bound.
+
+A run took 36.5 s of CPU on average and 51.4 s at most over these 55 runs, against 24.0 s on average and 34.5 s at most over the 46 runs of commit 77b5d57 above (``cpu_s`` printed by the bench, on a machine shared with other simulations). ``signoff sim`` reported 630, 651 and 689 s of user and system CPU for the 18 runs of tt, ss_cold and ff_hot, against 380 s for the 18 tt runs of commit 77b5d57.
