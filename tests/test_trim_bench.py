@@ -288,6 +288,17 @@ def test_bias_current_reaches_its_pin_through_a_pad(kind):
     assert "xbias vdd 0 ibias ib1 ib2 bias" in lines
 
 
+
+@pytest.mark.parametrize("kind", ["ota1", "ota2"])
+def test_deck_keeps_the_default_truncation_tolerance(kind):
+    # trtol 50 stopped the ota2 deck of tt sample 36 with every node NaN
+    bench = trim_bench.Bench(kind, "tt", "header.spice", "cells.spice", ".", 1.2)
+    sources = {name: trim_bench.Pwl(name, 0.0) for name in ("vphi1", "vphi2", "vinp", "vinn")}
+    options = [line for line in trim_bench.deck_text(bench, sources).splitlines() if line.startswith(".option")]
+    print(options)
+    assert options == [".option method=gear reltol=1e-4 chgtol=3e-13"]
+
+
 # Instrument on a scripted simulator
 
 class ScriptedSpice:
