@@ -241,4 +241,6 @@ Every sample holds the same code. The gain agrees within 0.13 dB and the droop w
 
 The tt sample 36 that stopped in the whole run of commit 08f0423 completes on commit 6361d59 (the bench module run alone on its tt header, extracted first OTA): code 4, 66.62 dB, monostable, 0.672 mV of droop over a 266 us bound.
 
+Seeds 7 to 16 at ff, 1.08 V and 85 C (the bench module of commit 350ecb6, which simulates as 6361d59 does, run alone on the ``signoff sim`` header of that gain condition) also complete. Each is monostable at code 3 or 4 with 58.47 to 63.88 dB and at most 0.679 mV of droop. Their corner checks take up to 53 refreshes, because the bound at 85 C falls to about 50 us, and a run takes 35 to 84 s.
+
 A run took 36.5 s of CPU on average and 51.4 s at most over these 55 runs, against 24.0 s on average and 34.5 s at most over the 46 runs of commit 77b5d57 above (``cpu_s`` printed by the bench, on a machine shared with other simulations). ``signoff sim`` reported 630, 651 and 689 s of user and system CPU for the 18 runs of tt, ss_cold and ff_hot, against 380 s for the 18 tt runs of commit 77b5d57.
