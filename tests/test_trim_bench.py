@@ -1,8 +1,10 @@
 """Trim bench tests"""
 import math
+from dataclasses import asdict
 from pathlib import Path
 
 import pytest
+from test_tester import UnsteadyGainOta, loop_gains, quiet
 
 from huitrim import tester, trim_bench
 
@@ -54,7 +56,7 @@ def test_header_without_supply_fails():
         trim_bench.header_value(CORNER_HEADER.replace(".param vdd=1.08", ""), "vdd")
 
 
-def fake_stages(monkeypatch, calls, code=4):
+def fake_stages(monkeypatch, calls, code=4, gain_failure=""):
     """Replace the simulation stages by canned results, keeping the benches they were given."""
     def run_stage(bench, task, start_balance=0.0, start_gain=None, check_code=None, log=None,
                   reading_wait=None, droop=False):
@@ -69,7 +71,8 @@ def fake_stages(monkeypatch, calls, code=4):
                 result["droop"] = {"common_mode": -20e-3, "differential": 5e-5, "over": 150e-6}
         else:
             result["check"] = {"code": check_code, "hysteresis": 2e-5, "hysteretic": False,
-                               "gain": 400.0, "balance": 3e-3}
+                               "gain": math.nan if gain_failure else 400.0, "balance": 3e-3,
+                               "gain_failure": gain_failure if bench.kind == "ota1" else ""}
             if droop:
                 result["droop"] = {"common_mode": -20e-3, "differential": 8e-5, "over": 150e-6}
         return result
@@ -101,13 +104,13 @@ def test_sample_search_keeps_the_draw(monkeypatch, tmp_path):
     check_typical(text, MISMATCH_SECTIONS)
 
 
-def run_main(monkeypatch, tmp_path, capsys, header_text):
+def run_main(monkeypatch, tmp_path, capsys, header_text, status=0):
     header = tmp_path / "header.spice"
     header.write_text(header_text)
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    assert trim_bench.main([]) == 0
+    assert trim_bench.main([]) == status
     printed = capsys.readouterr().out
     print(printed)
     return printed
@@ -135,6 +138,15 @@ def test_bench_at_the_typical_corner_measures_gain_in_the_search(monkeypatch, tm
     assert "the typical corner itself" in printed
     assert "gain_db = 53.98" in printed and "typical_gain_db = 53.98" in printed
     assert "droop_mv = 0.050000" in printed
+
+
+def test_failed_gain_reading_fails_the_run_and_keeps_monostable(monkeypatch, tmp_path, capsys):
+    reason = "no two-point gain at code 4, output common mode 301.2 mV, refresh bound 30.0 us"
+    fake_stages(monkeypatch, [], gain_failure=reason)
+    printed = run_main(monkeypatch, tmp_path, capsys, CORNER_HEADER, status=1)
+    assert "monostable = 1" in printed.splitlines()
+    assert "ota1 gain reading failed: " + reason in printed
+    assert "gain_ok" not in printed and "gain_db" not in printed
 
 
 def test_bench_without_environment_fails(monkeypatch):
@@ -215,6 +227,16 @@ def test_figures_of_a_failed_sample():
     assert not any(line.startswith("code =") for line in lines)
 
 
+def test_figures_of_an_unread_gain():
+    ota1 = corner_result(gain=math.nan)
+    ota1["check"]["gain_failure"] = "no two-point gain, output common mode 290.4 mV, refresh bound 30.0 us"
+    lines = trim_bench.figures(search_result(), ota1, corner_result())
+    print("\n".join(lines))
+    assert "monostable = 1" in lines
+    assert not any(line.startswith("gain_ok") for line in lines)
+    assert any("gain reading failed" in line and "common mode 290.4 mV" in line for line in lines)
+
+
 def test_figures_of_a_latching_ota2():
     lines = trim_bench.figures(search_result(), corner_result(), corner_result(hysteretic=True))
     assert "monostable = 0" in lines and "gain_ok = 1" in lines
@@ -264,6 +286,17 @@ def test_bias_current_reaches_its_pin_through_a_pad(kind):
     assert any(line.startswith("ibb vdd ibias_pad pwl(") for line in lines)
     assert "cibias ibias_pad 0 1p" in lines and "rbias ibias_pad ibias 1k" in lines
     assert "xbias vdd 0 ibias ib1 ib2 bias" in lines
+
+
+
+@pytest.mark.parametrize("kind", ["ota1", "ota2"])
+def test_deck_keeps_the_default_truncation_tolerance(kind):
+    # trtol 50 stopped the ota2 deck of tt sample 36 with every node NaN
+    bench = trim_bench.Bench(kind, "tt", "header.spice", "cells.spice", ".", 1.2)
+    sources = {name: trim_bench.Pwl(name, 0.0) for name in ("vphi1", "vphi2", "vinp", "vinn")}
+    options = [line for line in trim_bench.deck_text(bench, sources).splitlines() if line.startswith(".option")]
+    print(options)
+    assert options == [".option method=gear reltol=1e-4 chgtol=3e-13"]
 
 
 # Instrument on a scripted simulator
@@ -381,3 +414,18 @@ def test_input_step_marks_only_its_start(monkeypatch, tmp_path):
     positive, negative = trim_bench.input_levels(2e-3)
     assert instrument.sources["vinp"].value(start + trim_bench.EDGE) == pytest.approx(positive)
     assert instrument.sources["vinn"].value(start + trim_bench.EDGE) == pytest.approx(negative)
+
+
+def test_figures_of_a_synthetic_gain_reading_that_fails():
+    # Run the tester's own corner check on an output that jumps after every full refresh near balance
+    instrument = UnsteadyGainOta(loop_gains())
+    procedure = tester.Tester(instrument, log=quiet)
+    check = procedure.check_code(4, start=instrument.balance(4), droop=True)
+    ota1 = {"draw": -2.8644e-3, "bound_s": procedure.bound, "check": asdict(check), "droop": asdict(procedure.droop)}
+    lines = trim_bench.figures(search_result(), ota1, corner_result())
+    print("\n".join(lines))
+    failed = [line for line in lines if line.startswith("ota1 gain reading failed")]
+    assert len(failed) == 1
+    assert "output common mode 300.0 mV" in failed[0] and "refresh bound" in failed[0]
+    assert "monostable = 1" in lines
+    assert not any(line.startswith(("gain_ok", "gain_db")) for line in lines)
