@@ -19,6 +19,7 @@ FIGURES = {"modulator": ("power_uw", "cm1_error_mv", "cm2_error_mv", "ota2_input
            "tone": ("x1_peak_v", "x2_peak_v"),
            "switches": ()}
 NEEDS_VIN = {"modulator"}
+FORCED_CODE = {"switches"}
 FAILURE = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                      r"timestep too small|no such (command|vector)|is not a valid .* line, ignored|"
                      r"^undefined parameter|unable to open input file|failed!|"
@@ -143,7 +144,14 @@ def main(argv=None):
     parser.add_argument("--count", type=int, default=256)
     parser.add_argument("--tone-cycles", type=int, default=320)
     parser.add_argument("--cycles", type=int, default=8)
+    parser.add_argument("--code", type=int, default=None,
+                        help="force the nominal circuit to this code, a window end, in place of its held code")
     arguments = parser.parse_args(argv)
+    if arguments.code is not None:
+        if arguments.bench not in FORCED_CODE:
+            parser.error(f"--code applies to {', '.join(sorted(FORCED_CODE))} only")
+        if not 0 <= arguments.code <= 7:
+            parser.error("code must be 0 to 7")
 
     try:
         header = Path(os.environ["SIGNOFF_HEADER"])
@@ -164,14 +172,18 @@ def main(argv=None):
                 raise BenchError("neither the header nor SIGNOFF_VIN gives vin")
             parameters["vin"] = float(os.environ["SIGNOFF_VIN"])
 
-        # Find the held code of the nominal circuit
-        started = time.process_time()
-        searched = resource.getrusage(resource.RUSAGE_CHILDREN)
-        code = trim_bench.held_code(header, netlist, folder / "nominal")
-        searched_after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        search_cpu = (time.process_time() - started + searched_after.ru_utime + searched_after.ru_stime
-                      - searched.ru_utime - searched.ru_stime)
-        print(f"nominal held code {code}, search {search_cpu:.1f} s", flush=True)
+        # Find the held code of the nominal circuit, unless a window end is forced
+        if arguments.code is None:
+            started = time.process_time()
+            searched = resource.getrusage(resource.RUSAGE_CHILDREN)
+            code = trim_bench.held_code(header, netlist, folder / "nominal")
+            searched_after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            search_cpu = (time.process_time() - started + searched_after.ru_utime + searched_after.ru_stime
+                          - searched.ru_utime - searched.ru_stime)
+            print(f"nominal held code {code}, search {search_cpu:.1f} s", flush=True)
+        else:
+            code = arguments.code
+            print(f"nominal circuit forced to code {code}, no trim search", flush=True)
 
         # Run the deck at that code
         deck = ROOT / DECKS[arguments.bench]
