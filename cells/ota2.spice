@@ -4,7 +4,7 @@
 
 * bias from the ibias pin
 xmbias ibias ibias vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; diode at the pin, 2.5 uA, L 1u, the 4u finger is the unit of every PMOS source
-xmtail tail ibias vdd vdd sg13_lv_pmos w=96u l=1u ng=24 as=19.44p ad=18.24p ps=113.72u pd=105.12u ; 24 diode fingers, 60 uA, so that the P2 loop settles at code 3 at ss_cold
+xmtail tail ibias vdd vdd sg13_lv_pmos w=64u l=1u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u ; 16 fingers of the pin diode, 40 uA, twice the first drawing so that P2 settles at code 3 at ss_cold
 xmbn biasn ibias vdd vdd sg13_lv_pmos w=1.6u l=1u as=0.544p ad=0.544p ps=3.88u pd=3.88u ; 0.4 of the diode into the NMOS bias diode
 xmbnd biasn biasn vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NMOS bias diode, L 1u
 xmcasn casp biasn vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; PMOS cascode bias leg, one bias diode
@@ -27,13 +27,13 @@ xmrefan cmref abn vdd vdd sg13_lv_pmos w=0.4u l=0.3u as=0.136p ad=0.136p ps=1.48
 xcref cmref vdd cap_cmim w=18u l=18u ; 0.5 pF decoupling
 
 * input pair
-xm1p mirp inp tail tail sg13_lv_pmos w=12u l=0.3u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u ; 2u fingers, gm/ID 12 at 30 uA, kept below the mirror gm/ID so that the mirror pole stays above the UGF
-xm1n mirn inn tail tail sg13_lv_pmos w=12u l=0.3u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u ; matched to xm1p
+xm1p mirp inp tail tail sg13_lv_pmos w=8u l=0.3u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; 2u fingers at the first drawing's density, gm/ID about 12, kept below the mirror gm/ID so that the mirror pole stays above the UGF
+xm1n mirn inn tail tail sg13_lv_pmos w=8u l=0.3u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; matched to xm1p
 
 * mirror diodes
 * Diode, cross-coupled, trim and sink devices are all 0.6u/0.3u unit fingers, so the
 * trim step and the mirror ratio are finger counts.
-xm3p mirp mirp vss vss sg13_lv_nmos w=5.4u l=0.3u ng=9 as=1.116p ad=1.116p ps=9.72u pd=9.72u ; 9 units, gm/ID 22 at 5.5 uA
+xm3p mirp mirp vss vss sg13_lv_nmos w=5.4u l=0.3u ng=9 as=1.116p ad=1.116p ps=9.72u pd=9.72u ; 9 units, 11 uA at code 4
 xm3n mirn mirn vss vss sg13_lv_nmos w=5.4u l=0.3u ng=9 as=1.116p ad=1.116p ps=9.72u pd=9.72u ; matched to xm3p
 
 * cross-coupled load, fixed part
@@ -151,8 +151,8 @@ xm6n srcn cmfb vdd vdd sg13_lv_pmos w=18u l=1u ng=4 as=4.77p ad=3.42p ps=29.12u 
 xm7n outn casp srcn vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * output loads
-xclp0 outp vss cap_cmim w=31.6u l=31.6u ; 1.5 pF a side, holds the P1 crossover against the doubled Gm
-xcln0 outn vss cap_cmim w=31.6u l=31.6u
+xclp0 outp vss cap_cmim w=28.3u l=28.3u ; 1.2 pF a side, holds the P1 margin at code 5 against the doubled tail
+xcln0 outn vss cap_cmim w=28.3u l=28.3u
 
 * local phase complements
 xmiphi1n phi1b phi1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
