@@ -66,7 +66,13 @@ catn atn 0 2p
 * modulator
 xdut vdd 0 clk inp inn refp refn vcm ibias trim0 trim1 trim2 test atp atn dout huitrim
 
-.csparam stop={tramp+0.5u+cycles*(period+2*stretch)}
+* tight tolerances, the residuals sit at microvolts
+* With the configuration's reltol 1e-4 and the default vntol the supply ramp took over a
+* minute for 0.5 us, against 612 time points at these settings.
+.option reltol=1e-5 vntol=1e-8
+
+* stop 20 ns after the last P2 ends
+.csparam stop={tramp+0.5u+cycles*(period+2*stretch)+20n}
 
 .save v(xdut.i1) v(xdut.i2) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 

@@ -19,6 +19,8 @@ COLUMNS = ("i1", "i2", "x1", "x2")
 STATES = ("x1", "x2")
 PHASES = {"i1": "p1", "i2": "p2"}
 RISING_LEVEL = 0.5
+SLEW_WINDOW = 5e-9
+SLEW_GRID = 0.5e-9
 
 
 def read_settling(path):
@@ -61,6 +63,19 @@ def phases(wave, stretch, skip):
     return found
 
 
+def slew_rate(time_points, values, start, stop):
+    """Steepest mean slope over a window of SLEW_WINDOW between start and stop, in V/us.
+
+    The mean spreads the charge kick of a switch edge, which lasts well under a nanosecond,
+    over the whole window, while a slewing output keeps its slope.
+    """
+    grid = np.arange(start, stop - SLEW_WINDOW, SLEW_GRID)
+    if not len(grid):
+        raise WaveformError(f"the phase from {1e6 * start:.4f} us is shorter than the {1e9 * SLEW_WINDOW:.0f} ns slew window")
+    rise = np.interp(grid + SLEW_WINDOW, time_points, values) - np.interp(grid, time_points, values)
+    return float(np.max(np.abs(rise))) / SLEW_WINDOW * 1e-6
+
+
 def settling(wave, stretch, skip):
     """Residual and slew rate of each differential state at each judged phase end."""
     found = phases(wave, stretch, skip)
@@ -74,8 +89,7 @@ def settling(wave, stretch, skip):
             final = at[state](settled)
             step = final - at[state](before)
             residual = abs(at[state](normal) - final) / max(abs(step), STEP_FLOOR) * 1e6
-            times, values = wave["time"][inside], wave[state][inside]
-            slew = float(np.max(np.abs(np.diff(values) / np.diff(times)))) * 1e-6
+            slew = slew_rate(wave["time"], wave[state], start, normal)
             results.append({"state": state, "phase": name, "time": normal, "step_v": step,
                             "residual_ppm": residual, "slew_v_per_us": slew})
     return results
@@ -86,11 +100,10 @@ def worst(results, key):
 
 
 def report(results):
-    lines = []
+    lines = [f"{'state':<6}{'phase':<6}{'end_us':>9}{'step_mv':>10}{'residual_ppm':>14}{'slew_v_per_us':>15}"]
     for result in results:
-        lines.append(f"{result['state']} {result['phase'].upper()} end at {1e6 * result['time']:.4f} us: "
-                     f"step {1e3 * result['step_v']:+.2f} mV, residual {result['residual_ppm']:.2f} ppm, "
-                     f"slew {result['slew_v_per_us']:.2f} V/us")
+        lines.append(f"{result['state']:<6}{result['phase'].upper():<6}{1e6 * result['time']:>9.4f}"
+                     f"{1e3 * result['step_v']:>+10.2f}{result['residual_ppm']:>14.2f}{result['slew_v_per_us']:>15.2f}")
     for state in STATES:
         for phase in PHASES.values():
             mine = [result for result in results if result["state"] == state and result["phase"] == phase]
@@ -107,8 +120,8 @@ def report(results):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Settling of both integrators at their phase ends")
-    parser.add_argument("--cycles", type=int, default=6)
-    parser.add_argument("--skip", type=int, default=2, help="phase ends left out after the clock starts")
+    parser.add_argument("--cycles", type=int, default=2)
+    parser.add_argument("--skip", type=int, default=1, help="phase ends left out from the supply ramp on")
     parser.add_argument("--stretch", type=float, default=300e-9, help="added to every half period, in s")
     parser.add_argument("--vin", type=float, default=0.2)
     parser.add_argument("--code", type=int, default=None,

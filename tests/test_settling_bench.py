@@ -149,3 +149,13 @@ def test_command_without_environment_fails():
                             text=True, env={"PATH": "/usr/bin:/bin"})
     assert result.returncode != 0
     assert "SIGNOFF_HEADER" in result.stderr
+
+
+def test_slew_window_spreads_a_kick():
+    # A 2 V/us ramp with a 1 mV kick in 0.25 ns, which a point-to-point slope reads as 4 V/us
+    time = np.arange(0, 80e-9, 0.25e-9)
+    values = np.clip(2e6 * (time - 10e-9), 0, 0.1) + np.where(time >= 30e-9, 1e-3, 0)
+    slew = settling_bench.slew_rate(time, values, 0, 70e-9)
+    assert slew == pytest.approx(2.2, abs=0.01)
+    with pytest.raises(WaveformError, match="slew window"):
+        settling_bench.slew_rate(time, values, 10e-9, 13e-9)
