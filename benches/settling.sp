@@ -16,17 +16,14 @@ vdd vdd 0 pwl(0 0 {tramp} {vdd})
 ibb vdd ibias_pad pwl(0 0 {tramp} 10u)
 
 * bias pad, the ESD network of the kit's analog pad (sg13g2_IOPadAnalog)
-* The primary diodes clamp the pad to the pad ring rails, and the secondary protection (rppd
-* and two diodes) sits in front of the pin. The pad's gate-off clamps conduct only in an ESD
-* event, so they are left out.
+* Its antenna diodes stay reverse biased, so each pair is placed as its junction capacitance
+* at that bias (0.94 and 0.83 fF/um2 of area on 35 um2 a diode). The kit's diode models stopped
+* the switch deck in its supply ramp at 1.08 V 85 C. The rppd of the secondary protection is kept.
 viovdd iovdd 0 pwl(0 0 {tramp} 3.3)
-xpaddn1 0 ibias_pad dantenna l=1.26u w=27.78u
-xpaddn2 0 ibias_pad dantenna l=1.26u w=27.78u
-xpaddp1 ibias_pad iovdd dpantenna l=1.26u w=27.78u
-xpaddp2 ibias_pad iovdd dpantenna l=1.26u w=27.78u
+cpaddn ibias_pad 0 56f
+cpaddp ibias_pad iovdd 34f
 xpadres ibias_pad ibias 0 rppd l=2u w=1u
-xpadsn 0 ibias dantenna l=3.1u w=0.64u
-xpadsp ibias iovdd dpantenna l=0.64u w=4.98u
+cpads ibias 0 4f
 
 * references through their source impedance
 vrp refp_src 0 pwl(0 0 {tramp} 0.4)
@@ -66,10 +63,8 @@ catn atn 0 2p
 * modulator
 xdut vdd 0 clk inp inn refp refn vcm ibias trim0 trim1 trim2 test atp atn dout huitrim
 
-* tight tolerances, the residuals sit at microvolts
-* With the configuration's reltol 1e-4 and the default vntol the supply ramp took over a
-* minute for 0.5 us, against 612 time points at these settings.
-.option reltol=1e-5 vntol=1e-8
+* voltage tolerance below the microvolt residuals
+.option vntol=1e-8
 
 * stop 20 ns after the last P2 ends
 .csparam stop={tramp+0.5u+cycles*(period+2*stretch)+20n}
