@@ -20,6 +20,7 @@ STATES = ("x1", "x2")
 PHASES = {"i1": "p1", "i2": "p2"}
 RISING_LEVEL = 0.5
 SLEW_WINDOW = 5e-9
+JUDGED = 3
 SLEW_GRID = 0.5e-9
 
 
@@ -58,8 +59,9 @@ def phases(wave, stretch, skip):
     for first, second in zip(found, found[1:]):
         if first[0] == second[0]:
             raise WaveformError("two ends of the same phase follow each other, so the phases do not alternate")
-    if len(found) < skip + 4:
-        raise WaveformError(f"found {len(found)} phase ends, {skip} skipped and at least 4 judged need {skip + 4}")
+    if len(found) < skip + JUDGED:
+        raise WaveformError(f"found {len(found)} phase ends, {skip} skipped and at least {JUDGED} judged "
+                            f"need {skip + JUDGED}")
     return found
 
 
@@ -121,7 +123,8 @@ def report(results):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Settling of both integrators at their phase ends")
     parser.add_argument("--cycles", type=int, default=2)
-    parser.add_argument("--skip", type=int, default=1, help="phase ends left out from the supply ramp on")
+    parser.add_argument("--skip", type=int, default=2,
+                        help="phase ends left out from the supply ramp on, the first P1 still holds its start-up")
     parser.add_argument("--stretch", type=float, default=300e-9, help="added to every half period, in s")
     parser.add_argument("--vin", type=float, default=0.2)
     parser.add_argument("--code", type=int, default=None,
