@@ -502,3 +502,19 @@ Refresh length
 
 Modulator stall traced to the bias pad's ESD diodes
    The modulator deck at ss, 1.08 V, 85 C and -0.16 V stops with "timestep too small" at 1.9 us, in the first step after the breakpoint of a rising clock edge, after 1313 Newton iterations at a step of 1.25e-20 s (commit c404996, extracted first OTA, copies of the deck that ``signoff sim`` wrote, run alone in ngspice to 10 us). The last accepted point has every node inside its physical range (``ibias_pad`` 0.514 V, ``ibias`` 0.508 V, no NaN), so the failure starts from a converged state. Replacing the pad's rppd by a plain 637.7 Ohm resistor stops at the same instant and then names the diode ``d.xpaddn1.d1``. Removing the four primary pad diodes, or only the two secondary ones, or all six, lets the deck run past 10 us (about 6,240 accepted and 2,150 rejected points, 104 to 111 s). This points at the kit's antenna diode models in the bench's pad network (``dantenna`` and ``dpantenna``), which the kit characterises for reverse bias only and which carry a 700 ns transit time, rather than at rppd. Only this deck was tried, and only to 10 us, so the tt run that stops at 10.7 us has not been shown to share the cause. The repair, a pad network whose reverse-biased junctions are represented by their capacitance and leakage, has not been made yet, and the 9 modulator runs and the tone run have not been repeated with it. Without the diodes 10 us took about 11 s of CPU a microsecond, about 650 s for the whole deck, still over the 5-minute target.
+
+Second OTA settling
+-------------------
+
+Second OTA slow at the bottom of its held window
+   With the nominal circuit forced to code 3, the switch deck read 174.0 ppm at ss_cold on C2s at the P2 end (``switches_code3``, commit 8548498, extracted first OTA, schematic ota2), against 100 ppm. ota2's k_eff is about 0.58 there, so its Gm of gm1 / (1 - k) is about a quarter lower than at code 4. The ota2 summing node, kicked to 64.8 mV differential 5 ns into P2, still fell by about 15 uV every 10 ns at the phase end, and C2s followed it through the summing switch. The tail is now 40 uA (twice the first drawing) with an 8u pair at the same current density, and the loads are 1.2 pF a side. The same deck then reads 38.1 ppm, on C2d at the P2 end, with C2s at 25.9 ppm. ota2 draws 91 uW at tt, against 50 uW before and 55 uW in the plan's budget, because its current sets the speed that the bottom of the window needs. The modulator stays well inside its 500 uW limit.
+
+   Two other sizes were tried. A 60 uA tail with a 12u pair and 1.5 pF loads read 46.5 ppm, drew 100 uW at ss_cold against 40 uW, and lost about 7 dB of gain, because its output conductance rose with the current (the summing node held 0.81 mV against 0.37 mV at the end of the same P2). The 40 uA tail with the 1 pF loads of the first drawing read 41.9 ppm but only 45.0 deg at code 5 in the P1 hold at ff_hot, against 48.6 deg with 1.2 pF.
+
+Settling deck crawled through the supply ramp
+   With the bias pad's antenna diodes of the switch deck, the settling deck at ss_cold took more than a minute of CPU for the first 0.5 us of its supply ramp at the configuration's reltol of 1e-4, and had not reached 2.3 us after 10 minutes. At reltol 1e-5 it ran (72.9 s of ngspice CPU, 6,479 time points) and at 2e-6 it stopped at 0.107 us with "timestep too small". The switch deck stops the same way in its ramp at ss, 1.08 V and 85 C. These diodes stay reverse biased in normal operation, so the settling deck places them as their junction capacitance at that bias (90 fF on the pad, 4 fF on the pin) and keeps the rppd resistor. It then runs at the configuration's reltol with vntol 1e-8, in 39.9 s of ngspice CPU. The worst residual reads 224.2 ppm there, against 226.0 ppm at reltol 1e-5 and 227.2 ppm at 2e-6 (the same deck without diodes, ss_cold, commit 124e8c3), and no other figure moves by more than 0.3 ppm. With the diodes at reltol 1e-5 it read 226.1 ppm.
+
+   A 10 ns step limit in place of the 1 ns that the print step sets took more rejected points, saved about 10 % of the CPU and moved the residuals by up to 12 ppm, so the 1 ns limit is kept.
+
+Slow tail on both integrator outputs
+   The settling bench shows that x1 and x2 are still moving at the end of P2 at ss_cold, although each capacitor has settled against its own terminals. At the held code 4, x1 sits 22.6 uV from its final value 95 ns into the first P2 after a 90 mV step, and that distance falls to 6.4 uV after 200 ns and 2.1 uV after 300 ns. That is a time constant near 90 ns, far slower than either loop. x2 shows the same tail at about half the size. The switch deck sees the same thing as a summing node and a C1s plate that still move by about 0.1 uV/ns at the P2 end. The cause has not been found. Because the switch rows compare each plate with its instantaneous terminals, they cannot see this tail.

@@ -42,11 +42,11 @@ Crossings of the corner ranges
      - 41.3 MHz
      - 34.2 MHz
    * - ``ota2_loop`` phase margin (at least 45 deg)
-     - 69.33 deg
-     - 62.66 deg
-     - 64.57 deg
-     - 66.89 deg
-     - 64.94 deg
+     - 71.36 deg
+     - 65.61 deg
+     - 66.92 deg
+     - 69.80 deg
+     - 67.09 deg
    * - ``switches`` settling (at most 100 ppm)
      - 51.7 ppm
      - 22.1 ppm
@@ -59,6 +59,12 @@ Crossings of the corner ranges
      - 203.5 ppm
      - 70.8 ppm
      - 302.4 ppm
+   * - ``settling`` worst residual (project row at ss_cold, at most 100 ppm)
+     - 384.3 ppm
+     - 196.3 ppm
+     - 231.9 ppm
+     - 212.2 ppm
+     - 230.4 ppm
    * - ``keff`` ota1 k_eff at code 4 (0.83 to 0.87)
      - 0.837
      - 0.856
@@ -84,7 +90,7 @@ Crossings of the corner ranges
      - 0.663 mV
      - 0.607 mV
 
-The clock generator holds its row at every crossing with its inverter-chain delays (commit 7294e64, schematic), and the comparator holds its row there too (schematic with estimated wire loads, before the first OTA was drawn). The ``ota1_loop`` rows were run on commit 6e4b9ac, whose drawn first OTA has the shared-diffusion mirror and sink rows, and the ``ota2_loop``, switch and k_eff rows on commit d1f5184, with the earlier drawing. Both use the extracted first OTA (fingers joined, every coupling kept) and the schematic of every other cell. With the earlier drawing the first OTA read 49.38 deg at ff 1.08 V -20 C. Every row now holds at every crossing. The ``trim`` bench was run once at each crossing with two mismatch samples (``signoff sim ... trim --samples 2 -j 2`` on commit 78d8015, extracted first OTA), because its 60 samples at five crossings would cost about 2.5 core-hours. Both samples held code 4 everywhere, with code 5 the highest without hysteresis, both OTAs monostable and a gain of at least 62.4 dB, also at the gain conditions that ``signoff sim`` added to each crossing. The 60-sample runs at the crossings have not been made.
+The clock generator holds its row at every crossing with its inverter-chain delays (commit 7294e64, schematic), and the comparator holds its row there too (schematic with estimated wire loads, before the first OTA was drawn). The ``ota1_loop`` rows were run on commit 6e4b9ac, whose drawn first OTA has the shared-diffusion mirror and sink rows, the switch and k_eff rows on commit d1f5184, with the earlier drawing, and the ``ota2_loop`` and ``settling`` rows on commit deb6379, whose second OTA has the 40 uA tail. At ff, 1.08 V and 85 C, which the table leaves out, ``ota2_loop`` reads 64.96 deg. All of them use the extracted first OTA (fingers joined, every coupling kept) and the schematic of every other cell. With the earlier drawing the first OTA read 49.38 deg at ff 1.08 V -20 C. Every row but ``settling`` holds at every crossing. The ``trim`` bench was run once at each crossing with two mismatch samples (``signoff sim ... trim --samples 2 -j 2`` on commit 78d8015, extracted first OTA), because its 60 samples at five crossings would cost about 2.5 core-hours. Both samples held code 4 everywhere, with code 5 the highest without hysteresis, both OTAs monostable and a gain of at least 62.4 dB, also at the gain conditions that ``signoff sim`` added to each crossing. The 60-sample runs at the crossings have not been made.
 
 Tester-length readings
 ----------------------
@@ -151,3 +157,81 @@ The run was repeated at ss_cold on commit 6e4b9ac, with the drawn first OTA (sha
 Twelve of the 60 samples miss 50 deg at their held code, and ten read a unity-gain frequency below 25 MHz, seven of them held at code 3 and three at code 4. The held window is therefore too wide for this compensation at both of its ends: the top costs margin and the bottom costs bandwidth. Both are listed in ``signoff/pending`` as ``review/window_top_margin``. The ff_hot half has not been repeated.
 
 Note that these figures are not those of the searched samples themselves. The kit draws mismatch in the order of the instances of the flattened circuit, and the loop bench's deck holds the first OTA with the integrator networks and ota2, while the trim bench's test deck holds it with the test gate alone. The held code is therefore found on one draw of a seed and the margin read on another draw of the same seed. Each row shows what a part held at that code does, and the bench prints this with its result. Only the trim bench keeps one draw throughout a sample, as the threshold shift that it prints from both of its headers shows.
+
+Second OTA across its held window
+---------------------------------
+
+CI judges the switch deck at the nominal held code and at code 3, the lowest code that a part holds. The runs below check the second OTA one code further down, at code 3 hot, and at code 5, the top of its window, where its phase margin is lowest. All of them use the extracted first OTA and the schematic of every other cell, on the second OTA of commit 16187ed (40 uA tail, 1.2 pF loads).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Figure
+     - Where
+     - ngspice CPU
+   * - ``signoff sim tools/crossings.toml switches_code2 --corner ss_cold``
+     - ss_cold, code 2
+     - 111.3 ppm (limit 100 at code 3), common-mode lag 94.7 ppm
+     - C2s at the P2 end
+     - 294 s
+   * - ``signoff sim signoff/huitrim.toml switches_code3 --corner ss_cold --at temp=85``, pad diodes removed
+     - ss 1.08 V 85 C, code 3
+     - 26.9 ppm, common-mode lag 71.1 ppm
+     - C2d at the P2 end
+     - 259 s
+   * - ``signoff sim tools/crossings.toml ota2_loop_code5 --corner tt``
+     - tt, code 5
+     - 52.37 deg, 81.0 MHz
+     - P1 hold
+     - about 55 s
+   * - ``signoff sim tools/crossings.toml ota2_loop_code5 --corner ss_cold``
+     - ss_cold, code 5
+     - 57.52 deg, 70.0 MHz
+     - P1 hold
+     - about 55 s
+   * - ``signoff sim tools/crossings.toml ota2_loop_code5 --corner ff_hot``
+     - ff_hot, code 5
+     - 48.63 deg, 89.1 MHz
+     - P1 hold
+     - about 55 s
+
+Code 2 misses 100 ppm, so a part whose second OTA sits a whole step below the nominal circuit's code 3 (k_eff 0.49 against 0.59 at tt) would not settle at ss_cold. Note that no sample held code 2 in the window-margin run on the drawn block (Phase margin over mismatch). The code-5 margins stay above the 45 deg of the P1 hold at every corner, with the least margin at ff_hot.
+
+The switch deck at ss, 1.08 V and 85 C stops in its supply ramp at 0.13 us with "timestep too small" (node ``viovdd#branch``), with this second OTA and with that of commit 8548498 alike. This is the stall of the bias pad's antenna diodes described in the design notes (Modulator stall traced to the bias pad's ESD diodes). The figure in the table therefore comes from a copy of the deck with the six pad diodes removed and the rppd resistor kept. It is not a sign-off figure.
+
+Integrator settling
+-------------------
+
+The ``settling`` bench runs the whole modulator with every half period stretched by 300 ns, so that each phase runs on to the value that its charge settles to while its first 100 ns follow the edges of a normal cycle. It reads x1 and x2 2 ns before each normal phase end and prints the residual against that settled value in ppm of the larger of the step and 0.1 V differential. The slew rate is the steepest mean slope over 5 ns within the phase. CI runs it at ss_cold. The runs below took the nominal held code 4 from the trim search, and their worst residual is x1 at the end of the first judged P2, after a 90 mV step (extracted first OTA, schematic of every other cell).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Commit
+     - Worst residual
+     - x2 at a P2 end
+     - x1 and x2 slew
+     - ngspice CPU
+   * - ss_cold
+     - deb6379
+     - 224.3 ppm
+     - 97.1 ppm
+     - 13.5 and 10.0 V/us
+     - 40.4 s
+   * - tt
+     - 9121792
+     - 247.3 ppm
+     - 90.3 ppm
+     - 13.7 and 12.9 V/us
+     - 41.5 s
+   * - ff_hot
+     - 9121792
+     - 210.9 ppm
+     - 56.1 ppm
+     - 12.5 and 16.2 V/us
+     - 48.5 s
+
+Every run misses the 100 ppm of the ``integrator_settle`` row. The residual is a slow tail with a time constant near 90 ns on both outputs (Slow tail on both integrator outputs, in the design notes), so it is nearly the same at every corner. The runs at 9121792 still judged the first P1 after the supply ramp, which only adds x2 P1 readings of 73 to 75 ppm from the end of start-up.
