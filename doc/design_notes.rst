@@ -517,4 +517,6 @@ Settling deck crawled through the supply ramp
    A 10 ns step limit in place of the 1 ns that the print step sets took more rejected points, saved about 10 % of the CPU and moved the residuals by up to 12 ppm, so the 1 ns limit is kept.
 
 Slow tail on both integrator outputs
-   The settling bench shows that x1 and x2 are still moving at the end of P2 at ss_cold, although each capacitor has settled against its own terminals. At the held code 4, x1 sits 22.6 uV from its final value 95 ns into the first P2 after a 90 mV step, and that distance falls to 6.4 uV after 200 ns and 2.1 uV after 300 ns. That is a time constant near 90 ns, far slower than either loop. x2 shows the same tail at about half the size. The switch deck sees the same thing as a summing node and a C1s plate that still move by about 0.1 uV/ns at the P2 end. The cause has not been found. Because the switch rows compare each plate with its instantaneous terminals, they cannot see this tail.
+   The settling bench shows that x1 and x2 are still moving at the end of P2 at ss_cold, although each capacitor has settled against its own terminals. At the held code 4, x1 sits 22.6 uV from its final value 95 ns into the first P2 after a 90 mV step, and that distance falls to 6.4 uV after 200 ns and 2.1 uV after 300 ns. That is a time constant near 90 ns, far slower than either loop. x2 shows the same tail at about half the size. The switch deck sees the same thing as a summing node and a C1s plate that still move by about 0.1 uV/ns at the P2 end. Because the switch rows compare each plate with its instantaneous terminals, they cannot see this tail.
+
+   The tail follows the common mode. In the same P2 the x1 common mode dips by about 15 mV in the first 20 ns, the summing-node common mode and the CMFB control node move with it, and at the normal phase end the x1 common mode is still 8.5 mV from its final value. It then recovers with the same time constant as the differential tail (7.3, 5.6 and 4.2 mV at 120, 160 and 200 ns), and the differential distance stays near 2.6e-3 of it, so about 0.26 % of the common-mode error appears differentially (a copy of the settling deck saving the ota1 nodes, ss_cold, commit f17e3ca). The differential tail is therefore the slow recovery of the first OTA's CMFB after the P2 kick, converted to differential mode at a large x1. The x2 common mode was not saved. The repair, a faster common-mode recovery in P2 or less common-mode kick, has not been made.
