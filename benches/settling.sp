@@ -17,7 +17,7 @@ ibb vdd ibias_pad pwl(0 0 {tramp} 10u)
 
 * bias pad, the ESD network of the kit's analog pad (sg13g2_IOPadAnalog)
 * Its antenna diodes stay reverse biased, so each pair is placed as its junction capacitance
-* at that bias (0.94 and 0.83 fF/um2 of area on 35 um2 a diode). The kit's diode models stopped
+* at that bias (35 um2 a diode, 0.94 and 0.83 fF/um2 at zero bias). The kit's diode models stopped
 * the switch deck in its supply ramp at 1.08 V 85 C. The rppd of the secondary protection is kept.
 viovdd iovdd 0 pwl(0 0 {tramp} 3.3)
 cpaddn ibias_pad 0 56f
