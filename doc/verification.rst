@@ -48,17 +48,17 @@ Crossings of the corner ranges
      - 69.80 deg
      - 67.09 deg
    * - ``switches`` settling (at most 100 ppm)
-     - 51.7 ppm
-     - 22.1 ppm
-     - 16.1 ppm
-     - 48.4 ppm
-     - 16.9 ppm
+     - stops at 0.13 us
+     - 19.5 ppm
+     - stops at 0.12 us
+     - 38.6 ppm
+     - stops at 0.13 us
    * - ``switches`` common-mode lag (at most 400 ppm)
-     - 86.1 ppm
-     - 107.6 ppm
-     - 203.5 ppm
-     - 70.8 ppm
-     - 302.4 ppm
+     - stops at 0.13 us
+     - 95.7 ppm
+     - stops at 0.12 us
+     - 56.8 ppm
+     - stops at 0.13 us
    * - ``settling`` worst residual (project row at ss_cold, at most 100 ppm)
      - 384.3 ppm
      - 196.3 ppm
@@ -90,7 +90,7 @@ Crossings of the corner ranges
      - 0.663 mV
      - 0.607 mV
 
-The clock generator holds its row at every crossing with its inverter-chain delays (commit 7294e64, schematic), and the comparator holds its row there too (schematic with estimated wire loads, before the first OTA was drawn). The ``ota1_loop`` rows were run on commit 6e4b9ac, whose drawn first OTA has the shared-diffusion mirror and sink rows, the switch and k_eff rows on commit d1f5184, with the earlier drawing, and the ``ota2_loop`` and ``settling`` rows on commit deb6379, whose second OTA has the 40 uA tail. At ff, 1.08 V and 85 C, which the table leaves out, ``ota2_loop`` reads 64.96 deg. All of them use the extracted first OTA (fingers joined, every coupling kept) and the schematic of every other cell. With the earlier drawing the first OTA read 49.38 deg at ff 1.08 V -20 C. Every row but ``settling`` holds at every crossing. The ``trim`` bench was run once at each crossing with two mismatch samples (``signoff sim ... trim --samples 2 -j 2`` on commit 78d8015, extracted first OTA), because its 60 samples at five crossings would cost about 2.5 core-hours. Both samples held code 4 everywhere, with code 5 the highest without hysteresis, both OTAs monostable and a gain of at least 62.4 dB, also at the gain conditions that ``signoff sim`` added to each crossing. The 60-sample runs at the crossings have not been made.
+The clock generator holds its row at every crossing with its inverter-chain delays (commit 7294e64, schematic), and the comparator holds its row there too (schematic with estimated wire loads, before the first OTA was drawn). The ``ota1_loop`` rows were run on commit 6e4b9ac, whose drawn first OTA has the shared-diffusion mirror and sink rows, the switch and k_eff rows on commit d1f5184, with the earlier drawing, and the ``ota2_loop``, ``switches`` and ``settling`` rows on commit deb6379, whose second OTA has the 40 uA tail. The switch deck stops in its supply ramp at three crossings with "timestep too small" at the bias pad's antenna diodes (nodes ``viovdd#branch`` and ``d.xpaddn2.d1#internal``). At ss, 1.08 V and 85 C the figure is that of the code-3 run, which stops at the same point of the ramp. On commit d1f5184, before the deck had the pad network, it read 51.7, 16.1 and 16.9 ppm there. At ff, 1.08 V and 85 C, which the table leaves out, ``ota2_loop`` reads 64.96 deg. All of them use the extracted first OTA (fingers joined, every coupling kept) and the schematic of every other cell. With the earlier drawing the first OTA read 49.38 deg at ff 1.08 V -20 C. Every row that ran holds at every crossing except ``settling``. The ``trim`` bench was run once at each crossing with two mismatch samples (``signoff sim ... trim --samples 2 -j 2`` on commit 78d8015, extracted first OTA), because its 60 samples at five crossings would cost about 2.5 core-hours. Both samples held code 4 everywhere, with code 5 the highest without hysteresis, both OTAs monostable and a gain of at least 62.4 dB, also at the gain conditions that ``signoff sim`` added to each crossing. The 60-sample runs at the crossings have not been made.
 
 Tester-length readings
 ----------------------
