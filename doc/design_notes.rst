@@ -507,7 +507,7 @@ Second OTA settling
 -------------------
 
 Second OTA slow at the bottom of its held window
-   With the nominal circuit forced to code 3, the switch deck read 174.0 ppm at ss_cold on C2s at the P2 end (``switches_code3``, commit 8548498, extracted first OTA, schematic ota2), against 100 ppm. ota2's k_eff is about 0.58 there, so its Gm of gm1 / (1 - k) is about a quarter lower than at code 4. The ota2 summing node, kicked to 64.8 mV differential 5 ns into P2, still fell by about 15 uV every 10 ns at the phase end, and C2s followed it through the summing switch. The tail is now 40 uA (twice the first drawing) with an 8u pair at the same current density, and the loads are 1.2 pF a side. The same deck then reads 38.1 ppm, on C2d at the P2 end, with C2s at 25.9 ppm. ota2 draws 91 uW at tt, against 50 uW before and 55 uW in the plan's budget, because its current sets the speed that the bottom of the window needs. The modulator stays well inside its 500 uW limit.
+   With the nominal circuit forced to code 3, the switch deck read 174.0 ppm at ss_cold on C2s at the P2 end (``switches_code3``, commit 8548498, extracted first OTA, schematic ota2), against 100 ppm. ota2's k_eff is about 0.58 there, so its Gm of gm1 / (1 - k) is about a quarter lower than at code 4. The ota2 summing node, kicked to 64.8 mV differential 5 ns into P2, still fell by about 15 uV every 10 ns at the phase end, and C2s followed it through the summing switch. The tail is now 40 uA (twice the first drawing) with an 8u pair at the same current density, and the loads are 1.2 pF a side. The same deck then reads 38.1 ppm, on C2d at the P2 end, with C2s at 25.9 ppm. ota2 draws 91 uW at tt, against 50 uW before and 55 uW in the plan's budget, because its current sets the speed that the bottom of the window needs. The modulator draws 289.7 uW at tt against its 500 uW limit (``modulator`` at 0 V, commit 2f7283a, extracted first OTA), and the ota2 input common mode reads 0.199 V there and at ss_cold.
 
    Two other sizes were tried. A 60 uA tail with a 12u pair and 1.5 pF loads read 46.5 ppm, drew 100 uW at ss_cold against 40 uW, and lost about 7 dB of gain, because its output conductance rose with the current (the summing node held 0.81 mV against 0.37 mV at the end of the same P2). The 40 uA tail with the 1 pF loads of the first drawing read 41.9 ppm but only 45.0 deg at code 5 in the P1 hold at ff_hot, against 48.6 deg with 1.2 pF.
 
