@@ -562,3 +562,21 @@ Cost of the default truncation tolerance
         - 18.6 s
 
    On a tester that walked the codes upward from code 5, the same sample read a droop of 0.5295 mV at the defaults, 0.5331 mV with chgtol alone and 0.6043 mV at trtol 50. That walk read two codes where the bisection reads three, but the two it skips are the cheap ones, so a code search took 3,431 points against 3,688, and the typical search with its gain took more. It was not kept. Clock edges of 1, 3 and 6 ns gave 157, 153 and 150 points over three refresh cycles, so the edge rate does not set the cost. The points follow the circuit's response in the 15 ns after each phase change.
+
+Second OTA settling
+-------------------
+
+Second OTA slow at the bottom of its held window
+   With the nominal circuit forced to code 3, the switch deck read 174.0 ppm at ss_cold on C2s at the P2 end (``switches_code3``, commit 8548498, extracted first OTA, schematic ota2), against 100 ppm. ota2's k_eff is about 0.58 there, so its Gm of gm1 / (1 - k) is about a quarter lower than at code 4. The ota2 summing node, kicked to 64.8 mV differential 5 ns into P2, still fell by about 15 uV every 10 ns at the phase end, and C2s followed it through the summing switch. The tail is now 40 uA (twice the first drawing) with an 8u pair at the same current density, and the loads are 1.2 pF a side. The same deck then reads 38.1 ppm, on C2d at the P2 end, with C2s at 25.9 ppm. ota2 draws 91 uW at tt, against 50 uW before and 55 uW in the plan's budget, because its current sets the speed that the bottom of the window needs. The modulator draws 289.7 uW at tt against its 500 uW limit (``modulator`` at 0 V, commit 2f7283a, extracted first OTA), and the ota2 input common mode reads 0.199 V there and at ss_cold.
+
+   Two other sizes were tried. A 60 uA tail with a 12u pair and 1.5 pF loads read 46.5 ppm, drew 100 uW at ss_cold against 40 uW, and lost about 7 dB of gain, because its output conductance rose with the current (the summing node held 0.81 mV against 0.37 mV at the end of the same P2). The 40 uA tail with the 1 pF loads of the first drawing read 41.9 ppm but only 45.0 deg at code 5 in the P1 hold at ff_hot, against 48.6 deg with 1.2 pF.
+
+Settling deck crawled through the supply ramp
+   With the bias pad's antenna diodes of the switch deck, the settling deck at ss_cold took more than a minute of CPU for the first 0.5 us of its supply ramp at the configuration's reltol of 1e-4, and had not reached 2.3 us after 10 minutes. At reltol 1e-5 it ran (72.9 s of ngspice CPU, 6,479 time points) and at 2e-6 it stopped at 0.107 us with "timestep too small". The switch deck stops the same way in its ramp at ss, 1.08 V and 85 C. These diodes stay reverse biased in normal operation, so the settling deck places them as their junction capacitance at that bias (90 fF on the pad, 4 fF on the pin) and keeps the rppd resistor. It then runs at the configuration's reltol with vntol 1e-8, in 39.9 s of ngspice CPU. The worst residual reads 224.2 ppm there, against 226.0 ppm at reltol 1e-5 and 227.2 ppm at 2e-6 (the same deck without diodes, ss_cold, commit 124e8c3), and no other figure moves by more than 0.3 ppm. With the diodes at reltol 1e-5 it read 226.1 ppm.
+
+   A 10 ns step limit in place of the 1 ns that the print step sets took more rejected points, saved about 10 % of the CPU and moved the residuals by up to 12 ppm, so the 1 ns limit is kept.
+
+Slow tail on both integrator outputs
+   The settling bench shows that x1 and x2 are still moving at the end of P2 at ss_cold, although each capacitor has settled against its own terminals. At the held code 4, x1 sits 22.6 uV from its final value 95 ns into the first P2 after a 90 mV step, and that distance falls to 6.4 uV after 200 ns and 2.1 uV after 300 ns. That is a time constant near 90 ns, far slower than either loop. x2 shows the same tail at about half the size. The switch deck sees the same thing as a summing node and a C1s plate that still move by about 0.1 uV/ns at the P2 end. Because the switch rows compare each plate with its instantaneous terminals, they cannot see this tail.
+
+   The tail follows the common mode. In the same P2 the x1 common mode dips by about 15 mV in the first 20 ns, the summing-node common mode and the CMFB control node move with it, and at the normal phase end the x1 common mode is still 8.5 mV from its final value. It then recovers with the same time constant as the differential tail (7.3, 5.6 and 4.2 mV at 120, 160 and 200 ns), and the differential distance stays near 2.6e-3 of it, so about 0.26 % of the common-mode error appears differentially (a copy of the settling deck saving the ota1 nodes, ss_cold, commit f17e3ca). The differential tail is therefore the slow recovery of the first OTA's CMFB after the P2 kick, converted to differential mode at a large x1. The x2 common mode was not saved. The repair, a faster common-mode recovery in P2 or less common-mode kick, has not been made.
