@@ -85,3 +85,30 @@ def test_cells_from_the_header_count(tmp_path):
 def test_missing_header_file_fails(tmp_path):
     with pytest.raises(loop_bench.BenchError, match="does not exist"):
         loop_bench.included_text(f'.include "{tmp_path / "bias.spice"}"\n')
+
+
+def fake_run(monkeypatch, tmp_path, searched):
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(loop_bench.trim_bench, "held_code", lambda *arguments, **options: searched)
+    results = {"p1_hold": dict(configuration(40.0, 55.0), ota_power_uw=170.0, bias_power_uw=15.0),
+               "p2_integrate": dict(configuration(35.0, 60.0), ota_power_uw=170.0, bias_power_uw=15.0)}
+    monkeypatch.setattr(loop_bench, "measure", lambda *arguments: {
+        "worst": loop_bench.worst_configuration(results), "configurations": results})
+
+
+def test_sample_code_run_says_that_the_draw_differs(monkeypatch, tmp_path, capsys):
+    fake_run(monkeypatch, tmp_path, 3)
+    loop_bench.main(["ota1", "--sample-code"])
+    output = capsys.readouterr().out
+    assert "code = 3" in output
+    assert "another order" in output and "not the searched sample itself" in output
+
+
+def test_nominal_run_prints_no_draw_note(monkeypatch, tmp_path, capsys):
+    fake_run(monkeypatch, tmp_path, 4)
+    loop_bench.main(["ota1"])
+    output = capsys.readouterr().out
+    assert "code = 4" in output
+    assert "another order" not in output
