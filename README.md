@@ -124,7 +124,9 @@ CI runs `.ci/run`, which installs what the checks use and calls `make check`.
 
 In test mode the integrator switches are open, the CMFB phases keep running, and inp and inn reach the ota1 inputs through T-switches of at most 300 Ohm while the ota1 outputs reach atp and atn. C1i stays in feedback, so the OTA settles with tau = (1 + A) Rs C1i. Every wait is scaled to tau with the gain of the previous code, and a reading is repeated until it moves by less than 1 mV against the last reading at the same delay after a refresh.
 
-The codes are searched by bisection for the highest one without hysteresis, and the code one below it is held. A code shows hysteresis when the outputs after approaching the balance point from -10 mV and +10 mV differ by more than 50 mV, also after a doubled wait. The gain of the held code is taken from two points around its balance point. The code is chosen once per mismatch sample at 1.2 V, 27 C, typical, and held at every corner.
+The codes are searched by bisection for the highest one without hysteresis, and the code one below it is held. A code shows hysteresis when the outputs after approaching the balance point from -10 mV and +10 mV differ by more than 50 mV, also after a doubled wait. The code is chosen once per mismatch sample at 1.2 V, 27 C, typical, and held at every corner.
+
+The gain of the held code is taken from a pair of points around its balance point, each read a fixed wait after a full refresh. A pair counts only when both outputs lie within the 50 mV window and the output rises by at least 20 mV between them, because the refresh sawtooth moves a reading by a few mV. After a pair that misses, the balance point is moved by the pair's mean output and the step is sized from the steepest slope measured, for at most 6 pairs. Search steps are sized from measured slopes too, never from a gain carried over from another code or corner. Two approaches that both end on one side of the balance point read undecided, and two bracket ends that both lie inside the window are widened rather than taken as a code without a linear region. If no pair counts, the gain reading fails. The trim bench then prints the reason with the output common mode and the refresh bound, prints no gain_ok, keeps its hysteresis verdict and monostable figure, and exits with status 1.
 
 With the clock stopped, gate leakage into the CMFB control node makes the output common mode droop, and the tester bounds every stop of the clock:
 
