@@ -21,13 +21,22 @@ ibb vdd ibias_pad pwl(0 0 {tramp} 10u)
 * and two diodes) sits in front of the pin. The pad's gate-off clamps conduct only in an ESD
 * event, so they are left out.
 viovdd iovdd 0 pwl(0 0 {tramp} 3.3)
-xpaddn1 0 ibias_pad dantenna l=1.26u w=27.78u
-xpaddn2 0 ibias_pad dantenna l=1.26u w=27.78u
-xpaddp1 ibias_pad iovdd dpantenna l=1.26u w=27.78u
-xpaddp2 ibias_pad iovdd dpantenna l=1.26u w=27.78u
+
+* pad diodes as their reverse-biased junctions
+* Every diode stays reverse biased in operation, so each is its junction capacitance from the
+* kit's dantenna and dpantenna models at 0.5 V on the pad and 27 C (primary n 28.9 fF, primary
+* p 18.7 fF, secondary n 1.74 fF, secondary p 1.87 fF). Over 0.45 to 0.65 V and -20 to 85 C the
+* pad's four move between 91 and 98 fF, under 0.4 % of its load, and the six leak below 0.5 nA,
+* 50 ppm of the bias current, so the leakage is left out. The kit's diode instances stopped the
+* ss 1.08 V 85 C deck on the first step after a clock edge, and copies of their models without
+* the soft breakdown (bv, ibv, nbv) ran on.
+cpaddn1 ibias_pad 0 28.9f
+cpaddn2 ibias_pad 0 28.9f
+cpaddp1 ibias_pad iovdd 18.7f
+cpaddp2 ibias_pad iovdd 18.7f
 xpadres ibias_pad ibias 0 rppd l=2u w=1u
-xpadsn 0 ibias dantenna l=3.1u w=0.64u
-xpadsp ibias iovdd dpantenna l=0.64u w=4.98u
+cpadsn ibias 0 1.74f
+cpadsp ibias iovdd 1.87f
 
 * references through their source impedance
 vrp refp_src 0 pwl(0 0 {tramp} 0.4)
