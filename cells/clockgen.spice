@@ -30,9 +30,12 @@ xclock2 vdd vss clock_n clock clockgen_inv wn=0.5u wp=1u $ drives one NAND
 xtest vdd vss test test_n clockgen_inv wn=0.3u wp=0.6u $ static input
 
 * non-overlap loop on the delayed phases
-xloop1 vdd vss clock return2 phase1_n clockgen_nand2 wn=1u wp=1u $ drives one inverter
+* The clock drives the NMOS at vss and the return the one above it. With the clock on the upper
+* NMOS the stack node floated while both were off, the return's falling edge kicked it about
+* 90 mV below vss, and ngspice stopped on the next clock edge with NaN on every node.
+xloop1 vdd vss return2 clock phase1_n clockgen_nand2 wn=1u wp=1u $ drives one inverter
 xphase1 vdd vss phase1_n phase1 clockgen_inv wn=1u wp=2u $ fans out to two NANDs and a delay chain
-xloop2 vdd vss clock_n return1 phase2_n clockgen_nand2 wn=1u wp=1u $ drives one inverter
+xloop2 vdd vss return1 clock_n phase2_n clockgen_nand2 wn=1u wp=1u $ drives one inverter
 xphase2 vdd vss phase2_n phase2 clockgen_inv wn=1u wp=2u $ fans out to two NANDs and a delay chain
 
 * Delayed phases. Each delay is a chain of long-channel inverters that
