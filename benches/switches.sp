@@ -66,8 +66,6 @@ rt2 trim2_src trim2 1k
 rtest test 0 1k
 
 * pad loads
-* The clock pad carries its 1 pF too. Without it clk settled through 50 Ohm into a few fF,
-* and ngspice stopped on the first step of a rising clock edge at ss 1.08 V 85 C.
 cclk clk 0 1p
 cibias ibias_pad 0 1p
 cdout dout 0 0.5p

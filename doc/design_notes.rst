@@ -500,5 +500,43 @@ Breakpoints and halts of the trim transient
 Refresh length
    The plan refreshes the CMFB with at least 10 clock cycles, and the tester uses 3 before a reading and 5 at a code change, a droop reading or a gain point. With 10 cycles for every refresh, samples 1 and 2 at ss_cold held the same code 4, stayed monostable, and read 63.35 and 64.72 dB against 63.36 and 64.73 dB and a droop of 0.641 and 0.648 mV against 0.642 and 0.651 mV (the trim bench module run alone on the ``signoff sim`` headers of both samples, commit 8184bfe with the cycle counts changed, extracted first OTA). Each run took about 46 s of CPU against 32 s, so the tester keeps its shorter refreshes. The comparison covers two samples at one corner only.
 
-Modulator stall traced to the bias pad's ESD diodes
-   The modulator deck at ss, 1.08 V, 85 C and -0.16 V stops with "timestep too small" at 1.9 us, in the first step after the breakpoint of a rising clock edge, after 1313 Newton iterations at a step of 1.25e-20 s (commit c404996, extracted first OTA, copies of the deck that ``signoff sim`` wrote, run alone in ngspice to 10 us). The last accepted point has every node inside its physical range (``ibias_pad`` 0.514 V, ``ibias`` 0.508 V, no NaN), so the failure starts from a converged state. Replacing the pad's rppd by a plain 637.7 Ohm resistor stops at the same instant and then names the diode ``d.xpaddn1.d1``. Removing the four primary pad diodes, or only the two secondary ones, or all six, lets the deck run past 10 us (about 6,240 accepted and 2,150 rejected points, 104 to 111 s). This points at the kit's antenna diode models in the bench's pad network (``dantenna`` and ``dpantenna``), which the kit characterises for reverse bias only and which carry a 700 ns transit time, rather than at rppd. Only this deck was tried, and only to 10 us, so the tt run that stops at 10.7 us has not been shown to share the cause. The repair, a pad network whose reverse-biased junctions are represented by their capacitance and leakage, has not been made yet, and the 9 modulator runs and the tone run have not been repeated with it. Without the diodes 10 us took about 11 s of CPU a microsecond, about 650 s for the whole deck, still over the 5-minute target.
+Modulator transient decks
+-------------------------
+
+Stalls on a rising clock edge
+   The modulator decks stopped with "timestep too small" on the first step after the breakpoint of a rising clock edge: CI's tt run at -0.16 V at 10.7 us and the run at ss, 1.08 V, 85 C, -0.16 V at 1.9 us (commit c404996). At the last accepted point every node is inside its range, and ``set ngdebug`` reports NaN on every node from the first attempt of the next step, so every shorter retry fails too and the node that ngspice names is only the deck's first free node. Each change to the deck, the step limit, the method or the linear solver moved the stop to another edge. Three causes were found and removed, each shown by a deck that stopped and then ran past the stop with only that cause removed.
+
+   The bias pad's ESD diodes. With KLU the ss 1.08 V 85 C deck still stopped at 1.9 us but named the diode ``d.xpaddn1.d1`` (``darea``). Copies of the kit's diode models without their 700 ns transit time, or without their series resistances, stopped there too. A copy without the breakdown parameters (bv, ibv, nbv) ran on past 4 us. The decks now represent each diode by its junction capacitance, because every one of them stays in reverse bias (see Bias pad network below). With KLU and the kit's diodes the tt deck ran past its 10.7 us edge to 11.5 us, so that stop was not shown to come from the diodes.
+
+   The clock loop's stack node. In the three stops whose last nanoseconds were saved (tt at 10.7 us with the diodes and at 41.1 us without them, ss 1.08 V 85 C at 1.9 us) the lowest node of the circuit was ``xdut.xclk.xloop1.mid``, the node between the two NMOS of the non-overlap NAND, at -75 to -94 mV. The clock drove the upper NMOS and the hold chain's return the lower one, so the node floated during the clock's low half and the return's falling edge kicked it below vss. A 1 MOhm test resistor from that node to vss let three stopping decks run past 10 us: ss_cold +0.16 V with trap at trtol 50 (stopped at 6.9 us), tt -0.16 V with trap, KLU and a 40 ns step limit (6.9 us), and ss 1.08 V 85 C -0.16 V with gear at the default trtol (1.7 us). Both loop NANDs now take the clock on the lower NMOS and the return on the upper one. The logic is unchanged, and the node is held at vss or charged from the output, so it no longer falls below vss. The non-overlap is 1.891 ns at tt, 2.075 ns at ss_cold and 1.852 ns at ff_hot (``signoff sim signoff/huitrim.toml clockgen --corner C``, commit 91600c8, schematic).
+
+   A stop that remains. With the new loop the ss 1.08 V 85 C run at -0.16 V still stopped at 6.9 us and the ss_cold run at -0.16 V at 50.3 us (commit 91600c8, extracted first OTA), with no node below -16 mV at the last accepted point. The clock pin was the only pad of the decks without a load, so ``clk`` settled through the driver's 50 Ohm into a few fF of gate. With 1 pF on ``clk``, as on the other pads, the ss 1.08 V 85 C deck ran past 12 us alone, but its full run then stopped at 13.5 us (commit 2a40b9a). A 0.1 fF shunt on every node (``cshunt``) stopped it at 4.7 us. The cause of this stop has not been found, and it is listed as pending.
+
+Bias pad network
+   The decks feed the bias pin through the ESD network of the kit's analog pad: two primary diodes to each pad ring rail, rppd in front of the pin and two secondary diodes there, with 1 pF on the pad. In operation the pad sits at 0.47 to 0.51 V and every diode is reverse biased, so each one is represented by its junction capacitance, taken from the kit's ``dantenna`` and ``dpantenna`` models at 0.5 V on the pad and 27 C (ngspice operating point of the models alone). The leakage is left out, because the six diodes leak less than 0.5 nA at 85 C, 50 ppm of the 10 uA bias.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Diode
+        - Size
+        - Capacitance
+        - Over 0.45 to 0.65 V, -20 to 85 C
+      * - Primary n (two, to vss)
+        - 1.26 x 27.78 um
+        - 28.9 fF
+        - 27.1 to 30.3 fF
+      * - Primary p (two, to iovdd)
+        - 1.26 x 27.78 um
+        - 18.7 fF
+        - 18.3 to 19.2 fF
+      * - Secondary n (to vss)
+        - 3.1 x 0.64 um
+        - 1.74 fF
+        - 1.62 to 1.89 fF
+      * - Secondary p (to iovdd)
+        - 0.64 x 4.98 um
+        - 1.87 fF
+        - 1.83 to 1.91 fF
+
+   The pad's four primary diodes add 91 to 98 fF to its 1 pF, so the capacitance of the bias point moves by less than 0.4 % over the range.
