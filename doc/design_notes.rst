@@ -504,7 +504,7 @@ Modulator transient decks
 -------------------------
 
 Stalls on a rising clock edge
-   The modulator decks stopped with "timestep too small" on the first step after the breakpoint of a rising clock edge: CI's tt run at -0.16 V at 10.7 us and the run at ss, 1.08 V, 85 C, -0.16 V at 1.9 us (commit c404996). At the last accepted point every node is inside its range, and ``set ngdebug`` reports NaN on every node from the first attempt of the next step, so every shorter retry fails too and the node that ngspice names is only the deck's first free node. Each change to the deck, the step limit, the method or the linear solver moved the stop to another edge. Three causes were found and removed, each shown by a deck that stopped and then ran past the stop with only that cause removed.
+   The modulator decks stopped with "timestep too small" on the first step after the breakpoint of a rising clock edge: CI's tt run at -0.16 V at 10.7 us and the run at ss, 1.08 V, 85 C, -0.16 V at 1.9 us (commit c404996). At the last accepted point every node is inside its range, and ``set ngdebug`` reports NaN on every node from the first attempt of the next step, so every shorter retry fails too and the node that ngspice names is only the deck's first free node. Each change to the deck, the step limit, the method or the linear solver moved the stop to another edge. Two causes were found and removed, each shown by a deck that stopped and then ran past the stop with only that cause removed, and a third stop remains.
 
    The bias pad's ESD diodes. With KLU the ss 1.08 V 85 C deck still stopped at 1.9 us but named the diode ``d.xpaddn1.d1`` (``darea``). Copies of the kit's diode models without their 700 ns transit time, or without their series resistances, stopped there too. A copy without the breakdown parameters (bv, ibv, nbv) ran on past 4 us. The decks now represent each diode by its junction capacitance, because every one of them stays in reverse bias (see Bias pad network below). With KLU and the kit's diodes the tt deck ran past its 10.7 us edge to 11.5 us, so that stop was not shown to come from the diodes.
 
