@@ -71,7 +71,6 @@ rt2 trim2_src trim2 1k
 rtest test 0 1k
 
 * pad loads
-cclk clk 0 1p
 cibias ibias_pad 0 1p
 cdout dout 0 0.5p
 catp atp 0 2p
