@@ -510,7 +510,7 @@ Stalls on a rising clock edge
 
    The clock loop's stack node. In the three stops whose last nanoseconds were saved (tt at 10.7 us with the diodes and at 41.1 us without them, ss 1.08 V 85 C at 1.9 us) the lowest node of the circuit was ``xdut.xclk.xloop1.mid``, the node between the two NMOS of the non-overlap NAND, at -75 to -94 mV. The clock drove the upper NMOS and the hold chain's return the lower one, so the node floated during the clock's low half and the return's falling edge kicked it below vss. A 1 MOhm test resistor from that node to vss let three stopping decks run past 10 us: ss_cold +0.16 V with trap at trtol 50 (stopped at 6.9 us), tt -0.16 V with trap, KLU and a 40 ns step limit (6.9 us), and ss 1.08 V 85 C -0.16 V with gear at the default trtol (1.7 us). Both loop NANDs now take the clock on the lower NMOS and the return on the upper one. The logic is unchanged, and the node is held at vss or charged from the output, so it no longer falls below vss. The non-overlap is 1.891 ns at tt, 2.075 ns at ss_cold and 1.852 ns at ff_hot (``signoff sim signoff/huitrim.toml clockgen --corner C``, commit 91600c8, schematic).
 
-   A stop that remains. With the new loop the ss 1.08 V 85 C run at -0.16 V still stopped at 6.9 us and the ss_cold run at -0.16 V at 50.3 us (commit 91600c8, extracted first OTA), with no node below -16 mV at the last accepted point. The clock pin was the only pad of the decks without a load, so ``clk`` settled through the driver's 50 Ohm into a few fF of gate. With 1 pF on ``clk``, as on the other pads, the ss 1.08 V 85 C deck ran past 12 us alone, but its full run then stopped at 13.5 us (commit 2a40b9a). A 0.1 fF shunt on every node (``cshunt``) stopped it at 4.7 us. The cause of this stop has not been found, and it is listed as pending.
+   A stop that remains. With the new loop the ss 1.08 V 85 C run at -0.16 V still stops at 6.9 us and the ss_cold run at -0.16 V at 50.3 us (commit 91600c8, extracted first OTA), again on the first step after a rising clock edge, with no node below -16 mV at the last accepted point. Two trials only moved the stop. With 1 pF on ``clk``, as on the other pads, the ss 1.08 V 85 C run stopped at 13.5 us and the ff_hot run at -0.16 V, which completes without it, at 4.4 us (commit 2a40b9a), so that load was taken out again. A 0.1 fF shunt on every node (``cshunt``) stopped the ss 1.08 V 85 C deck at 4.7 us. The cause of this stop has not been found, and it is listed as pending.
 
 Bias pad network
    The decks feed the bias pin through the ESD network of the kit's analog pad: two primary diodes to each pad ring rail, rppd in front of the pin and two secondary diodes there, with 1 pF on the pad. In operation the pad sits at 0.47 to 0.51 V and every diode is reverse biased, so each one is represented by its junction capacitance, taken from the kit's ``dantenna`` and ``dpantenna`` models at 0.5 V on the pad and 27 C (ngspice operating point of the models alone). The leakage is left out, because the six diodes leak less than 0.5 nA at 85 C, 50 ppm of the 10 uA bias.
@@ -540,3 +540,55 @@ Bias pad network
         - 1.83 to 1.91 fF
 
    The pad's four primary diodes add 91 to 98 fF to its 1 pF, so the capacitance of the bias point moves by less than 0.4 % over the range.
+
+Method and tolerances of the modulator decks
+   The modulator and tone decks run trap at reltol 3e-4 and trtol 50, set in the decks over the configuration's gear at reltol 1e-4. Against a run at the default trtol with the configuration's gear and reltol 1e-4 (the deck's option line removed, same header and netlist, code 4, extracted first OTA), trap at trtol 50 gives the same densities within one decision in 256 and figures well inside their rows:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Density
+        - cm1 dip
+        - cm1, cm2 error
+        - ota2 input cm
+        - Power
+        - Points, rejected
+        - CPU
+      * - tt -0.16 V, trap, trtol 50
+        - 0.2969
+        - 2.32 mV
+        - 0.99, 2.87 mV
+        - 0.1999 V
+        - 250.8 uW
+        - 26,218, 8 %
+        - 482 s
+      * - tt -0.16 V, gear, default trtol
+        - 0.2969
+        - 1.82 mV
+        - 0.53, 0.89 mV
+        - 0.2017 V
+        - 250.2 uW
+        - 168,691, 29 %
+        - 2,402 s
+      * - ff_hot -0.16 V, trap, trtol 50
+        - 0.2969
+        - 2.76 mV
+        - 3.81, 0.68 mV
+        - 0.2029 V
+        - 307.1 uW
+        - 27,188, 12 %
+        - 517 s
+      * - ff_hot -0.16 V, gear, default trtol
+        - 0.3008
+        - 2.25 mV
+        - 3.55, 1.57 mV
+        - 0.2048 V
+        - 305.5 uW
+        - 166,485, 29 %
+        - 2,358 s
+
+   The tt pair ran on commit 3dc9508 (before the clock-loop change), the ff_hot pair on the decks of commit 91600c8. Gear at trtol 50 took 800 to 890 s a run in CI with 28 % of its points rejected, so trap needs about half the CPU of gear at the same tolerance. The ss 1.08 V 85 C deck at the default trtol stopped at 1.7 us before the clock-loop change, so no slow and hot pair exists.
+
+Cost of a modulator run
+   A trap run takes 430 to 570 s of ngspice CPU, over the 5-minute target. It takes 26,900 to 29,200 accepted points, 92 to 98 a cycle, 72 to 75 % of them within 10 ns of a clock edge, with 10 to 15 % of the attempted points rejected and about 7 Newton iterations an accepted point. Device evaluation is 88 % of the time (2.6 ms an iteration). Saving fewer vectors was not tried, because the deck saves only the 10 that its figures need. The 10 ns step limit sets about 20 points a cycle in the quiet halves. A 40 ns limit stopped the tt deck at 41.1 us, and a clock source with smooth edges and no breakpoints (a tanh B source) stopped it within 2 us, so neither can be judged until the remaining stop is found. The tolerances are already at the edge of what the default-tolerance runs support (one decision in 256 at ff_hot), so the best figure stays 430 s (tt -0.16 V, commit 91600c8).

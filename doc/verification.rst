@@ -6,7 +6,7 @@ These runs are too long or too many for every landing. Each is started by a make
 Crossings of the corner ranges
 ------------------------------
 
-``make crossings`` runs each block's shortest bench at the corners that the specification's ranges allow but the three sign-off corners do not reach. The crossings are ss at 1.08 V and 85 C, ff at 1.08 V and -20 C, tt at 1.32 V, and the passives against the transistors (ss at 1.08 V and -20 C with bcs passives, ff at 1.32 V and 85 C with wcs passives). The last two come from ``tools/crossings.toml``, which adds those corners to the sign-off configuration.
+``make crossings`` runs each block's shortest bench at the corners that the specification's ranges allow but the three sign-off corners do not reach. The crossings are ss at 1.08 V and 85 C, ff at 1.08 V and -20 C, ff at 1.08 V and 85 C, tt at 1.32 V, and the passives against the transistors (ss at 1.08 V and -20 C with bcs passives, ff at 1.32 V and 85 C with wcs passives). The last two come from ``tools/crossings.toml``, which adds those corners to the sign-off configuration. It also runs the modulator at -0.16 V and +0.16 V at the four supply and temperature crossings (see Modulator at the crossings).
 
 .. list-table::
    :header-rows: 1
