@@ -500,9 +500,6 @@ Breakpoints and halts of the trim transient
 Refresh length
    The plan refreshes the CMFB with at least 10 clock cycles, and the tester uses 3 before a reading and 5 at a code change, a droop reading or a gain point. With 10 cycles for every refresh, samples 1 and 2 at ss_cold held the same code 4, stayed monostable, and read 63.35 and 64.72 dB against 63.36 and 64.73 dB and a droop of 0.641 and 0.648 mV against 0.642 and 0.651 mV (the trim bench module run alone on the ``signoff sim`` headers of both samples, commit 8184bfe with the cycle counts changed, extracted first OTA). Each run took about 46 s of CPU against 32 s, so the tester keeps its shorter refreshes. The comparison covers two samples at one corner only.
 
-Modulator stall traced to the bias pad's ESD diodes
-   The modulator deck at ss, 1.08 V, 85 C and -0.16 V stops with "timestep too small" at 1.9 us, in the first step after the breakpoint of a rising clock edge, after 1313 Newton iterations at a step of 1.25e-20 s (commit c404996, extracted first OTA, copies of the deck that ``signoff sim`` wrote, run alone in ngspice to 10 us). The last accepted point has every node inside its physical range (``ibias_pad`` 0.514 V, ``ibias`` 0.508 V, no NaN), so the failure starts from a converged state. Replacing the pad's rppd by a plain 637.7 Ohm resistor stops at the same instant and then names the diode ``d.xpaddn1.d1``. Removing the four primary pad diodes, or only the two secondary ones, or all six, lets the deck run past 10 us (about 6,240 accepted and 2,150 rejected points, 104 to 111 s). This points at the kit's antenna diode models in the bench's pad network (``dantenna`` and ``dpantenna``), which the kit characterises for reverse bias only and which carry a 700 ns transit time, rather than at rppd. Only this deck was tried, and only to 10 us, so the tt run that stops at 10.7 us has not been shown to share the cause. The repair, a pad network whose reverse-biased junctions are represented by their capacitance and leakage, has not been made yet, and the 9 modulator runs and the tone run have not been repeated with it. Without the diodes 10 us took about 11 s of CPU a microsecond, about 650 s for the whole deck, still over the 5-minute target.
-
 Trim bench solver settings
 --------------------------
 
@@ -580,3 +577,96 @@ Slow tail on both integrator outputs
    The settling bench shows that x1 and x2 are still moving at the end of P2 at ss_cold, although each capacitor has settled against its own terminals. At the held code 4, x1 sits 22.6 uV from its final value 95 ns into the first P2 after a 90 mV step, and that distance falls to 6.4 uV after 200 ns and 2.1 uV after 300 ns. That is a time constant near 90 ns, far slower than either loop. x2 shows the same tail at about half the size. The switch deck sees the same thing as a summing node and a C1s plate that still move by about 0.1 uV/ns at the P2 end. Because the switch rows compare each plate with its instantaneous terminals, they cannot see this tail.
 
    The tail follows the common mode. In the same P2 the x1 common mode dips by about 15 mV in the first 20 ns, the summing-node common mode and the CMFB control node move with it, and at the normal phase end the x1 common mode is still 8.5 mV from its final value. It then recovers with the same time constant as the differential tail (7.3, 5.6 and 4.2 mV at 120, 160 and 200 ns), and the differential distance stays near 2.6e-3 of it, so about 0.26 % of the common-mode error appears differentially (a copy of the settling deck saving the ota1 nodes, ss_cold, commit f17e3ca). The differential tail is therefore the slow recovery of the first OTA's CMFB after the P2 kick, converted to differential mode at a large x1. The x2 common mode was not saved. The repair, a faster common-mode recovery in P2 or less common-mode kick, has not been made.
+
+Modulator transient decks
+-------------------------
+
+Stalls on a rising clock edge
+   The modulator decks stopped with "timestep too small" on the first step after the breakpoint of a rising clock edge: CI's tt run at -0.16 V at 10.7 us and the run at ss, 1.08 V, 85 C, -0.16 V at 1.9 us (commit c404996). At the last accepted point every node is inside its range, and ``set ngdebug`` reports NaN on every node from the first attempt of the next step, so every shorter retry fails too and the node that ngspice names is only the deck's first free node. Each change to the deck, the step limit, the method or the linear solver moved the stop to another edge. Two causes were found and removed, each shown by a deck that stopped and then ran past the stop with only that cause removed, and a third stop remains.
+
+   The bias pad's ESD diodes. With KLU the ss 1.08 V 85 C deck still stopped at 1.9 us but named the diode ``d.xpaddn1.d1`` (``darea``). Copies of the kit's diode models without their 700 ns transit time, or without their series resistances, stopped there too. A copy without the breakdown parameters (bv, ibv, nbv) ran on past 4 us. The decks now represent each diode by its junction capacitance, because every one of them stays in reverse bias (see Bias pad network below). With KLU and the kit's diodes the tt deck ran past its 10.7 us edge to 11.5 us, so that stop was not shown to come from the diodes.
+
+   The clock loop's stack node. In the three stops whose last nanoseconds were saved (tt at 10.7 us with the diodes and at 41.1 us without them, ss 1.08 V 85 C at 1.9 us) the lowest node of the circuit was ``xdut.xclk.xloop1.mid``, the node between the two NMOS of the non-overlap NAND, at -75 to -94 mV. The clock drove the upper NMOS and the hold chain's return the lower one, so the node floated during the clock's low half and the return's falling edge kicked it below vss. A 1 MOhm test resistor from that node to vss let three stopping decks run past 10 us: ss_cold +0.16 V with trap at trtol 50 (stopped at 6.9 us), tt -0.16 V with trap, KLU and a 40 ns step limit (6.9 us), and ss 1.08 V 85 C -0.16 V with gear at the default trtol (1.7 us). Both loop NANDs now take the clock on the lower NMOS and the return on the upper one. The logic is unchanged, and the node is held at vss or charged from the output, so it no longer falls below vss. The non-overlap is 1.891 ns at tt, 2.075 ns at ss_cold and 1.852 ns at ff_hot (``signoff sim signoff/huitrim.toml clockgen --corner C``, commit 91600c8, schematic).
+
+   A stop that remains. With the new loop the ss 1.08 V 85 C run at -0.16 V still stops at 6.9 us and the ss_cold run at -0.16 V at 50.3 us (commit 91600c8, extracted first OTA), again on the first step after a rising clock edge, with no node below -16 mV at the last accepted point. Two trials only moved the stop. With 1 pF on ``clk``, as on the other pads, the ss 1.08 V 85 C run stopped at 13.5 us and the ff_hot run at -0.16 V, which completes without it, at 4.4 us (commit 2a40b9a), so that load was taken out again. A 0.1 fF shunt on every node (``cshunt``) stopped the ss 1.08 V 85 C deck at 4.7 us. The cause of this stop has not been found, and it is listed as pending.
+
+Bias pad network
+   The decks feed the bias pin through the ESD network of the kit's analog pad: two primary diodes to each pad ring rail, rppd in front of the pin and two secondary diodes there, with 1 pF on the pad. In operation the pad sits at 0.47 to 0.51 V and every diode is reverse biased, so each one is represented by its junction capacitance, taken from the kit's ``dantenna`` and ``dpantenna`` models at 0.5 V on the pad and 27 C (ngspice operating point of the models alone). The leakage is left out, because the six diodes leak less than 0.5 nA at 85 C, 50 ppm of the 10 uA bias.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Diode
+        - Size
+        - Capacitance
+        - Over 0.45 to 0.65 V, -20 to 85 C
+      * - Primary n (two, to vss)
+        - 1.26 x 27.78 um
+        - 28.9 fF
+        - 27.1 to 30.3 fF
+      * - Primary p (two, to iovdd)
+        - 1.26 x 27.78 um
+        - 18.7 fF
+        - 18.3 to 19.2 fF
+      * - Secondary n (to vss)
+        - 3.1 x 0.64 um
+        - 1.74 fF
+        - 1.62 to 1.89 fF
+      * - Secondary p (to iovdd)
+        - 0.64 x 4.98 um
+        - 1.87 fF
+        - 1.83 to 1.91 fF
+
+   The pad's four primary diodes add 91 to 98 fF to its 1 pF, so the capacitance of the bias point moves by less than 0.4 % over the range.
+
+Method and tolerances of the modulator decks
+   The modulator and tone decks run trap at reltol 3e-4 and trtol 50, set in the decks over the configuration's gear at reltol 1e-4. Against a run at the default trtol with the configuration's gear and reltol 1e-4 (the deck's option line removed, same header and netlist, code 4, extracted first OTA), trap at trtol 50 gives the same densities within one decision in 256 and figures well inside their rows:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Density
+        - cm1 dip
+        - cm1, cm2 error
+        - ota2 input cm
+        - Power
+        - Points, rejected
+        - CPU
+      * - tt -0.16 V, trap, trtol 50
+        - 0.2969
+        - 2.32 mV
+        - 0.99, 2.87 mV
+        - 0.1999 V
+        - 250.8 uW
+        - 26,218, 8 %
+        - 482 s
+      * - tt -0.16 V, gear, default trtol
+        - 0.2969
+        - 1.82 mV
+        - 0.53, 0.89 mV
+        - 0.2017 V
+        - 250.2 uW
+        - 168,691, 29 %
+        - 2,402 s
+      * - ff_hot -0.16 V, trap, trtol 50
+        - 0.2969
+        - 2.76 mV
+        - 3.81, 0.68 mV
+        - 0.2029 V
+        - 307.1 uW
+        - 27,188, 12 %
+        - 517 s
+      * - ff_hot -0.16 V, gear, default trtol
+        - 0.3008
+        - 2.25 mV
+        - 3.55, 1.57 mV
+        - 0.2048 V
+        - 305.5 uW
+        - 166,485, 29 %
+        - 2,358 s
+
+   The tt pair ran on commit 3dc9508 (before the clock-loop change), the ff_hot pair on the decks of commit 91600c8. Gear at trtol 50 took 800 to 890 s a run in CI with 28 % of its points rejected, so trap needs about half the CPU of gear at the same tolerance. The ss 1.08 V 85 C deck at the default trtol stopped at 1.7 us before the clock-loop change, so no slow and hot pair exists.
+
+Cost of a modulator run
+   A trap run takes 430 to 570 s of ngspice CPU, over the 5-minute target. It takes 26,900 to 29,200 accepted points, 92 to 98 a cycle, 72 to 75 % of them within 10 ns of a clock edge, with 10 to 15 % of the attempted points rejected and about 7 Newton iterations an accepted point. Device evaluation is 88 % of the time (2.6 ms an iteration). Saving fewer vectors was not tried, because the deck saves only the 10 that its figures need. The 10 ns step limit sets about 20 points a cycle in the quiet halves. A 40 ns limit stopped the tt deck at 41.1 us, and a clock source with smooth edges and no breakpoints (a tanh B source) stopped it within 2 us, so neither can be judged until the remaining stop is found. The tolerances are already at the edge of what the default-tolerance runs support (one decision in 256 at ff_hot), so the best figure stays 430 s (tt -0.16 V, commit 91600c8).
