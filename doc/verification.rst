@@ -14,77 +14,109 @@ Crossings of the corner ranges
    * - Bench
      - ss 1.08 V 85 C
      - ff 1.08 V -20 C
+     - ff 1.08 V 85 C
      - tt 1.32 V
      - ss, bcs passives
      - ff, wcs passives
    * - ``clockgen`` non-overlap (at least 1 ns)
      - 2.76 ns
      - 1.74 ns
+     - 2.29 ns
      - 1.68 ns
      - 2.08 ns
      - 1.85 ns
    * - ``comparator`` decision for 1 mV (at most 20 ns)
      - 6.53 ns
      - 4.29 ns
+     - 5.24 ns
      - 3.96 ns
      - 5.65 ns
      - 4.28 ns
    * - ``ota1_loop`` phase margin (at least 50 deg)
      - 62.62 deg
      - 52.74 deg
+     - 56.99 deg
      - 55.61 deg
      - 54.70 deg
      - 60.09 deg
    * - ``ota1_loop`` unity-gain frequency (at least 25 MHz)
      - 29.0 MHz
      - 46.1 MHz
+     - 37.9 MHz
      - 39.9 MHz
      - 41.3 MHz
      - 34.2 MHz
    * - ``ota2_loop`` phase margin (at least 45 deg)
      - 69.33 deg
      - 62.66 deg
+     - 62.57 deg
      - 64.57 deg
      - 66.89 deg
      - 64.94 deg
    * - ``switches`` settling (at most 100 ppm)
      - 51.7 ppm
      - 22.1 ppm
+     - not run
      - 16.1 ppm
      - 48.4 ppm
      - 16.9 ppm
    * - ``switches`` common-mode lag (at most 400 ppm)
      - 86.1 ppm
      - 107.6 ppm
+     - not run
      - 203.5 ppm
      - 70.8 ppm
      - 302.4 ppm
    * - ``keff`` ota1 k_eff at code 4 (0.83 to 0.87)
      - 0.837
      - 0.856
+     - 0.833
      - 0.851
      - 0.858
      - 0.834
    * - ``keff`` ota1 k_eff at code 6 (at least 1)
      - 1.014
      - 1.037
+     - 1.007
      - 1.031
      - 1.040
      - 1.009
    * - ``trim`` lowest gain at the held code, 2 samples (at least 50 dB)
      - 62.63 dB
      - 63.61 dB
+     - not run
      - 64.24 dB
      - 63.41 dB
      - 63.14 dB
    * - ``trim`` largest droop over the bound, 2 samples (at most 1 mV)
      - 0.676 mV
      - 0.640 mV
+     - not run
      - 0.625 mV
      - 0.663 mV
      - 0.607 mV
 
 The clock generator holds its row at every crossing with its inverter-chain delays (commit 7294e64, schematic), and the comparator holds its row there too (schematic with estimated wire loads, before the first OTA was drawn). The ``ota1_loop`` rows were run on commit 6e4b9ac, whose drawn first OTA has the shared-diffusion mirror and sink rows, and the ``ota2_loop``, switch and k_eff rows on commit d1f5184, with the earlier drawing. Both use the extracted first OTA (fingers joined, every coupling kept) and the schematic of every other cell. With the earlier drawing the first OTA read 49.38 deg at ff 1.08 V -20 C. Every row now holds at every crossing. The ``trim`` bench was run once at each crossing with two mismatch samples (``signoff sim ... trim --samples 2 -j 2`` on commit 78d8015, extracted first OTA), because its 60 samples at five crossings would cost about 2.5 core-hours. Both samples held code 4 everywhere, with code 5 the highest without hysteresis, both OTAs monostable and a gain of at least 62.4 dB, also at the gain conditions that ``signoff sim`` added to each crossing. The 60-sample runs at the crossings have not been made.
+
+The ff 1.08 V 85 C column was run on commit a8ca96c (``signoff sim signoff/huitrim.toml BENCH --corner ff_hot --at vdd=1.08``, extracted first OTA, schematic of every other cell). Its k_eff at code 4 (0.833) is only 3e-3 above the lower limit of its row, and the code-6 ratio (1.007) is just above 1. The switch and trim benches were not run there. ``make crossings`` lists both, but a switch run takes about 5 minutes of CPU and the trim bench holds 60 samples, about 27 minutes. CLOCKGEN_RERUN
+
+Modulator at the crossings
+--------------------------
+
+``make crossings`` runs the modulator bench at -0.16 V and +0.16 V at the four supply and temperature crossings (``signoff sim signoff/huitrim.toml modulator --corner C --at ... --at vin=V``, with the flags of ``tools/crossings.sh``). The runs below used the decks and cells of commit a8ca96c, which equal those of commit 91600c8, with the extracted first OTA (fingers joined) and the schematic of every other cell. Every run held code 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Input
+     - Density
+     - cm1 dip
+     - Power
+     - CPU
+MODROWS
+
+MODTEXT
 
 Tester-length readings
 ----------------------
