@@ -591,4 +591,4 @@ Method and tolerances of the modulator decks
    The tt pair ran on commit 3dc9508 (before the clock-loop change), the ff_hot pair on the decks of commit 91600c8. Gear at trtol 50 took 800 to 890 s a run in CI with 28 % of its points rejected, so trap needs about half the CPU of gear at the same tolerance. The ss 1.08 V 85 C deck at the default trtol stopped at 1.7 us before the clock-loop change, so no slow and hot pair exists.
 
 Cost of a modulator run
-   A trap run takes 430 to 570 s of ngspice CPU, over the 5-minute target. It takes 26,900 to 29,200 accepted points, 92 to 98 a cycle, 72 to 75 % of them within 10 ns of a clock edge, with 10 to 15 % of the attempted points rejected and about 7 Newton iterations an accepted point. Device evaluation is 88 % of the time (2.6 ms an iteration). Saving fewer vectors was not tried, because the deck saves only the 10 that its figures need. The 10 ns step limit sets about 20 points a cycle in the quiet halves. A 40 ns limit stopped the tt deck at 41.1 us, and a clock source with smooth edges and no breakpoints (a tanh B source) stopped it within 2 us, so neither can be judged until the remaining stop is found. The tolerances are already at the edge of what the default-tolerance runs support (one decision in 256 at ff_hot), so the best figure stays 430 s (tt -0.16 V, commit 91600c8).
+   A trap run takes 460 to 610 s of ngspice CPU on a loaded machine, over the 5-minute target (decks of commit 91600c8, nine runs at the sign-off corners and crossings that completed). It takes 25,300 to 28,900 accepted points, 87 to 100 a cycle, 64 to 75 % of them within 10 ns of a clock edge, with 9 to 15 % of the attempted points rejected and 6.2 to 7.1 Newton iterations an accepted point. Device evaluation is 88 % of the time (2.6 ms an iteration). Saving fewer vectors was not tried, because the deck saves only the 10 that its figures need. The 10 ns step limit sets about 20 points a cycle in the quiet halves. A 40 ns limit stopped the tt deck at 41.1 us, and a clock source with smooth edges and no breakpoints (a tanh B source) stopped it within 2 us, so neither can be judged until the remaining stop is found. The tolerances are already at the edge of what the default-tolerance runs support (one decision in 256 at ff_hot), so the best figure stays 463 s (tt -0.16 V, commit 91600c8).
