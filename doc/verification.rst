@@ -19,8 +19,8 @@ Crossings of the corner ranges
      - ss, bcs passives
      - ff, wcs passives
    * - ``clockgen`` non-overlap (at least 1 ns)
-     - 2.76 ns
-     - 1.74 ns
+     - 2.75 ns
+     - 1.73 ns
      - 2.29 ns
      - 1.68 ns
      - 2.08 ns
@@ -98,7 +98,7 @@ Crossings of the corner ranges
 
 The clock generator holds its row at every crossing with its inverter-chain delays (commit 7294e64, schematic), and the comparator holds its row there too (schematic with estimated wire loads, before the first OTA was drawn). The ``ota1_loop`` rows were run on commit 6e4b9ac, whose drawn first OTA has the shared-diffusion mirror and sink rows, and the ``ota2_loop``, switch and k_eff rows on commit d1f5184, with the earlier drawing. Both use the extracted first OTA (fingers joined, every coupling kept) and the schematic of every other cell. With the earlier drawing the first OTA read 49.38 deg at ff 1.08 V -20 C. Every row now holds at every crossing. The ``trim`` bench was run once at each crossing with two mismatch samples (``signoff sim ... trim --samples 2 -j 2`` on commit 78d8015, extracted first OTA), because its 60 samples at five crossings would cost about 2.5 core-hours. Both samples held code 4 everywhere, with code 5 the highest without hysteresis, both OTAs monostable and a gain of at least 62.4 dB, also at the gain conditions that ``signoff sim`` added to each crossing. The 60-sample runs at the crossings have not been made.
 
-The ff 1.08 V 85 C column was run on commit a8ca96c (``signoff sim signoff/huitrim.toml BENCH --corner ff_hot --at vdd=1.08``, extracted first OTA, schematic of every other cell). Its k_eff at code 4 (0.833) is only 3e-3 above the lower limit of its row, and the code-6 ratio (1.007) is just above 1. The switch and trim benches were not run there. ``make crossings`` lists both, but a switch run takes about 5 minutes of CPU and the trim bench holds 60 samples, about 27 minutes. CLOCKGEN_RERUN
+The ff 1.08 V 85 C column was run on commit a8ca96c (``signoff sim signoff/huitrim.toml BENCH --corner ff_hot --at vdd=1.08``, extracted first OTA, schematic of every other cell). Its k_eff at code 4 (0.833) is only 3e-3 above the lower limit of its row, and the code-6 ratio (1.007) is just above 1. The switch and trim benches were not run there. ``make crossings`` lists both, but a switch run takes about 5 minutes of CPU and the trim bench holds 60 samples, about 27 minutes. The clock generator's row was rerun at every crossing on commit a8ca96c, after its loop NANDs took the clock on the lower NMOS.
 
 Modulator at the crossings
 --------------------------
@@ -114,9 +114,56 @@ Modulator at the crossings
      - cm1 dip
      - Power
      - CPU
-MODROWS
+   * - ss 1.08 V 85 C
+     - -0.16 V
+     - stopped at 6.9 us
+     - none
+     - none
+     - none
+   * - ss 1.08 V 85 C
+     - +0.16 V
+     - 0.7031
+     - 3.97 mV
+     - 213.5 uW
+     - 605 s
+   * - ff 1.08 V -20 C
+     - -0.16 V
+     - 0.2969
+     - 3.69 mV
+     - 221.9 uW
+     - 502 s
+   * - ff 1.08 V -20 C
+     - +0.16 V
+     - 0.7031
+     - 3.39 mV
+     - 221.9 uW
+     - 500 s
+   * - ff 1.08 V 85 C
+     - -0.16 V
+     - 0.2969
+     - 2.32 mV
+     - 235.0 uW
+     - 492 s
+   * - ff 1.08 V 85 C
+     - +0.16 V
+     - 0.7031
+     - 2.26 mV
+     - 235.1 uW
+     - 479 s
+   * - tt 1.32 V
+     - -0.16 V
+     - 0.2969
+     - 2.14 mV
+     - 286.3 uW
+     - 645 s
+   * - tt 1.32 V
+     - +0.16 V
+     - 0.7031
+     - 1.91 mV
+     - 286.3 uW
+     - 683 s
 
-MODTEXT
+Every completed run holds its density row, with an x1 common-mode dip of at most 3.97 mV, in 479 to 683 s of ngspice CPU. The ss 1.08 V 85 C run at -0.16 V stopped with "timestep too small" 6.9 us in (commit 91600c8), the stop described in the design notes (Modulator transient decks), so that crossing has no figure at that input.
 
 Tester-length readings
 ----------------------
