@@ -14,83 +14,163 @@ Crossings of the corner ranges
    * - Bench
      - ss 1.08 V 85 C
      - ff 1.08 V -20 C
+     - ff 1.08 V 85 C
      - tt 1.32 V
      - ss, bcs passives
      - ff, wcs passives
    * - ``clockgen`` non-overlap (at least 1 ns)
-     - 2.76 ns
-     - 1.74 ns
+     - 2.75 ns
+     - 1.73 ns
+     - 2.29 ns
      - 1.68 ns
      - 2.08 ns
      - 1.85 ns
    * - ``comparator`` decision for 1 mV (at most 20 ns)
      - 6.53 ns
      - 4.29 ns
+     - 5.24 ns
      - 3.96 ns
      - 5.65 ns
      - 4.28 ns
    * - ``ota1_loop`` phase margin (at least 50 deg)
      - 62.62 deg
      - 52.74 deg
+     - 56.99 deg
      - 55.61 deg
      - 54.70 deg
      - 60.09 deg
    * - ``ota1_loop`` unity-gain frequency (at least 25 MHz)
      - 29.0 MHz
      - 46.1 MHz
+     - 37.9 MHz
      - 39.9 MHz
      - 41.3 MHz
      - 34.2 MHz
    * - ``ota2_loop`` phase margin (at least 45 deg)
      - 71.36 deg
      - 65.61 deg
+     - 64.96 deg
      - 66.92 deg
      - 69.80 deg
      - 67.09 deg
    * - ``switches`` settling (at most 100 ppm)
-     - stops at 0.13 us
+     - stopped at 0.13 us
      - 19.5 ppm
-     - stops at 0.12 us
+     - not run
+     - stopped at 0.12 us
      - 38.6 ppm
-     - stops at 0.13 us
+     - stopped at 0.13 us
    * - ``switches`` common-mode lag (at most 400 ppm)
-     - stops at 0.13 us
+     - stopped at 0.13 us
      - 95.7 ppm
-     - stops at 0.12 us
+     - not run
+     - stopped at 0.12 us
      - 56.8 ppm
-     - stops at 0.13 us
+     - stopped at 0.13 us
    * - ``settling`` worst residual (project row at ss_cold, at most 100 ppm)
      - 384.3 ppm
      - 196.3 ppm
+     - 234.2 ppm
      - 231.9 ppm
      - 212.2 ppm
      - 230.4 ppm
    * - ``keff`` ota1 k_eff at code 4 (0.83 to 0.87)
      - 0.837
      - 0.856
+     - 0.833
      - 0.851
      - 0.858
      - 0.834
    * - ``keff`` ota1 k_eff at code 6 (at least 1)
      - 1.014
      - 1.037
+     - 1.007
      - 1.031
      - 1.040
      - 1.009
    * - ``trim`` lowest gain at the held code, 2 samples (at least 50 dB)
      - 62.63 dB
      - 63.61 dB
+     - not run
      - 64.24 dB
      - 63.41 dB
      - 63.14 dB
    * - ``trim`` largest droop over the bound, 2 samples (at most 1 mV)
      - 0.676 mV
      - 0.640 mV
+     - not run
      - 0.625 mV
      - 0.663 mV
      - 0.607 mV
 
-The clock generator holds its row at every crossing with its inverter-chain delays (commit 7294e64, schematic), and the comparator holds its row there too (schematic with estimated wire loads, before the first OTA was drawn). The ``ota1_loop`` rows were run on commit 6e4b9ac, whose drawn first OTA has the shared-diffusion mirror and sink rows, the switch and k_eff rows on commit d1f5184, with the earlier drawing, and the ``ota2_loop``, ``switches`` and ``settling`` rows on commit deb6379, whose second OTA has the 40 uA tail. The switch deck stops in its supply ramp at three crossings with "timestep too small" at the bias pad's antenna diodes (nodes ``viovdd#branch`` and ``d.xpaddn2.d1#internal``). At ss, 1.08 V and 85 C the figure is that of the code-3 run, which stops at the same point of the ramp. On commit d1f5184, before the deck had the pad network, it read 51.7, 16.1 and 16.9 ppm there. At ff, 1.08 V and 85 C, which the table leaves out, ``ota2_loop`` reads 64.96 deg. All of them use the extracted first OTA (fingers joined, every coupling kept) and the schematic of every other cell. With the earlier drawing the first OTA read 49.38 deg at ff 1.08 V -20 C. Every row that ran holds at every crossing except ``settling``. The ``trim`` bench was run once at each crossing with two mismatch samples (``signoff sim ... trim --samples 2 -j 2`` on commit 78d8015, extracted first OTA), because its 60 samples at five crossings would cost about 2.5 core-hours. Both samples held code 4 everywhere, with code 5 the highest without hysteresis, both OTAs monostable and a gain of at least 62.4 dB, also at the gain conditions that ``signoff sim`` added to each crossing. The 60-sample runs at the crossings have not been made.
+The clock generator holds its row at every crossing with its inverter-chain delays (commit 7294e64, schematic), and the comparator holds its row there too (schematic with estimated wire loads, before the first OTA was drawn). The ``ota1_loop`` rows were run on commit 6e4b9ac, whose drawn first OTA has the shared-diffusion mirror and sink rows, the switch and k_eff rows on commit d1f5184, with the earlier drawing, and the ``ota2_loop``, ``switches`` and ``settling`` rows on commit deb6379, whose second OTA has the 40 uA tail. On that commit the switch deck stopped in its supply ramp at three crossings with "timestep too small" at the bias pad's antenna diodes (nodes ``viovdd#branch`` and ``d.xpaddn2.d1#internal``). On commit d1f5184, before the deck had the pad network, it read 51.7, 16.1 and 16.9 ppm there. The switch deck now places those diodes as their junction capacitance (Bias pad network in the design notes), and its runs at the crossings have not been repeated on it, except those given below the table. All of them use the extracted first OTA (fingers joined, every coupling kept) and the schematic of every other cell. With the earlier drawing the first OTA read 49.38 deg at ff 1.08 V -20 C. Every row that ran holds at every crossing except ``settling``. The ``trim`` bench was run once at each crossing with two mismatch samples (``signoff sim ... trim --samples 2 -j 2`` on commit 78d8015, extracted first OTA), because its 60 samples at five crossings would cost about 2.5 core-hours. Both samples held code 4 everywhere, with code 5 the highest without hysteresis, both OTAs monostable and a gain of at least 62.4 dB, also at the gain conditions that ``signoff sim`` added to each crossing. The 60-sample runs at the crossings have not been made.
+
+The ff 1.08 V 85 C column was run on commit a8ca96c (``signoff sim signoff/huitrim.toml BENCH --corner ff_hot --at vdd=1.08``, extracted first OTA, schematic of every other cell). Its k_eff at code 4 (0.833) is only 3e-3 above the lower limit of its row, and the code-6 ratio (1.007) is just above 1. The switch and trim benches were not run there. ``make crossings`` lists both, but a switch run takes about 5 minutes of CPU and the trim bench holds 60 samples, about 27 minutes. The clock generator's row was rerun at every crossing on commit a8ca96c, after its loop NANDs took the clock on the lower NMOS.
+
+Modulator at the crossings
+--------------------------
+
+``make crossings`` runs the modulator bench at -0.16 V and +0.16 V at the four supply and temperature crossings (``signoff sim signoff/huitrim.toml modulator --corner C --at ... --at vin=V``, with the flags of ``tools/crossings.sh``). The runs below used the decks and cells of commit a8ca96c, which equal those of commit 91600c8, with the extracted first OTA (fingers joined) and the schematic of every other cell. Every run held code 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Input
+     - Density
+     - cm1 dip
+     - Power
+     - CPU
+   * - ss 1.08 V 85 C
+     - -0.16 V
+     - stopped at 6.9 us
+     - none
+     - none
+     - none
+   * - ss 1.08 V 85 C
+     - +0.16 V
+     - 0.7031
+     - 3.97 mV
+     - 213.5 uW
+     - 605 s
+   * - ff 1.08 V -20 C
+     - -0.16 V
+     - 0.2969
+     - 3.69 mV
+     - 221.9 uW
+     - 502 s
+   * - ff 1.08 V -20 C
+     - +0.16 V
+     - 0.7031
+     - 3.39 mV
+     - 221.9 uW
+     - 500 s
+   * - ff 1.08 V 85 C
+     - -0.16 V
+     - 0.2969
+     - 2.32 mV
+     - 235.0 uW
+     - 492 s
+   * - ff 1.08 V 85 C
+     - +0.16 V
+     - 0.7031
+     - 2.26 mV
+     - 235.1 uW
+     - 479 s
+   * - tt 1.32 V
+     - -0.16 V
+     - 0.2969
+     - 2.14 mV
+     - 286.3 uW
+     - 645 s
+   * - tt 1.32 V
+     - +0.16 V
+     - 0.7031
+     - 1.91 mV
+     - 286.3 uW
+     - 683 s
+
+Every completed run holds its density row, with an x1 common-mode dip of at most 3.97 mV, in 479 to 683 s of ngspice CPU. The ss 1.08 V 85 C run at -0.16 V stopped with "timestep too small" 6.9 us in (commit 91600c8), the stop described in the design notes (Modulator transient decks), so that crossing has no figure at that input.
 
 Tester-length readings
 ----------------------
@@ -292,7 +372,7 @@ CI judges the switch deck at the nominal held code and at code 3, the lowest cod
 
 Code 2 misses 100 ppm, so a part whose second OTA sits a whole step below the nominal circuit's code 3 (k_eff 0.49 against 0.59 at tt) would not settle at ss_cold. Note that no sample held code 2 in the window-margin run on the drawn block (Phase margin over mismatch). The code-5 margins stay above the 45 deg of the P1 hold at every corner, with the least margin at ff_hot.
 
-The switch deck at ss, 1.08 V and 85 C stops in its supply ramp at 0.13 us with "timestep too small" (node ``viovdd#branch``), with this second OTA and with that of commit 8548498 alike. This is the stall of the bias pad's antenna diodes described in the design notes (Modulator stall traced to the bias pad's ESD diodes). The figure in the table therefore comes from a copy of the deck with the six pad diodes removed and the rppd resistor kept. It is not a sign-off figure.
+The switch deck at ss, 1.08 V and 85 C stops in its supply ramp at 0.13 us with "timestep too small" (node ``viovdd#branch``), with this second OTA and with that of commit 8548498 alike. This is the stall of the bias pad's antenna diodes described in the design notes (Stalls on a rising clock edge). The figure in the table therefore comes from a copy of the deck with the six pad diodes removed and the rppd resistor kept. It is not a sign-off figure.
 
 Integrator settling
 -------------------
