@@ -211,3 +211,53 @@ Review of the revised plan
      - serious
      - Every run is budgeted with 20 % margin under 180 core-minutes.
      - CPU table in the README, from the last whole run. The check is still over its budget and listed as ``cpu/check``.
+
+Review of the drawn core
+------------------------
+
+The drawn first OTA was reviewed from a whole run and from runs of single benches, all on its extracted netlist. Figures in the failing cases come from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The modulator deck stopped with "timestep too small" on the first step after a rising clock edge, at tt -0.16 V after 10.7 us and at ss 1.08 V 85 C -0.16 V after 1.9 us, so density_low and cm1_dip had no tt figure. The node that ngspice named (``ibias_pad``) was only the deck's first free node. The trim bench's ota2 deck of tt sample 36 stopped the same way at 672.8 us.
+     - serious
+     - Two causes were found by saving the nodes before each stop. The kit's antenna diode models in the bias pad network are replaced by their reverse-biased junction capacitance, and the clock generator's loop NANDs take the clock on the lower NMOS, so their stack node no longer falls below vss. The modulator and tone decks run trap at trtol 50, which agrees with a default-tolerance run within one decision in 256. The trim decks run gear with the default trtol, which completed the stopped deck and agrees with default tolerances.
+     - The 9 modulator runs and 420 trim runs of CI, and the method comparisons in ``doc/design_notes.rst`` (Method and tolerances of the modulator decks, Trim bench solver settings). ``make crossings`` runs the modulator at -0.16 V and +0.16 V at ss 1.08 V 85 C, ff 1.08 V -20 C, ff 1.08 V 85 C and tt 1.32 V (``doc/verification.rst``). RUNSTATUS
+   * - 33
+     - A gain reading that failed printed as a latch. Trim ff_hot sample 1 was held at code 3, its gain could not be read from 118 uV steps, and it printed gain_ok 0 and monostable 0.
+     - serious
+     - The step is sized from the steepest slope measured, a pair must lift the output by at least 20 mV with both points in the window, and two close bracket ends inside the window are widened. A reading that still fails fails the run with its reason, the output common mode and the refresh bound, and keeps the hysteresis verdict.
+     - ``tests/test_tester.py`` (a synthetic gain reading that fails, in the search and in the corner check, and a close bracket inside the window) and ``tests/test_trim_bench.py``. ff_hot sample 1 now reads 61.1 dB and is monostable.
+   * - 34
+     - ota2 was too slow at the bottom of its held window. The nominal circuit forced to code 3 read 174 ppm at ss_cold through the switch deck, on C2s at the P2 end, where ota2's k is about 0.6.
+     - serious
+     - ota2 has a 40 uA tail, an 8u pair and 1.2 pF loads. It draws 91 uW at tt, over its 55 uW block budget, and the modulator stays under its 500 uW limit.
+     - Project row ``switch_settle_code3`` (switch deck at ss_cold forced to code 3, at most 100 ppm). The switch deck at code 2 at ss_cold, at code 3 at ss 1.08 V 85 C and ota2's P1-hold margin at code 5 are recorded in ``doc/verification.rst`` (Second OTA across its held window). Code 2 reads 111.3 ppm and is listed as ``ota2/code2_settle``.
+   * - 35
+     - No bench measured the settling that the phase margin stands for.
+     - moderate
+     - The ``settling`` bench runs both integrators, their OTAs and the clock generator with stretched phases, and prints the slew rate and the residual of x1 and x2 at each judged phase end against the value that its charge settles to.
+     - Project row ``integrator_settle`` at ss_cold and ``tests/test_settling_bench.py``. The worst residual is on x1 at a P2 end, a slow common-mode recovery of ota1 after the P2 kick, and is listed.
+   * - 36
+     - The same seed was two parts in two decks, because the mismatch draw follows the order of the instances and ``loop_bench --sample-code`` searches the code on the trim deck.
+     - moderate
+     - The bench prints that the code and the simulated part are two draws of one seed, and ``doc/verification.rst`` says so beside the window-margin figures.
+     - ``tests/test_loop_bench.py`` (the note is printed with ``--sample-code`` and only then).
+   * - 37
+     - The whole check took 332 core-minutes, over the 180 that a 2-core machine can finish in 120 minutes. Trim took 169 and the modulator 113.
+     - serious
+     - Trap halves a modulator run against gear at the same tolerance. CPUSTATUS
+     - CPU table in the README, measured with ``/usr/bin/time -v`` on the whole run. Listed as ``cpu/check`` and by run kind.
+   * - 38
+     - The tester was one 585-line class, the thermometer decoder is written out in both OTAs, and the README's results came from a run that ended SIGNOFF FAIL.
+     - minor
+     - The tester's readings (``huitrim/readings.py``) and droop bound (``huitrim/droop.py``) are split from its search, and the README's results come from the last whole run. The decoder is still written out twice, because the drawn first OTA's layout script and LVS read it flat.
+     - ``tests/test_tester.py``. The decoder cell is listed as ``review/decoder_cell``.

@@ -54,19 +54,19 @@ Crossings of the corner ranges
      - 69.80 deg
      - 67.09 deg
    * - ``switches`` settling (at most 100 ppm)
-     - stopped at 0.13 us
+     - 27.4 ppm
      - 19.5 ppm
-     - not run
-     - stopped at 0.12 us
+     - 27.9 ppm
+     - 15.3 ppm
      - 38.6 ppm
-     - stopped at 0.13 us
+     - 16.4 ppm
    * - ``switches`` common-mode lag (at most 400 ppm)
-     - stopped at 0.13 us
+     - 66.2 ppm
      - 95.7 ppm
-     - not run
-     - stopped at 0.12 us
+     - 109.3 ppm
+     - 193.9 ppm
      - 56.8 ppm
-     - stopped at 0.13 us
+     - 293.5 ppm
    * - ``settling`` worst residual (project row at ss_cold, at most 100 ppm)
      - 384.3 ppm
      - 196.3 ppm
@@ -103,7 +103,7 @@ Crossings of the corner ranges
      - 0.663 mV
      - 0.607 mV
 
-The clock generator holds its row at every crossing with its inverter-chain delays (commit 7294e64, schematic), and the comparator holds its row there too (schematic with estimated wire loads, before the first OTA was drawn). The ``ota1_loop`` rows were run on commit 6e4b9ac, whose drawn first OTA has the shared-diffusion mirror and sink rows, the switch and k_eff rows on commit d1f5184, with the earlier drawing, and the ``ota2_loop``, ``switches`` and ``settling`` rows on commit deb6379, whose second OTA has the 40 uA tail. On that commit the switch deck stopped in its supply ramp at three crossings with "timestep too small" at the bias pad's antenna diodes (nodes ``viovdd#branch`` and ``d.xpaddn2.d1#internal``). On commit d1f5184, before the deck had the pad network, it read 51.7, 16.1 and 16.9 ppm there. The switch deck now places those diodes as their junction capacitance (Bias pad network in the design notes), and its runs at the crossings have not been repeated on it, except those given below the table. All of them use the extracted first OTA (fingers joined, every coupling kept) and the schematic of every other cell. With the earlier drawing the first OTA read 49.38 deg at ff 1.08 V -20 C. Every row that ran holds at every crossing except ``settling``. The ``trim`` bench was run once at each crossing with two mismatch samples (``signoff sim ... trim --samples 2 -j 2`` on commit 78d8015, extracted first OTA), because its 60 samples at five crossings would cost about 2.5 core-hours. Both samples held code 4 everywhere, with code 5 the highest without hysteresis, both OTAs monostable and a gain of at least 62.4 dB, also at the gain conditions that ``signoff sim`` added to each crossing. The 60-sample runs at the crossings have not been made.
+The clock generator holds its row at every crossing with its inverter-chain delays (commit 7294e64, schematic), and the comparator holds its row there too (schematic with estimated wire loads, before the first OTA was drawn). The ``ota1_loop`` rows were run on commit 6e4b9ac, whose drawn first OTA has the shared-diffusion mirror and sink rows, the switch and k_eff rows on commit d1f5184, with the earlier drawing, and the ``ota2_loop``, ``switches`` and ``settling`` rows on commit deb6379, whose second OTA has the 40 uA tail. On that commit the switch deck stopped in its supply ramp at three crossings with "timestep too small" at the bias pad's antenna diodes (nodes ``viovdd#branch`` and ``d.xpaddn2.d1#internal``). On commit d1f5184, before the deck had the pad network, it read 51.7, 16.1 and 16.9 ppm there. The switch deck now places those diodes as their junction capacitance (Bias pad network in the design notes). Its figures at ss 1.08 V 85 C, ff 1.08 V 85 C, tt 1.32 V and ff with wcs passives come from that deck on commit 51a00e2 (``signoff sim ... switches``, 312 to 346 s of ngspice CPU a run), and those at ff 1.08 V -20 C and with bcs passives from commit deb6379. All of them use the extracted first OTA (fingers joined, every coupling kept) and the schematic of every other cell. With the earlier drawing the first OTA read 49.38 deg at ff 1.08 V -20 C. Every row that ran holds at every crossing except ``settling``. The ``trim`` bench was run once at each crossing with two mismatch samples (``signoff sim ... trim --samples 2 -j 2`` on commit 78d8015, extracted first OTA), because its 60 samples at five crossings would cost about 2.5 core-hours. Both samples held code 4 everywhere, with code 5 the highest without hysteresis, both OTAs monostable and a gain of at least 62.4 dB, also at the gain conditions that ``signoff sim`` added to each crossing. The 60-sample runs at the crossings have not been made.
 
 The ff 1.08 V 85 C column was run on commit a8ca96c (``signoff sim signoff/huitrim.toml BENCH --corner ff_hot --at vdd=1.08``, extracted first OTA, schematic of every other cell). Its k_eff at code 4 (0.833) is only 3e-3 above the lower limit of its row, and the code-6 ratio (1.007) is just above 1. The switch and trim benches were not run there. ``make crossings`` lists both, but a switch run takes about 5 minutes of CPU and the trim bench holds 60 samples, about 27 minutes. The clock generator's row was rerun at every crossing on commit a8ca96c, after its loop NANDs took the clock on the lower NMOS.
 
