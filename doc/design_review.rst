@@ -230,7 +230,7 @@ The drawn first OTA was reviewed from a whole run and from runs of single benche
      - The modulator deck stopped with "timestep too small" on the first step after a rising clock edge, at tt -0.16 V after 10.7 us and at ss 1.08 V 85 C -0.16 V after 1.9 us, so density_low and cm1_dip had no tt figure. The node that ngspice named (``ibias_pad``) was only the deck's first free node. The trim bench's ota2 deck of tt sample 36 stopped the same way at 672.8 us.
      - serious
      - Two causes were found by saving the nodes before each stop. The kit's antenna diode models in the bias pad network are replaced by their reverse-biased junction capacitance, and the clock generator's loop NANDs take the clock on the lower NMOS, so their stack node no longer falls below vss. The modulator and tone decks run trap at trtol 50, which agrees with a default-tolerance run within one decision in 256. The trim decks run gear with the default trtol, which completed the stopped deck and agrees with default tolerances.
-     - The 9 modulator runs and 420 trim runs of CI, and the method comparisons in ``doc/design_notes.rst`` (Method and tolerances of the modulator decks, Trim bench solver settings). ``make crossings`` runs the modulator at -0.16 V and +0.16 V at ss 1.08 V 85 C, ff 1.08 V -20 C, ff 1.08 V 85 C and tt 1.32 V (``doc/verification.rst``). RUNSTATUS
+     - The 9 modulator runs and 420 trim runs of CI, and the method comparisons in ``doc/design_notes.rst`` (Method and tolerances of the modulator decks, Trim bench solver settings). ``make crossings`` runs the modulator at -0.16 V and +0.16 V at ss 1.08 V 85 C, ff 1.08 V -20 C, ff 1.08 V 85 C and tt 1.32 V (``doc/verification.rst``). The finding is not closed. In the whole run of commit 49bfc95 the tt run at 0 V stopped at 36.9 us and the trim deck of tt sample 59 at 475.3 us, and the crossing at ss 1.08 V 85 C and -0.16 V stops at 6.9 us. These are listed under the rows that they leave without a figure.
    * - 33
      - A gain reading that failed printed as a latch. Trim ff_hot sample 1 was held at code 3, its gain could not be read from 118 uV steps, and it printed gain_ok 0 and monostable 0.
      - serious
@@ -254,7 +254,7 @@ The drawn first OTA was reviewed from a whole run and from runs of single benche
    * - 37
      - The whole check took 332 core-minutes, over the 180 that a 2-core machine can finish in 120 minutes. Trim took 169 and the modulator 113.
      - serious
-     - Trap halves a modulator run against gear at the same tolerance. CPUSTATUS
+     - Trap halves a modulator run against gear at the same tolerance. The trim decks run at the default trtol, which the trim stall called for and which costs about 1.5 times the time points, so the check is still over its budget.
      - CPU table in the README, measured with ``/usr/bin/time -v`` on the whole run. Listed as ``cpu/check`` and by run kind.
    * - 38
      - The tester was one 585-line class, the thermometer decoder is written out in both OTAs, and the README's results came from a run that ended SIGNOFF FAIL.

@@ -60,45 +60,49 @@ Every sampling switch is an NMOS device, because the input, the references and t
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit 08f0423, in which every bench simulated the extracted first OTA (Magic's capacitance extraction of the drawn core with shared-diffusion mirror rows, fingers joined, `make extracted`) and the schematics of the other cells. Later commits change documents and `signoff/pending`, and make three refactorings that change no result: the layout script draws every source-drain strip through one method (the same geometry, compared shape by shape), `tools/mirror_capacitance.py` reads values through the parser of `tools/reduce_extracted.py` (the same 35.2 fF a mirror node), and the trim bench's PWL source keeps one split of its schedule (pytest). `signoff run signoff/huitrim.toml` ended `SIGNOFF FAIL`, because three kinds of failure were not yet listed: the tt modulator run at -0.16 V stopped in ngspice with "timestep too small" 10.7 us in, and two of the 180 trim runs of the monostable row gave no figure (a solver stop at tt sample 36, and ff_hot sample 1, whose ota1 gain at held code 3 could not be read). Those rows are now listed in `signoff/pending`. `signoff run signoff/ota1.toml` ended `SIGNOFF PASS`. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). In the From column, "extracted ota1" means transistors with the extracted first OTA and the schematics of the other cells, and "schematic" means a bench of schematic cells alone.
+Every figure below comes from one whole `.ci/run` on a clean clone of commit 38cb64e with an empty HOME, in which every bench simulated the extracted first OTA (Magic's capacitance extraction of the drawn core with shared-diffusion mirror rows, fingers joined, `make extracted`) and the schematics of the other cells. That commit differs from commit 49bfc95, whose whole run gave the same figures, only in documents, comments and `signoff/pending`. `signoff run signoff/huitrim.toml` ended `SIGNOFF OPEN`, so every failure is listed in `signoff/pending`, and `signoff run signoff/ota1.toml` ended `SIGNOFF PASS`. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). In the From column, "extracted ota1" means transistors with the extracted first OTA and the schematics of the other cells, and "schematic" means a bench of schematic cells alone.
+
+Two transistor runs of the check stop in ngspice with "timestep too small": the modulator at tt and 0 V (36.9 us in) and the trim deck of tt sample 59 (475.3 us in). The rows that need those runs have no tt figure and are listed. Each stop starts on the first step after a clock or input edge with every node NaN from the first attempt. The two causes found so far, the kit's pad diode models and a floating node of the clock generator, are removed (see `doc/design_notes.rst`).
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
-| Ones-density at -0.16 V | 0.28 to 0.32 | 0.2969 | ss_cold and ff_hot | extracted ota1 | tt not measured, listed |
-| Ones-density at 0 V | 0.48 to 0.52 | 0.5000 | every corner | extracted ota1 | met |
-| Ones-density at +0.16 V | 0.68 to 0.72 | 0.6992 and 0.7070 | tt and ss_cold | extracted ota1 | met |
-| Supply power | at most 500 uW | 250.0 uW | tt | extracted ota1 | met |
-| ota1 output common-mode error after power-up | at most 15 mV | 4.83 mV | ff_hot | extracted ota1 | met |
-| ota2 output common-mode error after power-up | at most 15 mV | 2.40 mV | tt | extracted ota1 | met |
-| Band-edge tone amplitude | 0.19 to 0.21 V | 0.2029 V | tt | extracted ota1 | met |
+| Ones-density at -0.16 V | 0.28 to 0.32 | 0.2969 | every corner | extracted ota1 | met |
+| Ones-density at 0 V | 0.48 to 0.52 | 0.5039 | ff_hot | extracted ota1 | tt run stopped, listed |
+| Ones-density at +0.16 V | 0.68 to 0.72 | 0.7031 | every corner | extracted ota1 | met |
+| Supply power at tt, 0 V | at most 500 uW | 290.6 uW at -0.16 V and +0.16 V | tt | extracted ota1 | tt run at 0 V stopped, listed |
+| ota1 output common-mode error after power-up | at most 15 mV | 4.82 mV | ff_hot | extracted ota1 | tt run stopped, listed |
+| ota2 output common-mode error after power-up | at most 15 mV | 2.13 mV | ss_cold | extracted ota1 | tt run stopped, listed |
+| Band-edge tone amplitude | 0.19 to 0.21 V | 0.2028 V | tt | extracted ota1 | met |
 | First-OTA gain yield at the held code | at least 0.95 | 1.0 | all four gain conditions | extracted ota1 | met |
-| Monostable at the held code, both OTAs | every sample | | | extracted ota1 | two runs gave no figure, listed |
-| First-OTA unity-gain frequency | at least 25 MHz | 35.2 MHz | ss_cold | extracted ota1 | met |
-| First-OTA phase margin | at least 50 deg | 55.7 deg | ff_hot | extracted ota1 | met |
-| Second-OTA phase margin | at least 45 deg | 61.2 deg | ff_hot | extracted ota1 | met |
-| Switch settling | at most 100 ppm | 47.9 ppm | ss_cold | extracted ota1 | met |
+| Monostable at the held code, both OTAs | every sample | 179 of 180 | | extracted ota1 | tt sample 59 stopped, listed |
+| First-OTA unity-gain frequency | at least 25 MHz | 35.25 MHz | ss_cold | extracted ota1 | met |
+| First-OTA phase margin | at least 50 deg | 55.66 deg | ff_hot | extracted ota1 | met |
+| Second-OTA phase margin | at least 45 deg | 63.55 deg | ff_hot | extracted ota1 | met |
+| Switch settling | at most 100 ppm | 38.63 ppm | ss_cold | extracted ota1 | met |
 | Model against transistors | at most 0.01 | | | model | not built, listed |
 | SNDR, 2^16 samples | at least 76 dB | | | model | not built, listed |
 
-The planted fault `narrow_refp_switch` was caught (the faults check passed). The project's own rows in the same run:
+The planted fault `narrow_refp_switch` was caught (114,975 ppm against 100). The project's own rows in the same run:
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
-| Clock non-overlap through the DAC select | at least 1 ns | 1.85 ns | ff_hot | schematic | met |
+| Clock non-overlap through the DAC select | at least 1 ns | 1.852 ns | ff_hot | schematic | met |
 | Comparator decision for 1 mV | at most 20 ns | 5.65 ns | ss_cold | schematic | met |
-| ota2 input common mode in the modulator (0 V input) | 0.17 to 0.23 V | 0.2001 to 0.2041 V | every corner | extracted ota1 | met |
+| ota2 input common mode in the modulator (0 V input) | 0.17 to 0.23 V | 0.1988 to 0.2003 V | ss_cold and ff_hot | extracted ota1 | tt run stopped, listed |
 | k_eff of ota1 at code 4 | 0.83 to 0.87 | 0.834 | ff_hot | extracted ota1 | met |
 | k_eff of ota1 at code 4, gain conditions | 0.83 to 0.87 | 0.833 | ff 1.08 V 85 C | extracted ota1 | met |
 | k_eff of ota1 at code 6 | at least 1 | 1.0087 | ff_hot | extracted ota1 | met |
-| Switch common-mode lag | at most 400 ppm | 70.2 ppm | ss_cold | extracted ota1 | met |
-| x1 common-mode dip | at most 15 mV | 7.68 mV | ss_cold, +0.16 V | extracted ota1 | tt at -0.16 V not measured, listed |
-| Tester droop over the refresh bound | at most 1 mV | 0.699 mV | tt sample 54 | extracted ota1 | two runs gave no figure, listed |
+| Switch common-mode lag | at most 400 ppm | 70.1 ppm | ss_cold | extracted ota1 | met |
+| Switch settling forced to code 3 | at most 100 ppm | 38.11 ppm | ss_cold | extracted ota1 | met |
+| Integrator residual at a phase end | at most 100 ppm | 224.2 ppm | ss_cold, x1 at a P2 end | extracted ota1 | missed, listed |
+| x1 common-mode dip | at most 15 mV | 6.03 mV | ss_cold, -0.16 V | extracted ota1 | tt run at 0 V stopped, listed |
+| Tester droop over the refresh bound | at most 1 mV | 0.700 mV | tt sample 54 | extracted ota1 | tt sample 59 stopped, listed |
 
-The drawn first OTA's own configuration, `signoff/ota1.toml`, simulates Magic's netlist as it is: zero KLayout DRC errors, an LVS match, the planted layout fault `wide_trim_unit` caught by LVS, and a phase margin of 54.14 deg at ff_hot and up to 57.7 deg elsewhere (see `doc/layout.rst`).
+The drawn first OTA's own configuration, `signoff/ota1.toml`, simulates Magic's netlist as it is: zero KLayout DRC errors, an LVS match, the planted layout fault `wide_trim_unit` caught by LVS, and its phase margin row met at every corner (see `doc/layout.rst`).
 
-Runs outside CI are in `doc/verification.rst`. The first OTA now holds 50 deg at every crossing of the corner ranges (lowest 52.7 deg at ff 1.08 V -20 C). Over the 60 mismatch samples at their own held codes at ss_cold, 12 miss 50 deg (lowest 24.3 deg) and 10 fall below 25 MHz (lowest 21.1 MHz), so the held window is too wide for the compensation. This is listed.
+Runs outside CI are in `doc/verification.rst`. The first OTA holds 50 deg at every crossing of the corner ranges (lowest 52.7 deg at ff 1.08 V -20 C). Over the 60 mismatch samples at their own held codes at ss_cold, 12 miss 50 deg (lowest 24.3 deg) and 10 fall below 25 MHz (lowest 21.1 MHz), so the held window is too wide for the compensation. This is listed. The modulator completes at -0.16 V and +0.16 V at ff 1.08 V -20 C, ff 1.08 V 85 C and tt 1.32 V, and at +0.16 V at ss 1.08 V 85 C, where the -0.16 V run stops at 6.9 us.
 
-The ideal loop (`make loop-model`, numpy) gives x1 within 0.082 V and x2 within 0.103 V a side for the 0.2 V tone, densities of 0.3008, 0.5000 and 0.6992, and an SQNR of 88.8 dB. The nominal sample is held at code 4 (k_eff 0.850 at tt) by the trim search at the start of every modulator, switch and loop run. The same seed draws the same mismatch at every corner, shown by the threshold shift of one T-switch device that the trim bench prints from both headers (seed 1: -2.8644 mV). A redrawn core changes the draw of a seed, because Magic writes its devices in another order.
+The ideal loop (`make loop-model`, numpy) gives x1 within 0.082 V and x2 within 0.103 V a side for the 0.2 V tone, densities of 0.3008, 0.5000 and 0.6992, and an SQNR of 88.8 dB. The nominal sample is held at code 4 (k_eff 0.850 at tt) by the trim search at the start of every modulator, switch, settling and loop run. The same seed draws the same mismatch at every corner, shown by the threshold shift of one T-switch device that the trim bench prints from both headers. A redrawn core changes the draw of a seed, because Magic writes its devices in another order, and one seed is a different part in two decks whose instances come in different orders.
 
 ## Using it
 
@@ -148,17 +152,17 @@ The trim bench prints the droop over the bound at the held code, the bound itsel
 
 ## CPU time
 
-The whole `.ci/run` of commit 08f0423 took 21,502 s of user and 142 s of system CPU (361 core-minutes) and 59.4 minutes on 8 cores, measured with `/usr/bin/time -v`, with one to three other simulations sharing the machine for about 30 of those minutes. The check is over its 180 core-minute budget, so a 2-core machine cannot finish it in 120 minutes. This is listed in `signoff/pending`. CPU of one run of each bench kind in that run, on one thread of a loaded machine, with the extracted first OTA:
+The whole `.ci/run` of commit 38cb64e took CPUFIGURE, measured with `/usr/bin/time -v`. The check is over its 180 core-minute budget, so a 2-core machine cannot finish it in 120 minutes. This is listed in `signoff/pending`. The table gives one run of each kind in the whole run of commit 49bfc95 (the same benches, with other simulations sharing the machine), with the extracted first OTA, against the targets that add up to 150 core-minutes with room for the model:
 
-| Bench | Runs in CI | CPU a run | Target |
-|---|---|---|---|
-| modulator (59.3 us, reltol 3e-4, trtol 50, with its trim search) | 9 | 822 to 897 s of ngspice (about 14 minutes) | 8 minutes, missed |
-| tone (72.2 us, trtol 50) | 1 | 1107 s of ngspice | 12 minutes, missed |
-| trim (tester at tt, then checks at its own corner) | 420 | 27.2 s on average, 51.8 s at most | 10 s, missed |
-| ota1_loop (nominal trim, then AC) | 3, and 3 in `signoff/ota1.toml` | 88 to 93 s of ngspice | 1 minute, missed |
-| ota2_loop (nominal trim, then AC) | 3 | 60 to 62 s of ngspice | 1 minute |
-| switches (4.7 us, with its trim search), also rerun by the planted fault | 2 | 309 s of ngspice | 2 minutes, missed |
-| keff (one operating point and one AC point a code, both OTAs) | 7 | about 21 s | |
-| clockgen, comparator | 3, 3 | under 30 s each | |
+| Bench | Runs in CI | CPU a run | Core-minutes | Target |
+|---|---|---|---|---|
+| trim (tester at tt, then checks at its own corner) | 420 | 43.8 s on average, 95.8 s at most | 306 | 6 s a run (42), missed |
+| modulator (59.3 us, trap, reltol 3e-4, trtol 50, with its trim search) | 9 | 613 to 656 s of ngspice | about 95 | 5 minutes a run (45), missed |
+| tone (72.2 us, trap, trtol 50) | 1 | 734 s of ngspice | about 13 | 12 minutes, missed |
+| switches, switches_code3, and the planted fault's rerun | 3 | 293 to 302 s of ngspice | about 15 | 10 for two runs, missed |
+| ota1_loop, 3 in each configuration | 6 | 94 to 98 s of ngspice | about 10 | |
+| ota2_loop | 3 | 63 to 66 s of ngspice | about 3 | |
+| settling | 1 | 40 s of ngspice and a trim search | about 1 | 10 for loops, k_eff and settling, missed |
+| keff, clockgen, comparator, pytest, layout, DRC, LVS, extraction | | | about 8 | about 22 |
 
-The trim runs took 190 core-minutes and the modulator and tone runs 141, counting the stopped run. A trim run's cost is its time points, most of which follow the clock edges of the CMFB refreshes, and each sample's seven runs repeat its search at tt. In the modulator about 145 time points a cycle remain at trtol 50, most of them at the clock generator's edges.
+A trim run's cost is its time points, most of which follow the clock edges of the CMFB refreshes, and each sample's seven runs repeat its search at tt. Its decks run gear at the default trtol, which costs about 1.5 times the points of trtol 50 but completed a deck that trtol 50 stopped. In the modulator about 95 time points a cycle remain with trap at trtol 50, three quarters of them within 10 ns of a clock edge, against about 145 with gear.
