@@ -235,7 +235,7 @@ The drawn first OTA was reviewed from a whole run and from runs of single benche
      - A gain reading that failed printed as a latch. Trim ff_hot sample 1 was held at code 3, its gain could not be read from 118 uV steps, and it printed gain_ok 0 and monostable 0.
      - serious
      - The step is sized from the steepest slope measured, a pair must lift the output by at least 20 mV with both points in the window, and two close bracket ends inside the window are widened. A reading that still fails fails the run with its reason, the output common mode and the refresh bound, and keeps the hysteresis verdict.
-     - ``tests/test_tester.py`` (a synthetic gain reading that fails, in the search and in the corner check, and a close bracket inside the window) and ``tests/test_trim_bench.py``. ff_hot sample 1 now reads 61.1 dB and is monostable.
+     - ``tests/test_tester.py`` (a synthetic gain reading that fails, in the search and in the corner check, and a close bracket inside the window) and ``tests/test_trim_bench.py``. ff_hot sample 1 now reads 61.1 dB and is monostable. An ota2 reading that never settles still prints monostable 0 (ff_hot at 1.08 V and -20 C, sample 35) and is listed as ``review/ota2_unsettled_reading``.
    * - 34
      - ota2 was too slow at the bottom of its held window. The nominal circuit forced to code 3 read 174 ppm at ss_cold through the switch deck, on C2s at the P2 end, where ota2's k is about 0.6.
      - serious
