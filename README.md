@@ -152,17 +152,17 @@ The trim bench prints the droop over the bound at the held code, the bound itsel
 
 ## CPU time
 
-The whole `.ci/run` of commit 38cb64e took CPUFIGURE, measured with `/usr/bin/time -v`. The check is over its 180 core-minute budget, so a 2-core machine cannot finish it in 120 minutes. This is listed in `signoff/pending`. The table gives one run of each kind in the whole run of commit 49bfc95 (the same benches, with other simulations sharing the machine), with the extracted first OTA, against the targets that add up to 150 core-minutes with room for the model:
+The whole `.ci/run` of commit 38cb64e took 24,388 s of user and 153 s of system CPU (409 core-minutes) and 61.1 minutes on 8 cores, measured with `/usr/bin/time -v`, and exited 0. The check is over its 180 core-minute budget, so a 2-core machine cannot finish it in 120 minutes. This is listed in `signoff/pending`. The table gives the runs of each kind in that whole run, with the extracted first OTA, against the targets that add up to 150 core-minutes with room for the model:
 
 | Bench | Runs in CI | CPU a run | Core-minutes | Target |
 |---|---|---|---|---|
-| trim (tester at tt, then checks at its own corner) | 420 | 43.8 s on average, 95.8 s at most | 306 | 6 s a run (42), missed |
-| modulator (59.3 us, trap, reltol 3e-4, trtol 50, with its trim search) | 9 | 613 to 656 s of ngspice | about 95 | 5 minutes a run (45), missed |
-| tone (72.2 us, trap, trtol 50) | 1 | 734 s of ngspice | about 13 | 12 minutes, missed |
-| switches, switches_code3, and the planted fault's rerun | 3 | 293 to 302 s of ngspice | about 15 | 10 for two runs, missed |
-| ota1_loop, 3 in each configuration | 6 | 94 to 98 s of ngspice | about 10 | |
-| ota2_loop | 3 | 63 to 66 s of ngspice | about 3 | |
-| settling | 1 | 40 s of ngspice and a trim search | about 1 | 10 for loops, k_eff and settling, missed |
-| keff, clockgen, comparator, pytest, layout, DRC, LVS, extraction | | | about 8 | about 22 |
+| trim (tester at tt, then checks at its own corner) | 420 | 41.2 s on average, 89.8 s at most | 288 | 6 s a run (42), missed |
+| modulator (59.3 us, trap, reltol 3e-4, trtol 50, with its trim search) | 9 | 458 to 502 s of ngspice | about 72 | 5 minutes a run (45), missed |
+| tone (72.2 us, trap, trtol 50) | 1 | 617 s of ngspice | about 11 | 12 minutes, met |
+| switches, switches_code3, and the planted fault's rerun | 3 | 300 to 309 s of ngspice | about 15 | 10 for two runs, missed |
+| ota1_loop, 3 in each configuration | 6 | 96 to 105 s of ngspice | about 10 | |
+| ota2_loop | 3 | 63 to 72 s of ngspice | about 3.5 | |
+| settling | 1 | 50 s of ngspice and a trim search | about 1 | 10 for loops, k_eff and settling, missed |
+| keff, clockgen, comparator, pytest, layout, DRC, LVS, extraction | | | about 9 | about 22 |
 
 A trim run's cost is its time points, most of which follow the clock edges of the CMFB refreshes, and each sample's seven runs repeat its search at tt. Its decks run gear at the default trtol, which costs about 1.5 times the points of trtol 50 but completed a deck that trtol 50 stopped. In the modulator about 95 time points a cycle remain with trap at trtol 50, three quarters of them within 10 ns of a clock edge, against about 145 with gear.
