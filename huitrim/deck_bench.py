@@ -6,7 +6,6 @@ import re
 import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 from huitrim import density, switch_bench, tone_fit, trim_bench
@@ -174,13 +173,7 @@ def main(argv=None):
 
         # Find the held code of the nominal circuit, unless a window end is forced
         if arguments.code is None:
-            started = time.process_time()
-            searched = resource.getrusage(resource.RUSAGE_CHILDREN)
-            code = trim_bench.held_code(header, netlist, folder / "nominal")
-            searched_after = resource.getrusage(resource.RUSAGE_CHILDREN)
-            search_cpu = (time.process_time() - started + searched_after.ru_utime + searched_after.ru_stime
-                          - searched.ru_utime - searched.ru_stime)
-            print(f"nominal held code {code}, search {search_cpu:.1f} s", flush=True)
+            code = trim_bench.timed_held_code(header, netlist, folder / "nominal")
         else:
             code = arguments.code
             print(f"nominal circuit forced to code {code}, no trim search", flush=True)

@@ -1,9 +1,7 @@
 """Integrator settling at the phase ends"""
 import argparse
 import os
-import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -158,13 +156,7 @@ def main(argv=None):
         # Find the held code of the nominal circuit, unless a code is forced
         code = arguments.code
         if code is None:
-            started = time.process_time()
-            before = resource.getrusage(resource.RUSAGE_CHILDREN)
-            code = trim_bench.held_code(header, netlist, folder / "nominal")
-            after = resource.getrusage(resource.RUSAGE_CHILDREN)
-            search = (time.process_time() - started + after.ru_utime + after.ru_stime
-                      - before.ru_utime - before.ru_stime)
-            print(f"nominal held code {code}, search {search:.1f} s", flush=True)
+            code = trim_bench.timed_held_code(header, netlist, folder / "nominal")
         else:
             print(f"nominal circuit forced to code {code}, no trim search", flush=True)
 

@@ -5,6 +5,7 @@ import math
 import multiprocessing
 import os
 import re
+import resource
 import sys
 import time
 from dataclasses import asdict, dataclass
@@ -461,6 +462,17 @@ def held_code(header_path, netlist_path, folder, mismatch=False):
         raise SimulationError(f"the {name} circuit has no valid code: {search['failure']}")
     print(f"{name} search done, {search['readings']} readings, {search['cpu_s']:.1f} s", flush=True)
     return search["trim"]["code"]
+
+
+def timed_held_code(header_path, netlist_path, folder):
+    """Held code of the nominal circuit, printed with the CPU of its search in this process and in ngspice."""
+    started = time.process_time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    code = held_code(header_path, netlist_path, folder)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = time.process_time() - started + after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"nominal held code {code}, search {cpu:.1f} s", flush=True)
+    return code
 
 
 def _progress(text):

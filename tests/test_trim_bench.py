@@ -429,3 +429,10 @@ def test_figures_of_a_synthetic_gain_reading_that_fails():
     assert "output common mode 300.0 mV" in failed[0] and "refresh bound" in failed[0]
     assert "monostable = 1" in lines
     assert not any(line.startswith(("gain_ok", "gain_db")) for line in lines)
+
+
+def test_timed_held_code_prints_the_code_and_its_search_cpu(monkeypatch, capsys):
+    monkeypatch.setattr(trim_bench, "held_code", lambda *arguments: 3)
+    assert trim_bench.timed_held_code("header.spice", "cells.spice", "nominal") == 3
+    printed = capsys.readouterr().out
+    assert printed.startswith("nominal held code 3, search ") and printed.rstrip().endswith(" s")
