@@ -588,7 +588,7 @@ Stalls on a rising clock edge
 
    The clock loop's stack node. In the three stops whose last nanoseconds were saved (tt at 10.7 us with the diodes and at 41.1 us without them, ss 1.08 V 85 C at 1.9 us) the lowest node of the circuit was ``xdut.xclk.xloop1.mid``, the node between the two NMOS of the non-overlap NAND, at -75 to -94 mV. The clock drove the upper NMOS and the hold chain's return the lower one, so the node floated during the clock's low half and the return's falling edge kicked it below vss. A 1 MOhm test resistor from that node to vss let three stopping decks run past 10 us: ss_cold +0.16 V with trap at trtol 50 (stopped at 6.9 us), tt -0.16 V with trap, KLU and a 40 ns step limit (6.9 us), and ss 1.08 V 85 C -0.16 V with gear at the default trtol (1.7 us). Both loop NANDs now take the clock on the lower NMOS and the return on the upper one. The logic is unchanged, and the node is held at vss or charged from the output, so it no longer falls below vss. The non-overlap is 1.891 ns at tt, 2.075 ns at ss_cold and 1.852 ns at ff_hot (``signoff sim signoff/huitrim.toml clockgen --corner C``, commit 91600c8, schematic).
 
-   A stop that remains. With the new loop the ss 1.08 V 85 C run at -0.16 V still stops at 6.9 us and the ss_cold run at -0.16 V at 50.3 us (commit 91600c8, extracted first OTA), again on the first step after a rising clock edge, with no node below -16 mV at the last accepted point. Two trials only moved the stop. With 1 pF on ``clk``, as on the other pads, the ss 1.08 V 85 C run stopped at 13.5 us and the ff_hot run at -0.16 V, which completes without it, at 4.4 us (commit 2a40b9a), so that load was taken out again. A 0.1 fF shunt on every node (``cshunt``) stopped the ss 1.08 V 85 C deck at 4.7 us. The cause of this stop has not been found, and it is listed as pending.
+   A stop that remains. With the new loop the ss 1.08 V 85 C run at -0.16 V still stops at 6.9 us and the ss_cold run at -0.16 V at 50.3 us (commit 91600c8, extracted first OTA), again on the first step after a rising clock edge, with no node below -16 mV at the last accepted point. Two trials only moved the stop. With 1 pF on ``clk``, as on the other pads, the ss 1.08 V 85 C run stopped at 13.5 us and the ff_hot run at -0.16 V, which completes without it, at 4.4 us (commit 2a40b9a), so that load was taken out again. A 0.1 fF shunt on every node (``cshunt``) stopped the ss 1.08 V 85 C deck at 4.7 us. The cause of this stop has not been found, and it is listed as pending. In the whole run of commit 38cb64e, after the second OTA was resized, the ss_cold run at -0.16 V completed and the tt run at 0 V stopped at 36.9 us instead, in the same way (first step after a rising clock edge, node ``refp`` named). The trim deck of tt sample 59 stopped at 475.3 us on an input step of ota2's corner check, although the trim decks run at the default trtol.
 
 Bias pad network
    The decks feed the bias pin through the ESD network of the kit's analog pad: two primary diodes to each pad ring rail, rppd in front of the pin and two secondary diodes there, with 1 pF on the pad. In operation the pad sits at 0.47 to 0.51 V and every diode is reverse biased, so each one is represented by its junction capacitance, taken from the kit's ``dantenna`` and ``dpantenna`` models at 0.5 V on the pad and 27 C (ngspice operating point of the models alone). The leakage is left out, because the six diodes leak less than 0.5 nA at 85 C, 50 ppm of the 10 uA bias.
@@ -670,3 +670,6 @@ Method and tolerances of the modulator decks
 
 Cost of a modulator run
    A trap run takes 460 to 610 s of ngspice CPU on a loaded machine, over the 5-minute target (decks of commit 91600c8, nine runs at the sign-off corners and crossings that completed). It takes 25,300 to 28,900 accepted points, 87 to 100 a cycle, 64 to 75 % of them within 10 ns of a clock edge, with 9 to 15 % of the attempted points rejected and 6.2 to 7.1 Newton iterations an accepted point. Device evaluation is 88 % of the time (2.6 ms an iteration). Saving fewer vectors was not tried, because the deck saves only the 10 that its figures need. The 10 ns step limit sets about 20 points a cycle in the quiet halves. A 40 ns limit stopped the tt deck at 41.1 us, and a clock source with smooth edges and no breakpoints (a tanh B source) stopped it within 2 us, so neither can be judged until the remaining stop is found. The tolerances are already at the edge of what the default-tolerance runs support (one decision in 256 at ff_hot), so the best figure stays 463 s (tt -0.16 V, commit 91600c8).
+
+ota2 reading that never settles
+   In the whole run of commit 38cb64e the corner check of ff_hot at 1.08 V and -20 C, sample 35, found ota2's output at code 3 and 7.257 mV of input still moving after 16 readings, and the trim bench printed monostable 0. That is a failed reading and not a latch, which the repair of the ota1 gain reading does not yet cover for ota2. The reading is not repaired, and the case is listed as ``review/ota2_unsettled_reading``.

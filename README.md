@@ -60,7 +60,7 @@ Every sampling switch is an NMOS device, because the input, the references and t
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit 38cb64e with an empty HOME, in which every bench simulated the extracted first OTA (Magic's capacitance extraction of the drawn core with shared-diffusion mirror rows, fingers joined, `make extracted`) and the schematics of the other cells. That commit differs from commit 49bfc95, whose whole run gave the same figures, only in documents, comments and `signoff/pending`. `signoff run signoff/huitrim.toml` ended `SIGNOFF OPEN`, so every failure is listed in `signoff/pending`, and `signoff run signoff/ota1.toml` ended `SIGNOFF PASS`. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). In the From column, "extracted ota1" means transistors with the extracted first OTA and the schematics of the other cells, and "schematic" means a bench of schematic cells alone.
+Every figure below comes from one whole `.ci/run` on a clean clone of commit 38cb64e with an empty HOME, in which every bench simulated the extracted first OTA (Magic's capacitance extraction of the drawn core with shared-diffusion mirror rows, fingers joined, `make extracted`) and the schematics of the other cells. That commit differs from commit 49bfc95, whose whole run gave the same figures, only in documents, comments and `signoff/pending`. Later commits change documents and `signoff/pending`, and move the timing of the nominal trim search of the deck and settling benches into one function of the trim bench, which changes no result (pytest, and the settling bench at tt reads 247.25 ppm as before). `signoff run signoff/huitrim.toml` ended `SIGNOFF OPEN`, so every failure is listed in `signoff/pending`, and `signoff run signoff/ota1.toml` ended `SIGNOFF PASS`. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). In the From column, "extracted ota1" means transistors with the extracted first OTA and the schematics of the other cells, and "schematic" means a bench of schematic cells alone.
 
 Two transistor runs of the check stop in ngspice with "timestep too small": the modulator at tt and 0 V (36.9 us in) and the trim deck of tt sample 59 (475.3 us in). The rows that need those runs have no tt figure and are listed. Each stop starts on the first step after a clock or input edge with every node NaN from the first attempt. The two causes found so far, the kit's pad diode models and a floating node of the clock generator, are removed (see `doc/design_notes.rst`).
 
