@@ -33,7 +33,7 @@ First review
    * - 4
      - At ff_hot the OTA noise grows as 1/(1 - k) and reaches 4 to 9 times the switch kT/C with a 3 pF load, so SNDR falls to 74.6 to 77.2 dB.
      - serious
-     - CL1 of about 10 pF, and the model adds the OTA's sampled noise from a .noise estimate.
+     - CL1 of about 10 pF, and the model adds the OTA's sampled noise from a .noise estimate. This fix covers white noise only. The first OTA's flicker noise, which the first integrator passes to the input unattenuated (no chopping or correlated double sampling), is not addressed and misses the row ``sndr``.
      - Pending: the noise estimate bench and row ``sndr`` come with the real-number model.
    * - 5
      - In test mode C1i turns ota1 into an integrator with tau = (1 + A) Rs C1i of about 100 us, so slow settling reads as hysteresis and the held code drops.

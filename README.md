@@ -80,7 +80,7 @@ Two transistor runs of the check stop in ngspice with "timestep too small": the 
 | Second-OTA phase margin | at least 45 deg | 63.55 deg | ff_hot | extracted ota1 | met |
 | Switch settling | at most 100 ppm | 38.63 ppm | ss_cold | extracted ota1 | met |
 | Model against transistors | at most 0.01 | | | model | not built, listed |
-| SNDR, 2^16 samples | at least 76 dB | | | model | not built, listed |
+| SNDR, 2^16 samples | at least 76 dB | | | model | missed by the built circuit (first OTA flicker noise); model not built; listed |
 
 The planted fault `narrow_refp_switch` was caught (114,975 ppm against 100). The project's own rows in the same run:
 
