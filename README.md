@@ -152,7 +152,7 @@ The trim bench prints the droop over the bound at the held code, the bound itsel
 
 ## CPU time
 
-The whole `.ci/run` of commit 38cb64e took 24,388 s of user and 153 s of system CPU (409 core-minutes) and 61.1 minutes on 8 cores, measured with `/usr/bin/time -v`, and exited 0. The check is over its 180 core-minute budget, so a 2-core machine cannot finish it in 120 minutes. This is listed in `signoff/pending`. The table gives the runs of each kind in that whole run, with the extracted first OTA, against the targets that add up to 150 core-minutes with room for the model:
+The whole `.ci/run` of commit 38cb64e took 24,388 s of user and 153 s of system CPU (409 core-minutes) and 61.1 minutes on 8 cores, measured with `/usr/bin/time -v`, and exited 0. The check is over its 180 core-minute budget, so a 2-core machine cannot finish it in 120 minutes. This is listed in `signoff/pending`. The table gives the runs of each kind in that whole run, with the extracted first OTA, against the targets that add up to 150 core-minutes with room for the model. The whole `.ci/run` of commit 1d08c8c, which adds the one-place timing of the nominal trim search and document changes, gave the same worst figures and the same two stops, exited 0, and took 57,472 s of user and 326 s of system CPU (963 core-minutes) and 142.2 minutes on 8 cores, and every kind of run took about 2.3 times its CPU in the run of 38cb64e (a trim run 96.1 s on average, a modulator run 1134 to 1264 s of ngspice); the table keeps the run of 38cb64e:
 
 | Bench | Runs in CI | CPU a run | Core-minutes | Target |
 |---|---|---|---|---|
