@@ -112,6 +112,9 @@ Settling of the C2s sampling path at ss_cold
 Settling at the nominal held code
    Once the loop and switch benches took the code from the trim search, the nominal sample of the first cut was held at code 5 (k near 0.9) instead of code 4, and the per-plate switch settling at ss_cold rose from 58 to 492 ppm (limit 100). The rebuilt OTAs place code 4 at k_eff 0.85, so the nominal sample is held there, and the bench now judges each capacitor pair differentially. The ``switches`` bench reads 46.6 ppm at ss_cold with a common-mode lag of 77 ppm (schematic).
 
+First OTA flicker noise reaches the input
+   The first integrator samples on C1s with its top plate at vcm in P1 and at the summing node in P2, with no chopping and no correlated double sampling, so the first OTA's low-frequency input noise adds to the modulator input with unit weight. Its PMOS input pair and mirror fingers were sized without a noise analysis, and their flicker noise on its own holds the estimated in-band SNR below the 76 dB of the SNDR row (an estimate outside the project's benches, which run no .noise analysis). No fix is made yet; the row is listed as ``huitrim:spec:sndr``.
+
 Benches
 -------
 

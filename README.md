@@ -60,7 +60,7 @@ Every sampling switch is an NMOS device, because the input, the references and t
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit 38cb64e with an empty HOME, in which every bench simulated the extracted first OTA (Magic's capacitance extraction of the drawn core with shared-diffusion mirror rows, fingers joined, `make extracted`) and the schematics of the other cells. That commit differs from commit 49bfc95, whose whole run gave the same figures, only in documents, comments and `signoff/pending`. Later commits change documents and `signoff/pending`, and move the timing of the nominal trim search of the deck and settling benches into one function of the trim bench, which changes no result (pytest, and the settling bench at tt reads 247.25 ppm as before). `signoff run signoff/huitrim.toml` ended `SIGNOFF OPEN`, so every failure is listed in `signoff/pending`, and `signoff run signoff/ota1.toml` ended `SIGNOFF PASS`. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). In the From column, "extracted ota1" means transistors with the extracted first OTA and the schematics of the other cells, and "schematic" means a bench of schematic cells alone.
+Every figure below comes from one whole `.ci/run` on a clean clone of commit 1d08c8c with an empty HOME, in which every bench simulated the extracted first OTA (Magic's capacitance extraction of the drawn core with shared-diffusion mirror rows, fingers joined, `make extracted`) and the schematics of the other cells. The whole runs of commits 49bfc95 and 38cb64e, whose circuits and decks are the same, gave the same figures; 1d08c8c adds only the timing of the nominal trim search in one function and document changes. Later commits change only documents and `signoff/pending`. `signoff run signoff/huitrim.toml` ended `SIGNOFF OPEN`, so every failure is listed in `signoff/pending`, and `signoff run signoff/ota1.toml` ended `SIGNOFF PASS`. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). In the From column, "extracted ota1" means transistors with the extracted first OTA and the schematics of the other cells, and "schematic" means a bench of schematic cells alone.
 
 Two transistor runs of the check stop in ngspice with "timestep too small": the modulator at tt and 0 V (36.9 us in) and the trim deck of tt sample 59 (475.3 us in). The rows that need those runs have no tt figure and are listed. Each stop starts on the first step after a clock or input edge with every node NaN from the first attempt. The two causes found so far, the kit's pad diode models and a floating node of the clock generator, are removed (see `doc/design_notes.rst`).
 
@@ -152,17 +152,17 @@ The trim bench prints the droop over the bound at the held code, the bound itsel
 
 ## CPU time
 
-The whole `.ci/run` of commit 38cb64e took 24,388 s of user and 153 s of system CPU (409 core-minutes) and 61.1 minutes on 8 cores, measured with `/usr/bin/time -v`, and exited 0. The check is over its 180 core-minute budget, so a 2-core machine cannot finish it in 120 minutes. This is listed in `signoff/pending`. The table gives the runs of each kind in that whole run, with the extracted first OTA, against the targets that add up to 150 core-minutes with room for the model. The whole `.ci/run` of commit 1d08c8c, which adds the one-place timing of the nominal trim search and document changes, gave the same worst figures and the same two stops, exited 0, and took 57,472 s of user and 326 s of system CPU (963 core-minutes) and 142.2 minutes on 8 cores, and every kind of run took about 2.3 times its CPU in the run of 38cb64e (a trim run 96.1 s on average, a modulator run 1134 to 1264 s of ngspice); the table keeps the run of 38cb64e:
+The whole `.ci/run` of commit 1d08c8c took 57,472 s of user and 326 s of system CPU (963 core-minutes) and 142.2 minutes on 8 cores, measured with `/usr/bin/time -v`, and exited 0. The check is over its 180 core-minute budget, so a 2-core machine cannot finish it in 120 minutes. This is listed in `signoff/pending`. The whole run of commit 38cb64e, with the same decks and figures, took 409 core-minutes, because every kind of run took about 2.3 times less CPU on that machine; both runs are over budget. The table gives the runs of each kind in the run of 1d08c8c, with the extracted first OTA, against the targets that add up to 150 core-minutes with room for the model:
 
 | Bench | Runs in CI | CPU a run | Core-minutes | Target |
 |---|---|---|---|---|
-| trim (tester at tt, then checks at its own corner) | 420 | 41.2 s on average, 89.8 s at most | 288 | 6 s a run (42), missed |
-| modulator (59.3 us, trap, reltol 3e-4, trtol 50, with its trim search) | 9 | 458 to 502 s of ngspice | about 72 | 5 minutes a run (45), missed |
-| tone (72.2 us, trap, trtol 50) | 1 | 617 s of ngspice | about 11 | 12 minutes, met |
-| switches, switches_code3, and the planted fault's rerun | 3 | 300 to 309 s of ngspice | about 15 | 10 for two runs, missed |
-| ota1_loop, 3 in each configuration | 6 | 96 to 105 s of ngspice | about 10 | |
-| ota2_loop | 3 | 63 to 72 s of ngspice | about 3.5 | |
-| settling | 1 | 50 s of ngspice and a trim search | about 1 | 10 for loops, k_eff and settling, missed |
-| keff, clockgen, comparator, pytest, layout, DRC, LVS, extraction | | | about 9 | about 22 |
+| trim (tester at tt, then checks at its own corner) | 420 | 96.1 s on average, 182.9 s at most | about 671 | 6 s a run (42), missed |
+| modulator (59.3 us, trap, reltol 3e-4, trtol 50, with its trim search) | 9 | 1134 to 1264 s of ngspice | about 170 | 5 minutes a run (45), missed |
+| tone (72.2 us, trap, trtol 50) | 1 | 1422 s of ngspice | about 24 | 12 minutes, missed |
+| switches, switches_code3, and the planted fault's rerun | 3 | 623 to 651 s of ngspice | about 32 | 10 for two runs, missed |
+| ota1_loop, 3 in each configuration | 6 | 222 to 338 s of ngspice | about 29 | |
+| ota2_loop | 3 | 151 to 188 s of ngspice | about 8.5 | |
+| settling | 1 | 94 s of ngspice and a trim search | about 2.5 | 10 for loops, k_eff and settling, missed |
+| keff, clockgen, comparator, pytest, layout, DRC, LVS, extraction | | | about 26 | about 22 |
 
 A trim run's cost is its time points, most of which follow the clock edges of the CMFB refreshes, and each sample's seven runs repeat its search at tt. Its decks run gear at the default trtol, which costs about 1.5 times the points of trtol 50 but completed a deck that trtol 50 stopped. In the modulator about 95 time points a cycle remain with trap at trtol 50, three quarters of them within 10 ns of a clock edge, against about 145 with gear.
